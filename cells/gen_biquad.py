@@ -2,16 +2,17 @@
 """Write cells/biquad.spice: three conveyors, the resistor strings and the MIM arrays."""
 import pathlib
 
-UNIT = "sky130_fd_pr__res_high_po_1p41 l=19"   # 4.65 kohm at tt
-MIM = "sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2"  # 2.5 pF
+UNIT = "sky130_fd_pr__res_high_po_1p41 l=8.25"   # 2.17 kohm at tt, so R3 lands within 2%
+MIM = "sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8"  # 1.25 pF, under the generator's 30 um limit
+MIM_UNITS = 8
 
 # String lengths in units. R1 || 1 Mohm source = R4 sets K = 1; R1' R2 sets f0;
 # R3 is trimmed on the biquad_ac bench for Q with the source's 2 pF and the conveyors' lag.
 STRINGS = [
-    ("r1", "iin", 15, "R1 || 1 Mohm source gives 65.2 kohm, the same as R4, so K = 1"),
-    ("r2", "x1", 13, "with R1' sets f0 near 245 kHz at -90 deg of phase"),
-    ("r3", "nb", 10, "Q of 0.707 with the source's 2 pF and the conveyors' lag"),
-    ("r4", "x3", 14, None),
+    ("r1", "iin", 32, "R1 || 1 Mohm source gives 64.8 kohm against R4's 65.0 kohm, so K = 0.997"),
+    ("r2", "x1", 30, "with R1' sets f0 for equal margins at ss and ff on the extracted biquad"),
+    ("r3", "nb", 23, "Q of 0.707 with the source's 2 pF and the conveyors' lag"),
+    ("r4", "x3", 30, None),
 ]
 
 WIRE_LOADS = [("na", "20f"), ("nb", "20f"), ("x1", "10f"), ("x3", "10f"),
@@ -41,7 +42,7 @@ def netlist():
         lines.append("")
     lines.append("* INTEGRATING CAPACITORS")
     for index, node in ((1, "na"), (2, "nb")):
-        lines += [f"XC{index}_{part} {node} vagnd {MIM}" for part in range(1, 5)]
+        lines += [f"XC{index}_{part} {node} vagnd {MIM}" for part in range(1, MIM_UNITS + 1)]
     lines += ["",
               "* HOLD SWITCHES",
               "XMha na hold vagnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",

@@ -14,4 +14,4 @@ def test_committed_biquad_matches_its_generator():
 def test_biquad_strings_have_their_unit_counts():
     text = (CELLS / "biquad.spice").read_text()
     counts = {name: text.count(f"\nX{name}_") for name in ("R1", "R2", "R3", "R4")}
-    assert counts == {"R1": 15, "R2": 13, "R3": 10, "R4": 14}
+    assert counts == {"R1": 32, "R2": 30, "R3": 23, "R4": 30}
