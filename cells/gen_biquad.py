@@ -15,8 +15,8 @@ STRINGS = [
     ("r4", "x3", 30, None),
 ]
 
-WIRE_LOADS = [("na", "20f"), ("nb", "20f"), ("x1", "10f"), ("x3", "10f"),
-              ("iin", "10f"), ("iout", "10f"), ("hold", "10f")]
+# One unit at each end of both rows of the resistor array
+DUMMY_RESISTORS = 4
 
 
 def resistor_string(name, top, units):
@@ -44,12 +44,12 @@ def netlist():
     for index, node in ((1, "na"), (2, "nb")):
         lines += [f"XC{index}_{part} {node} vagnd {MIM}" for part in range(1, MIM_UNITS + 1)]
     lines += ["",
+              "* DUMMIES"]
+    lines += [f"XRD{index} vss vss vss {UNIT}" for index in range(1, DUMMY_RESISTORS + 1)]
+    lines += ["",
               "* HOLD SWITCHES",
               "XMha na hold vagnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "XMhb nb hold vagnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "",
-              "* WIRE LOADS"]
-    lines += [f"Cw_{net} {net} vss {value}" for net, value in WIRE_LOADS]
+              "XMhb nb hold vagnd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
     lines.append(".ends biquad")
     return "\n".join(lines) + "\n"
 

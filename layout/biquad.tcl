@@ -1,0 +1,1066 @@
+# HURDL biquad core in Magic: the kit's device generators place every device,
+# and every wire and via is painted at coordinates computed below.
+
+# ---------------------------------------------------------------------------
+# RESISTOR STRINGS AND CAPACITORS
+
+# name, head net, units of the unit resistor; every string ends on vagnd
+set strings {
+    {R1 iin 32}
+    {R2 x1  30}
+    {R3 nb  23}
+    {R4 x3  30}
+}
+set string_order {R1 R2 R3 R4}
+set resistor_unit {sky130_fd_pr__res_high_po_1p41 l 8.25}
+
+set mim_unit {w 24.8 l 24.8}
+set mim_rows {
+    {A B B A}
+    {B A A B}
+    {B A A B}
+    {A B B A}
+}
+set mim_nets {A na B nb}
+
+set hold_switch {sky130_fd_pr__nfet_01v8 w 1 l 0.5}
+set hold_switches {
+    {XMha na}
+    {XMhb nb}
+}
+
+# ---------------------------------------------------------------------------
+# CONVEYOR DEVICES
+
+# name row column device parameters; row 0 is the bottom row.
+# A name ending in _N is one part of the schematic's device of the base name.
+# Generator widths are per finger.
+set conveyor_devices {
+    {Mt1a    0 0  nfet_01v8_lvt {w 4 l 4}}
+    {Mt1b    0 1  nfet_01v8_lvt {w 4 l 4}}
+    {Mt2b    0 2  nfet_01v8_lvt {w 4 l 4}}
+    {Mt2a    0 3  nfet_01v8_lvt {w 4 l 4}}
+    {Dn1     0 4  nfet_01v8_lvt {w 3 l 2}}
+    {Mnx_1   0 5  nfet_01v8_lvt {w 3 l 2}}
+    {Mnz_1   0 6  nfet_01v8_lvt {w 3 l 2}}
+    {Mnz_2   0 7  nfet_01v8_lvt {w 3 l 2}}
+    {Mnx_2   0 8  nfet_01v8_lvt {w 3 l 2}}
+    {Dn2     0 9  nfet_01v8_lvt {w 3 l 2}}
+
+    {M1a_1   1 0  nfet_01v8_lvt {w 5 l 2}}
+    {M1b_1   1 1  nfet_01v8_lvt {w 5 l 2}}
+    {M1b_2   1 2  nfet_01v8_lvt {w 5 l 2}}
+    {M1a_2   1 3  nfet_01v8_lvt {w 5 l 2}}
+    {M2a_1   1 4  nfet_01v8_lvt {w 5 l 2}}
+    {M2b_1   1 5  nfet_01v8_lvt {w 5 l 2}}
+    {M2b_2   1 6  nfet_01v8_lvt {w 5 l 2}}
+    {M2a_2   1 7  nfet_01v8_lvt {w 5 l 2}}
+    {Mnxc    1 8  nfet_01v8_lvt {w 6 l 1}}
+    {Mnzc    1 9  nfet_01v8_lvt {w 6 l 1}}
+    {Mbn2    1 10 nfet_01v8_lvt {w 0.5 l 4}}
+    {Mbp1    1 11 nfet_01v8_lvt {w 2 l 2}}
+
+    {Rs1     2 0  res_high_po_0p35 {l 170 segments 8}}
+    {Rs2     2 1  res_high_po_0p35 {l 170 segments 8}}
+    {Rz      2 2  res_high_po_0p35 {l 100 segments 4}}
+    {Cc      2 3  cap_mim_m3_1 {w 10 l 10}}
+
+    {Dp1     3 0  pfet_01v8_lvt {w 6 l 1}}
+    {Mpx_1   3 1  pfet_01v8_lvt {w 6 l 1}}
+    {Mpz_1   3 2  pfet_01v8_lvt {w 6 l 1}}
+    {Mpz_2   3 3  pfet_01v8_lvt {w 6 l 1}}
+    {Mpx_2   3 4  pfet_01v8_lvt {w 6 l 1}}
+    {Dp2     3 5  pfet_01v8_lvt {w 6 l 1}}
+    {Mla_1   3 6  pfet_01v8_lvt {w 8 l 1}}
+    {Mlb_1   3 7  pfet_01v8_lvt {w 8 l 1}}
+    {Mlb_2   3 8  pfet_01v8_lvt {w 8 l 1}}
+    {Mla_2   3 9  pfet_01v8_lvt {w 8 l 1}}
+
+    {Mlac    4 0  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mlbc    4 1  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mpxc    4 2  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mpzc    4 3  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mbn1    4 4  pfet_01v8_lvt {w 4 l 2}}
+    {Mbp2    4 5  pfet_01v8_lvt {w 1 l 2}}
+    {Moff    4 6  pfet_01v8 {w 1 l 0.5}}
+}
+set conveyor_nwell_rows {3 4}
+
+# MOS terminals d g s b, resistors t1 t2 b (b is the guard ring), MIM top bot.
+# DEVICE.* is every terminal of a dummy.
+set conveyor_nets {
+    vdd   {Mbn1.s Mbn1.b Mbp2.s Mbp2.b Mla.s Mla.b Mlb.s Mlb.b Mlac.b Mlbc.b
+           Mpx.s Mpx.b Mpz.s Mpz.b Mpxc.b Mpzc.b Moff.s Moff.b Dp1.* Dp2.*}
+    vss   {Mbn2.s Mbn2.b Mbp1.s Mbp1.b M1a.b M1b.b M2a.b M2b.b
+           Mt1a.s Mt1a.b Mt1b.s Mt1b.b Mt2a.s Mt2a.b Mt2b.s Mt2b.b
+           Mnx.s Mnx.b Mnz.s Mnz.b Mnxc.b Mnzc.b Rs1.b Rs2.b Rz.b Dn1.* Dn2.*}
+    vagnd {M1b.g M2b.g}
+    en    {Moff.g}
+    y     {M1a.g}
+    x     {M2a.g Mpxc.d Mnxc.d Cc.bot}
+    z     {Mpzc.d Mnzc.d}
+    vbn   {Mbp1.g Mt1a.g Mt1b.g Mt2a.g Mt2b.g Mnx.g Mnz.g}
+    vbp   {Mbn1.g}
+    vbnc  {Mbn1.d Mbn2.d Mbn2.g Mnxc.g Mnzc.g}
+    vbpc  {Mbp1.d Mbp2.d Mbp2.g Mlac.g Mlbc.g Mpxc.g Mpzc.g}
+    a     {M1a.d M2a.d Mla.g Mlb.g Mlac.d}
+    b     {M1b.d M2b.d Mlbc.d Mpx.g Mpz.g Rz.t1 Moff.d}
+    s1a   {M1a.s Rs1.t1 Mt1a.d}
+    s1b   {M1b.s Rs1.t2 Mt1b.d}
+    s2a   {M2a.s Rs2.t1 Mt2a.d}
+    s2b   {M2b.s Rs2.t2 Mt2b.d}
+    am    {Mla.d Mlac.s}
+    bm    {Mlb.d Mlbc.s}
+    px    {Mpx.d Mpxc.s}
+    pz    {Mpz.d Mpzc.s}
+    nx    {Mnxc.s Mnx.d}
+    nz    {Mnzc.s Mnz.d}
+    cz    {Rz.t2 Cc.top}
+}
+set conveyor_ports {vdd vss vagnd en y x z vbn vbp}
+
+# ---------------------------------------------------------------------------
+# BIQUAD CONNECTIONS
+
+set biquad_ports {vdd vss vagnd en iin iout hold vbn vbp}
+set conveyors {
+    {XI1 {y na x x1 z nb}}
+    {XI2 {y x3 x iin z na}}
+    {XI3 {y nb x x3 z iout}}
+}
+
+# ---------------------------------------------------------------------------
+# DRAWING RULES
+
+# 5 nm grid; wires are metal1 across channels and metal2 along them
+set pitch 0.6
+set edge 1.0
+set gap 1.0
+set wire 0.2
+set track_width 0.3
+
+proc grid {v} {expr {int(round($v / 0.005))}}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+proc square {layer x y half {half_y ""}} {
+    if {$half_y eq ""} {set half_y $half}
+    rect $layer [expr {$x - $half}] [expr {$y - $half_y}] [expr {$x + $half}] [expr {$y + $half_y}]
+}
+
+proc via1 {x y {m1_half_x 0.16} {m1_half_y 0.16}} {
+    square metal1 $x $y $m1_half_x $m1_half_y
+    square metal2 $x $y 0.13 0.16
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.19
+    square metal3 $x $y 0.19
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.21
+    square metal4 $x $y 0.21
+    square via3 $x $y 0.16
+}
+
+proc via4 {x y} {
+    square metal4 $x $y 0.65
+    square metal5 $x $y 0.8
+    square via4 $x $y 0.59
+}
+
+# Stacking mcon under via1 is avoided: the via sits 0.4 um off the tap
+proc tap_via {x y direction} {
+    set offset [expr {$direction eq "up" ? 0.4 : -0.4}]
+    set via_y [expr {$y + $offset}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16 * ($offset > 0 ? 1 : -1)}] \
+        [expr {$x + 0.16}] [expr {$via_y + 0.16 * ($offset > 0 ? 1 : -1)}]
+    square viali $x $y 0.085
+    via1 $x $via_y
+    return $via_y
+}
+
+proc tap_ring {x0 y0 x1 y1 diffusion contact} {
+    foreach {ax ay bx by} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect $diffusion [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+        rect locali [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+    }
+    foreach {ax ay bx by} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect $contact [expr {$ax - 0.085}] [expr {$ay - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# DEVICE GENERATORS
+
+# Each view is written once, into the scratch folder, for cell_geometry.
+# Generators that clamp a size only print a warning on stderr, so any
+# stderr output during generation stops the script.
+proc generate {instance device args} {
+    global generator_messages generated_count
+    set generator_messages {}
+    rename ::puts ::puts_unfiltered
+    proc ::puts {args} {
+        global generator_messages
+        if {[lsearch -exact $args stderr] >= 0} {
+            lappend generator_messages [lindex $args end]
+        } else {
+            ::puts_unfiltered {*}$args
+        }
+    }
+    # identical cells may not be created on top of each other
+    incr generated_count
+    box values [expr {$generated_count * 20000}] -200000 [expr {$generated_count * 20000}] -200000
+    set status [catch {magic::gencell sky130::sky130_fd_pr__$device $instance {*}$args} result]
+    rename ::puts {}
+    rename ::puts_unfiltered ::puts
+    if {$status} {
+        error "$device $instance: $result"
+    }
+    if {[llength $generator_messages]} {
+        error "$device $instance: [join $generator_messages {; }]"
+    }
+    set cell [instance list celldef $instance]
+    if {![file exists $cell.mag]} {
+        writeall force $cell
+    }
+    return $cell
+}
+
+# Rectangles of a generated cell, read back from the view that Magic wrote
+proc cell_geometry {cell} {
+    set geometry [dict create]
+    set layer ""
+    set file [open $cell.mag]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d] && $layer ne "checkpaint"} {
+            dict lappend geometry $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                                              [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict set geometry fixed [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                                         [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $file
+    return $geometry
+}
+
+proc layer_rects {geometry layers} {
+    set found {}
+    foreach layer $layers {
+        if {[dict exists $geometry $layer]} {
+            lappend found {*}[dict get $geometry $layer]
+        }
+    }
+    return $found
+}
+
+proc center {r} {
+    lassign $r x0 y0 x1 y1
+    list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+}
+
+proc bounds {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    list $x0 $y0 $x1 $y1
+}
+
+proc by_x {a b} {
+    expr {[lindex [center $a] 0] < [lindex [center $b] 0] ? -1 : 1}
+}
+
+# An item is a dict: width, height, terms and the command that draws it with
+# its lower left corner at x y. A term is {net xrel yrel kind direction}.
+proc generated_item {instance device parameters} {
+    set cell [generate $instance $device {*}$parameters]
+    set geometry [cell_geometry $cell]
+    set all {}
+    dict for {layer rects} $geometry {
+        if {$layer ne "fixed"} {lappend all {*}$rects}
+    }
+    lassign [bounds $all] x0 y0 x1 y1
+    dict create instance $instance cell $cell geometry $geometry \
+        width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] \
+        origin [list [expr {-$x0}] [expr {-$y0}]] terms {} \
+        draw [list place_instance $instance [expr {-$x0}] [expr {-$y0}]]
+}
+
+proc place_instance {instance origin_x origin_y x y} {
+    select cell $instance
+    lassign [select bbox] bx0 by0 bx1 by1
+    box values $bx0 $by0 $bx1 $by1
+    move to [grid $x] [grid $y]
+    select clear
+}
+
+# Terminal points of a MOS: diffusion strips alternate s and d from the left
+proc mos_points {item} {
+    set geometry [dict get $item geometry]
+    lassign [dict get $item origin] ox oy
+    set points [dict create]
+    set strips [lsort -command by_x [layer_rects $geometry {ndiffc pdiffc}]]
+    set index 0
+    foreach strip $strips {
+        lassign [center $strip] x y
+        set terminal [expr {$index % 2 ? "d" : "s"}]
+        dict lappend points $terminal [list [expr {$x + $ox}] [expr {$y + $oy}] m1]
+        incr index
+    }
+    foreach contact [layer_rects $geometry polycont] {
+        lassign [center $contact] x y
+        if {$y > 0} {
+            dict lappend points g [list [expr {$x + $ox}] [expr {$y + $oy}] gate]
+        }
+    }
+    lassign [dict get $geometry fixed] fx0 fy0 fx1 fy1
+    dict lappend points b [list [expr {$fx0 + $ox}] [expr {$fy1 + $oy}] ring]
+    return $points
+}
+
+# Heads of a resistor array, unit by unit from the left: {top bottom}
+proc resistor_heads {item} {
+    set geometry [dict get $item geometry]
+    lassign [dict get $item origin] ox oy
+    set top {}
+    set bottom {}
+    foreach contact [lsort -command by_x [layer_rects $geometry xpolycontact]] {
+        lassign [center $contact] x y
+        set point [list [expr {$x + $ox}] [expr {$y + $oy}]]
+        if {$y > 0} {lappend top $point} else {lappend bottom $point}
+    }
+    set heads {}
+    foreach t $top b $bottom {
+        lappend heads [list $t $b]
+    }
+    return $heads
+}
+
+proc ring_corner {item side} {
+    lassign [dict get $item origin] ox oy
+    lassign [dict get [dict get $item geometry] fixed] fx0 fy0 fx1 fy1
+    if {$side eq "top"} {
+        list [expr {$fx0 + $ox}] [expr {$fy1 + $oy}]
+    } else {
+        list [expr {$fx0 + $ox}] [expr {$fy0 + $oy}]
+    }
+}
+
+proc add_term {itemvar net x y kind direction} {
+    upvar $itemvar item
+    dict lappend item terms [list $net $x $y $kind $direction]
+}
+
+# A MIM unit brings both plates up to metal2 above its top edge
+proc mim_item {instance parameters top_net bottom_net} {
+    set item [generated_item $instance cap_mim_m3_1 $parameters]
+    set geometry [dict get $item geometry]
+    lassign [dict get $item origin] ox oy
+    lassign [bounds [layer_rects $geometry metal3]] mx0 my0 mx1 my1
+    lassign [bounds [layer_rects $geometry mimcapcontact]] tx0 ty0 tx1 ty1
+    set top_x [expr {$tx0 + $ox + 0.8}]
+    set bottom_x [expr {$mx1 + $ox - 0.8}]
+    set plate_top [expr {$my1 + $oy}]
+    set via_y [expr {$plate_top + 0.8}]
+    dict set item height [expr {$plate_top + 2.2}]
+    dict lappend item draw_extra [list mim_exports $top_x $bottom_x [expr {$ty1 + $oy}] $plate_top $via_y]
+    add_term item $top_net $top_x [expr {$via_y + 0.7}] m2 up
+    add_term item $bottom_net $bottom_x [expr {$via_y + 0.7}] m2 up
+    return $item
+}
+
+proc mim_exports {top_x bottom_x top_plate plate_top via_y x y} {
+    set tx [expr {$x + $top_x}]
+    set bx [expr {$x + $bottom_x}]
+    rect metal4 [expr {$tx - 0.5}] [expr {$y + $top_plate - 0.5}] [expr {$tx + 0.5}] [expr {$y + $via_y + 0.21}]
+    via3 $tx [expr {$y + $via_y}]
+    rect metal3 [expr {$tx - 0.21}] [expr {$y + $via_y}] [expr {$tx + 0.21}] [expr {$y + $via_y + 0.7}]
+    via2 $tx [expr {$y + $via_y + 0.7}]
+    rect metal3 [expr {$bx - 0.5}] [expr {$y + $plate_top - 0.5}] [expr {$bx + 0.5}] [expr {$y + $via_y + 0.7}]
+    via2 $bx [expr {$y + $via_y + 0.7}]
+}
+
+# ---------------------------------------------------------------------------
+# ROWS AND CHANNELS
+
+# Items sit in rows, bottom row first, their bottoms aligned. Each terminal
+# rises (or falls) on metal2 to a metal1 track in the channel above (below)
+# its row. A banded channel keeps the tracks of the row below under those of
+# the row above, so wires from the two rows never meet; a shared channel is
+# for rows whose wires cannot meet. A net on several tracks, or a port,
+# also gets a metal2 spine left of the rows.
+proc draw_rows {rows modes ports {nwell_rows {}}} {
+    global pitch edge gap wire track_width
+
+    # channel groups
+    set row_count [llength $rows]
+    set groups [dict create]
+    set row_index 0
+    foreach row $rows {
+        foreach item $row {
+            foreach term [dict get $item terms] {
+                lassign $term net x y kind direction
+                set channel [expr {$direction eq "up" ? $row_index + 1 : $row_index}]
+                set mode [expr {[dict exists $modes $channel] ? [dict get $modes $channel] : "banded"}]
+                set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
+                dict lappend groups [list $channel $band] $net
+            }
+        }
+        incr row_index
+    }
+    set spined $ports
+    set seen [dict create]
+    dict for {group nets} $groups {
+        foreach net [lsort -unique $nets] {
+            dict incr seen $net
+        }
+    }
+    dict for {net count} $seen {
+        if {$count > 1 && [lsearch -exact $spined $net] < 0} {
+            lappend spined $net
+        }
+    }
+
+    # x placement, rows centred on the widest
+    set spine_x0 [expr {$edge + 0.6}]
+    set rows_x0 [expr {$spine_x0 + [llength $spined] * $pitch + $gap}]
+    set widths {}
+    foreach row $rows {
+        set width [expr {-$gap}]
+        foreach item $row {
+            set width [expr {$width + [dict get $item width] + $gap}]
+        }
+        lappend widths $width
+    }
+    set widest [tcl::mathfunc::max {*}$widths]
+    set placed_rows {}
+    foreach row $rows width $widths {
+        set x [expr {$rows_x0 + ($widest - $width) / 2.0}]
+        set placed {}
+        foreach item $row {
+            dict set item x $x
+            lappend placed $item
+            set x [expr {$x + [dict get $item width] + $gap}]
+        }
+        lappend placed_rows $placed
+    }
+    set right [expr {$rows_x0 + $widest}]
+
+    # tracks, packed left edge first
+    set spine_of [dict create]
+    set index 0
+    foreach net $spined {
+        dict set spine_of $net [expr {$spine_x0 + $index * $pitch}]
+        incr index
+    }
+    set spans [dict create]
+    set row_index 0
+    foreach row $placed_rows {
+        foreach item $row {
+            foreach term [dict get $item terms] {
+                lassign $term net x y kind direction
+                set channel [expr {$direction eq "up" ? $row_index + 1 : $row_index}]
+                set mode [expr {[dict exists $modes $channel] ? [dict get $modes $channel] : "banded"}]
+                set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
+                set key [list $channel $band $net]
+                set ax [expr {[dict get $item x] + $x}]
+                if {![dict exists $spans $key]} {
+                    if {[dict exists $spine_of $net]} {
+                        dict set spans $key [list [dict get $spine_of $net] $ax]
+                    } else {
+                        dict set spans $key [list $ax $ax]
+                    }
+                }
+                lassign [dict get $spans $key] lo hi
+                dict set spans $key [list [expr {min($lo, $ax)}] [expr {max($hi, $ax)}]]
+            }
+        }
+        incr row_index
+    }
+    set track_of [dict create]
+    set track_count [dict create]
+    set ordered [lsort -real -index 1 [lmap {key span} $spans {list $key [lindex $span 0]}]]
+    foreach entry $ordered {
+        set key [lindex $entry 0]
+        lassign $key channel band net
+        lassign [dict get $spans $key] lo hi
+        set group [list $channel $band]
+        if {![dict exists $track_count $group]} {dict set track_count $group {}}
+        set ends [dict get $track_count $group]
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 0.7 <= $lo} {set chosen $t; break}
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $hi
+        } else {
+            lset ends $chosen $hi
+        }
+        dict set track_count $group $ends
+        dict set track_of $key $chosen
+    }
+
+    # y placement
+    set y [expr {$edge + 0.6}]
+    set channel_y [dict create]
+    set row_y {}
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set lower 0; set upper 0; set shared 0
+        foreach band {lower upper shared} {
+            if {[dict exists $track_count [list $channel $band]]} {
+                set $band [llength [dict get $track_count [list $channel $band]]]
+            }
+        }
+        set tracks [expr {$lower + $upper + $shared}]
+        if {$tracks > 0} {
+            dict set channel_y [list $channel lower] [expr {$y + $edge}]
+            dict set channel_y [list $channel shared] [expr {$y + $edge}]
+            dict set channel_y [list $channel upper] [expr {$y + $edge + $lower * $pitch}]
+            set y [expr {$y + 2 * $edge + ($tracks - 1) * $pitch}]
+        } elseif {$channel > 0 && $channel < $row_count} {
+            set y [expr {$y + $gap}]
+        }
+        if {$channel < $row_count} {
+            lappend row_y $y
+            set height 0
+            foreach item [lindex $placed_rows $channel] {
+                set height [expr {max($height, [dict get $item height])}]
+            }
+            set y [expr {$y + $height}]
+        }
+    }
+    set top $y
+
+    # vertical wires, checked for clearance before anything is drawn
+    set verticals {}
+    set row_index 0
+    foreach row $placed_rows {
+        set ry [lindex $row_y $row_index]
+        foreach item $row {
+            foreach term [dict get $item terms] {
+                lassign $term net x y kind direction
+                set channel [expr {$direction eq "up" ? $row_index + 1 : $row_index}]
+                set mode [expr {[dict exists $modes $channel] ? [dict get $modes $channel] : "banded"}]
+                set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
+                set track_y [expr {[dict get $channel_y [list $channel $band]] \
+                                   + [dict get $track_of [list $channel $band $net]] * $pitch}]
+                lappend verticals [list $net [expr {[dict get $item x] + $x}] [expr {$ry + $y}] \
+                                       $track_y $kind $direction]
+            }
+        }
+        incr row_index
+    }
+    for {set i 0} {$i < [llength $verticals]} {incr i} {
+        lassign [lindex $verticals $i] net_a xa ya0 ya1
+        for {set j [expr {$i + 1}]} {$j < [llength $verticals]} {incr j} {
+            lassign [lindex $verticals $j] net_b xb yb0 yb1
+            if {$net_a eq $net_b || abs($xa - $xb) >= 0.38} continue
+            if {min(max($ya0, $ya1), max($yb0, $yb1)) + 0.5 > max(min($ya0, $ya1), min($yb0, $yb1))} {
+                error "wires of $net_a and $net_b meet near x = $xa"
+            }
+        }
+    }
+
+    # items
+    set row_index 0
+    foreach row $placed_rows {
+        set ry [lindex $row_y $row_index]
+        foreach item $row {
+            {*}[dict get $item draw] [dict get $item x] $ry
+            if {[dict exists $item draw_extra]} {
+                foreach command [dict get $item draw_extra] {
+                    {*}$command [dict get $item x] $ry
+                }
+            }
+        }
+        incr row_index
+    }
+    if {[llength $nwell_rows]} {
+        set low [lindex $row_y [lindex $nwell_rows 0]]
+        set last [lindex $nwell_rows end]
+        set high [lindex $row_y $last]
+        foreach item [lindex $placed_rows $last] {
+            set high [expr {max($high, [lindex $row_y $last] + [dict get $item height])}]
+        }
+        set nwell_x0 [dict get [lindex [lindex $placed_rows [lindex $nwell_rows 0]] 0] x]
+        set nwell_x1 0
+        foreach r $nwell_rows {
+            set first [lindex [lindex $placed_rows $r] 0]
+            set final [lindex [lindex $placed_rows $r] end]
+            set nwell_x0 [expr {min($nwell_x0, [dict get $first x])}]
+            set nwell_x1 [expr {max($nwell_x1, [dict get $final x] + [dict get $final width])}]
+        }
+        rect nwell $nwell_x0 $low $nwell_x1 $high
+    }
+
+    # terminals
+    foreach vertical $verticals {
+        lassign $vertical net x y0 y1 kind direction
+        switch $kind {
+            m1   {via1 $x $y0}
+            gate {via1 $x $y0 0.16 0.13}
+            ring {set y0 [tap_via $x $y0 $direction]}
+            m2   {}
+        }
+        rect metal2 [expr {$x - $wire / 2}] $y0 [expr {$x + $wire / 2}] $y1
+        via1 $x $y1
+    }
+
+    # tracks and spines
+    set spine_span [dict create]
+    foreach port $ports {
+        dict set spine_span $port [list 0 0]
+    }
+    dict for {key span} $spans {
+        lassign $key channel band net
+        lassign $span lo hi
+        set track_y [expr {[dict get $channel_y [list $channel $band]] \
+                           + [dict get $track_of $key] * $pitch}]
+        rect metal1 [expr {$lo - 0.16}] [expr {$track_y - $track_width / 2}] \
+                    [expr {$hi + 0.16}] [expr {$track_y + $track_width / 2}]
+        if {[dict exists $spine_of $net]} {
+            via1 [dict get $spine_of $net] $track_y
+            if {![dict exists $spine_span $net]} {
+                dict set spine_span $net [list $track_y $track_y]
+            }
+            lassign [dict get $spine_span $net] a b
+            dict set spine_span $net [list [expr {min($a, $track_y)}] [expr {max($b, $track_y)}]]
+        }
+    }
+    dict for {net span} $spine_span {
+        lassign $span a b
+        set x [dict get $spine_of $net]
+        rect metal2 [expr {$x - $wire / 2}] $a [expr {$x + $wire / 2}] $b
+    }
+
+    return [dict create width [expr {$right + $edge}] height [expr {$top + $edge}] \
+                spine_of $spine_of row_y $row_y rows $placed_rows]
+}
+
+proc label_port {net x y layer} {
+    box values [grid [expr {$x - 0.1}]] [grid $y] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.2}]]
+    label $net c $layer
+    port make
+}
+
+# ---------------------------------------------------------------------------
+# CONVEYOR
+
+proc base_name {name} {
+    regsub {_[0-9]+$} $name {} base
+    return $base
+}
+
+proc conveyor_item {name row device parameters terminal_nets} {
+    switch -glob $device {
+        nfet* - pfet* {
+            set item [generated_item $name $device $parameters]
+            dict for {terminal points} [mos_points $item] {
+                foreach point $points {
+                    lassign $point x y kind
+                    add_term item [dict get $terminal_nets $terminal] $x $y $kind up
+                }
+            }
+        }
+        res_* {
+            set segments [dict get $parameters segments]
+            set length [expr {[dict get $parameters l] / double($segments)}]
+            set item [generated_item $name $device [list l $length nx $segments]]
+            set heads [resistor_heads $item]
+            # units in series, linked alternately at their top and bottom heads
+            set side 0
+            for {set unit 0} {$unit < $segments} {incr unit} {
+                set entry [expr {$unit == 0 ? [dict get $terminal_nets t1] : "${name}_$unit"}]
+                set exit [expr {$unit == $segments - 1 ? [dict get $terminal_nets t2] : "${name}_[expr {$unit + 1}]"}]
+                lassign [lindex $heads $unit] top bottom
+                set entry_point [expr {$side ? $bottom : $top}]
+                set exit_point [expr {$side ? $top : $bottom}]
+                add_term item $entry {*}$entry_point m1 [expr {$side ? "down" : "up"}]
+                add_term item $exit {*}$exit_point m1 [expr {$side ? "up" : "down"}]
+                set side [expr {!$side}]
+            }
+            add_term item [dict get $terminal_nets b] {*}[ring_corner $item top] ring up
+        }
+        cap_mim* {
+            set item [mim_item $name $parameters [dict get $terminal_nets top] [dict get $terminal_nets bot]]
+        }
+    }
+    return $item
+}
+
+proc draw_conveyor {} {
+    global conveyor_devices conveyor_nets conveyor_ports conveyor_nwell_rows edge
+
+    load iccii
+    set terminal_net [dict create]
+    dict for {net terminals} $conveyor_nets {
+        foreach terminal $terminals {
+            lassign [split $terminal .] device pin
+            dict lappend terminal_net $device [list $pin $net]
+        }
+    }
+    set rows {}
+    foreach entry [lsort -integer -index 2 $conveyor_devices] {
+        lassign $entry name row column device parameters
+        while {[llength $rows] <= $row} {lappend rows {}}
+        set nets [dict create]
+        foreach key [list $name [base_name $name]] {
+            if {[dict exists $terminal_net $key]} {
+                foreach pair [dict get $terminal_net $key] {
+                    lassign $pair pin net
+                    if {$pin eq "*"} {
+                        foreach p {d g s b t1 t2 top bot} {dict set nets $p $net}
+                    } else {
+                        dict set nets $pin $net
+                    }
+                }
+            }
+        }
+        set item [conveyor_item $name $row $device $parameters $nets]
+        lset rows $row [concat [lindex $rows $row] [list $item]]
+    }
+
+    set drawn [draw_rows $rows {} $conveyor_ports $conveyor_nwell_rows]
+    set width [dict get $drawn width]
+    set height [dict get $drawn height]
+    set spine_of [dict get $drawn spine_of]
+
+    # substrate ring, tied to vss where its spine crosses
+    set ring_y0 [expr {$edge - 0.2}]
+    tap_ring 0.205 $ring_y0 [expr {$width - 0.3}] [expr {$height - 0.3}] psubdiff psubdiffcont
+    tap_via [dict get $spine_of vss] $ring_y0 up
+    foreach port $conveyor_ports {
+        label_port $port [dict get $spine_of $port] 0 metal2
+    }
+    return [dict create width $width height $height spine_of $spine_of]
+}
+
+# ---------------------------------------------------------------------------
+# RESISTOR ARRAY
+
+# Units per row: each row is a palindrome about the same axis, so every
+# string's centroid sits on that axis; the split keeps each string as even as
+# the palindromes allow between the two rows.
+proc split_strings {} {
+    global strings
+    set best {}
+    set best_cost 1e9
+    set choices {}
+    foreach s $strings {
+        set units [lindex $s 2]
+        set half [expr {$units / 2}]
+        lappend choices [list [expr {$half - 1}] $half [expr {$half + 1}] [expr {$half + 2}]]
+    }
+    foreach a0 [lindex $choices 0] {
+    foreach a1 [lindex $choices 1] {
+    foreach a2 [lindex $choices 2] {
+    foreach a3 [lindex $choices 3] {
+        set upper [list $a0 $a1 $a2 $a3]
+        set lower {}
+        set cost 0
+        set odd_upper 0
+        set odd_lower 0
+        foreach s $strings a $upper {
+            set b [expr {[lindex $s 2] - $a}]
+            if {$a < 0 || $b < 0} {set cost 1e9}
+            lappend lower $b
+            set cost [expr {$cost + abs($a - $b)}]
+            incr odd_upper [expr {$a % 2}]
+            incr odd_lower [expr {$b % 2}]
+        }
+        set length_upper [tcl::mathop::+ {*}$upper]
+        set length_lower [tcl::mathop::+ {*}$lower]
+        if {$odd_upper > $length_upper % 2 || $odd_lower > $length_lower % 2} continue
+        if {abs($length_upper - $length_lower) > 1} continue
+        if {$cost < $best_cost} {
+            set best_cost $cost
+            set best [list $upper $lower]
+        }
+    }}}}
+    if {$best eq {}} {error "no palindromic split of the resistor strings"}
+    return $best
+}
+
+# R1 R2 R3 R4 R4 R3 R2 R1 ... for half the units, the odd unit, the mirror
+proc palindrome {counts} {
+    global strings
+    set names [lmap s $strings {lindex $s 0}]
+    set remaining {}
+    set middle {}
+    foreach name $names count $counts {
+        lappend remaining [expr {$count / 2}]
+        if {$count % 2} {set middle $name}
+    }
+    set half {}
+    set forward 1
+    while {[tcl::mathop::+ {*}$remaining] > 0} {
+        set order [expr {$forward ? [lsort -integer [lmap n $names {lsearch $names $n}]] \
+                                  : [lsort -integer -decreasing [lmap n $names {lsearch $names $n}]]}]
+        foreach index $order {
+            if {[lindex $remaining $index] > 0} {
+                lappend half [lindex $names $index]
+                lset remaining $index [expr {[lindex $remaining $index] - 1}]
+            }
+        }
+        set forward [expr {!$forward}]
+    }
+    set row $half
+    if {$middle ne ""} {lappend row $middle}
+    return [concat $row [lreverse $half]]
+}
+
+# Each string runs left to right along the upper row and back along the lower
+# one. Successive units share the head on one side, so the first unit's entry
+# side is chosen to leave the upper row at the bottom, next to the lower row.
+proc string_links {upper_row lower_row} {
+    global strings
+    set links [dict create]
+    foreach s $strings {
+        lassign $s name head units
+        set chain {}
+        for {set i 0} {$i < [llength $upper_row]} {incr i} {
+            if {[lindex $upper_row $i] eq $name} {lappend chain [list upper $i]}
+        }
+        set in_upper [llength $chain]
+        for {set i [expr {[llength $lower_row] - 1}]} {$i >= 0} {incr i -1} {
+            if {[lindex $lower_row $i] eq $name} {lappend chain [list lower $i]}
+        }
+        set side [expr {$in_upper % 2 || $in_upper == 0 ? "top" : "bottom"}]
+        set net $head
+        set step 0
+        foreach unit $chain {
+            incr step
+            if {$step == $in_upper + 1 && $in_upper > 0} {set side top}
+            set exit_side [expr {$side eq "top" ? "bottom" : "top"}]
+            set next [expr {$step == [llength $chain] ? "vagnd" : "[string tolower $name]_$step"}]
+            dict set links [concat $unit $side] $net
+            dict set links [concat $unit $exit_side] $next
+            set net $next
+            set side $exit_side
+        }
+    }
+    return $links
+}
+
+proc resistor_row_item {instance row_name sequence links body_side} {
+    global resistor_unit
+    lassign $resistor_unit device l_key l_value
+    set device [string range $device [string length sky130_fd_pr__] end]
+    set units [expr {[llength $sequence] + 2}]
+    set item [generated_item $instance $device [list $l_key $l_value nx $units]]
+    set index -1
+    foreach heads [resistor_heads $item] {
+        lassign $heads top bottom
+        if {$index < 0 || $index >= [llength $sequence]} {
+            set top_net vss
+            set bottom_net vss
+        } else {
+            set top_net [dict get $links [list $row_name $index top]]
+            set bottom_net [dict get $links [list $row_name $index bottom]]
+        }
+        add_term item $top_net {*}$top m1 up
+        add_term item $bottom_net {*}$bottom m1 down
+        incr index
+    }
+    add_term item vss {*}[ring_corner $item $body_side] ring [expr {$body_side eq "top" ? "up" : "down"}]
+    return $item
+}
+
+# ---------------------------------------------------------------------------
+# MIM ARRAY
+
+proc mim_array_item {} {
+    global mim_unit mim_rows mim_nets
+    set units {}
+    set row_count [llength $mim_rows]
+    set column_count [llength [lindex $mim_rows 0]]
+    foreach row $mim_rows r [lsearch -all $mim_rows *] {
+        foreach type $row c [lsearch -all $row *] {
+            lappend units [list $r $c [generated_item C${r}_$c cap_mim_m3_1 $mim_unit] [dict get $mim_nets $type]]
+        }
+    }
+    set geometry [dict get [lindex $units 0 2] geometry]
+    lassign [bounds [layer_rects $geometry metal3]] mx0 my0 mx1 my1
+    lassign [bounds [layer_rects $geometry mimcapcontact]] tx0 ty0 tx1 ty1
+    set step_x [expr {$mx1 - $mx0 + 1.8}]
+    set step_y [expr {$my1 - $my0 + 1.8}]
+    set margin 3.6
+    set plane_width [expr {$column_count * $step_x - 1.8}]
+    set plane_height [expr {$row_count * $step_y - 1.8}]
+    set width [expr {$plane_width + 2 * $margin}]
+    set height [expr {$plane_height + 3.6}]
+    set nets [lsort -unique [dict values $mim_nets]]
+    set left_net [lindex $nets 0]
+    set right_net [lindex $nets 1]
+    set item [dict create width $width height $height terms {} \
+        draw [list draw_mim_array $units $margin $step_x $step_y $plane_width $plane_height \
+                  [list $mx0 $my0 $tx0 $ty0 $tx1 $ty1] $left_net $right_net]]
+    set export_y [expr {$plane_height + 2.6}]
+    add_term item $left_net 0.8 $export_y m2 up
+    add_term item $right_net [expr {$width - 0.8}] $export_y m2 up
+    add_term item vagnd [expr {$width / 2.0}] $export_y m2 up
+    return $item
+}
+
+# Bottom plates share one metal3 plane; the top plates of each capacitor are
+# joined by metal5 straps, two a row, to a metal5 riser at each side.
+proc draw_mim_array {units margin step_x step_y plane_width plane_height plate left_net right_net x y} {
+    lassign $plate mx0 my0 tx0 ty0 tx1 ty1
+    set plane_x0 [expr {$x + $margin}]
+    set plane_y0 $y
+    set reach [dict create]
+    foreach unit $units {
+        lassign $unit r c item net
+        set unit_x [expr {$plane_x0 + $c * $step_x}]
+        set unit_y [expr {$plane_y0 + ([llength [lsort -unique [lmap u $units {lindex $u 0}]]] - 1 - $r) * $step_y}]
+        lassign [dict get $item origin] ox oy
+        place_instance [dict get $item instance] $ox $oy [expr {$unit_x}] [expr {$unit_y}]
+        set plate_x [expr {$unit_x + $ox + ($tx0 + $tx1) / 2.0}]
+        set plate_y [expr {$unit_y + $oy + ($ty0 + $ty1) / 2.0}]
+        set strap_y [expr {$net eq $left_net ? $plate_y + 6.0 : $plate_y - 6.0}]
+        via4 $plate_x $strap_y
+        dict lappend reach [list $net $strap_y] $plate_x
+    }
+    rect metal3 $plane_x0 $plane_y0 [expr {$plane_x0 + $plane_width}] [expr {$plane_y0 + $plane_height}]
+
+    set left_x [expr {$x + 0.8}]
+    set right_x [expr {$x + $margin * 2 + $plane_width - 0.8}]
+    set export_y [expr {$y + $plane_height + 2.6}]
+    set lowest [dict create]
+    dict for {key xs} $reach {
+        lassign $key net strap_y
+        if {$net eq $left_net} {
+            rect metal5 $left_x [expr {$strap_y - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$strap_y + 0.8}]
+        } else {
+            rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$strap_y - 0.8}] $right_x [expr {$strap_y + 0.8}]
+        }
+        if {![dict exists $lowest $net] || $strap_y < [dict get $lowest $net]} {
+            dict set lowest $net $strap_y
+        }
+    }
+    foreach net [list $left_net $right_net] riser_x [list $left_x $right_x] {
+        set riser_top [expr {$export_y - 1.6}]
+        rect metal5 [expr {$riser_x - 0.8}] [expr {[dict get $lowest $net] - 0.8}] \
+                    [expr {$riser_x + 0.8}] [expr {$riser_top + 0.8}]
+        via4 $riser_x $riser_top
+        rect metal4 [expr {$riser_x - 0.5}] $riser_top [expr {$riser_x + 0.5}] [expr {$export_y - 0.6}]
+        via3 $riser_x [expr {$export_y - 0.6}]
+        rect metal3 [expr {$riser_x - 0.21}] [expr {$export_y - 0.6}] [expr {$riser_x + 0.21}] $export_y
+        via2 $riser_x $export_y
+    }
+    set middle_x [expr {$x + $margin + $plane_width / 2.0}]
+    rect metal3 [expr {$middle_x - 0.5}] [expr {$plane_y0 + $plane_height - 0.5}] \
+                [expr {$middle_x + 0.5}] $export_y
+    via2 $middle_x $export_y
+}
+
+# ---------------------------------------------------------------------------
+# BIQUAD
+
+proc block_item {instance cell drawn nets} {
+    set spine_of [dict get $drawn spine_of]
+    set item [dict create width [dict get $drawn width] height [dict get $drawn height] terms {} \
+                  draw [list place_block $instance $cell]]
+    global conveyor_ports
+    foreach port $conveyor_ports {
+        set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
+        add_term item $net [dict get $spine_of $port] 0 m2 down
+    }
+    return $item
+}
+
+proc place_block {instance cell x y} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $instance
+    select cell $instance
+    lassign [select bbox] bx0 by0 bx1 by1
+    box values $bx0 $by0 $bx1 $by1
+    # the cell's own origin is its lower left corner
+    move to [grid $x] [grid $y]
+    select clear
+}
+
+proc draw_biquad {conveyor} {
+    global conveyors biquad_ports hold_switch hold_switches
+    load biquad
+
+    lassign [split_strings] upper_counts lower_counts
+    set upper_row [palindrome $upper_counts]
+    set lower_row [palindrome $lower_counts]
+    set links [string_links $upper_row $lower_row]
+
+    set bottom {}
+    lassign $hold_switch device w_key w l_key l
+    set device [string range $device [string length sky130_fd_pr__] end]
+    set holds {}
+    foreach entry $hold_switches {
+        lassign $entry name net
+        set item [generated_item $name $device [list $w_key $w $l_key $l]]
+        dict for {terminal points} [mos_points $item] {
+            set terminal_net [dict get [dict create d $net g hold s vagnd b vss] $terminal]
+            foreach point $points {
+                lassign $point x y kind
+                add_term item $terminal_net $x $y $kind up
+            }
+        }
+        lappend holds $item
+    }
+    set rows [list \
+        [list [lindex $holds 0] [mim_array_item] [lindex $holds 1]] \
+        [list [resistor_row_item Rlower lower $lower_row $links bottom]] \
+        [list [resistor_row_item Rupper upper $upper_row $links top]] \
+        [lmap entry $conveyors {block_item [lindex $entry 0] iccii $conveyor [lindex $entry 1]}]]
+    set drawn [draw_rows $rows {2 shared} $biquad_ports]
+    foreach port $biquad_ports {
+        label_port $port [dict get [dict get $drawn spine_of] $port] 0 metal2
+    }
+    return $drawn
+}
+
+# ---------------------------------------------------------------------------
+# MAIN
+
+set project [pwd]
+set output [file join $project build layout]
+set scratch [file join $output generated]
+file delete -force $scratch
+file mkdir $scratch
+cd $scratch
+snap internal
+drc off
+set generated_count 0
+
+if {[catch {
+    set conveyor [draw_conveyor]
+    set biquad [draw_biquad $conveyor]
+    load biquad
+    select top cell
+    lassign [select bbox] x0 y0 x1 y1
+    puts [format "biquad %.1f x %.1f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+    # A second gds write in one session drops the resistor implant marker
+    # (RPM) of every cell already written, so the conveyor's own GDS is cut
+    # from this one by mk/layout.mk.
+    gds write [file join $output biquad.gds]
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+exit 0
