@@ -11,7 +11,6 @@ set strings {
     {R3 nb  23}
     {R4 x3  30}
 }
-set string_order {R1 R2 R3 R4}
 set resistor_unit {sky130_fd_pr__res_high_po_1p41 l 8.25}
 
 set mim_unit {w 24.8 l 24.8}
@@ -377,8 +376,9 @@ proc mim_item {instance parameters top_net bottom_net} {
     set top_x [expr {$tx0 + $ox + 0.8}]
     set bottom_x [expr {$mx1 + $ox - 0.8}]
     set plate_top [expr {$my1 + $oy}]
-    set via_y [expr {$plate_top + 0.8}]
-    dict set item height [expr {$plate_top + 2.2}]
+    # the top plate's metal3 landing keeps 1.34 um from the capacitor (capm.11)
+    set via_y [expr {$plate_top + 1.8}]
+    dict set item height [expr {$plate_top + 3.2}]
     dict lappend item draw_extra [list mim_exports $top_x $bottom_x [expr {$ty1 + $oy}] $plate_top $via_y]
     add_term item $top_net $top_x [expr {$via_y + 0.7}] m2 up
     add_term item $bottom_net $bottom_x [expr {$via_y + 0.7}] m2 up
@@ -668,7 +668,7 @@ proc base_name {name} {
     return $base
 }
 
-proc conveyor_item {name row device parameters terminal_nets} {
+proc conveyor_item {name device parameters terminal_nets} {
     switch -glob $device {
         nfet* - pfet* {
             set item [generated_item $name $device $parameters]
@@ -733,7 +733,7 @@ proc draw_conveyor {} {
                 }
             }
         }
-        set item [conveyor_item $name $row $device $parameters $nets]
+        set item [conveyor_item $name $device $parameters $nets]
         lset rows $row [concat [lindex $rows $row] [list $item]]
     }
 
@@ -1007,7 +1007,6 @@ proc draw_biquad {conveyor} {
     set lower_row [palindrome $lower_counts]
     set links [string_links $upper_row $lower_row]
 
-    set bottom {}
     lassign $hold_switch device w_key w l_key l
     set device [string range $device [string length sky130_fd_pr__] end]
     set holds {}
