@@ -33,18 +33,15 @@ set hold_switches {
 
 # name row column device parameters; row 0 is the bottom row.
 # A name ending in _N is one part of the schematic's device of the base name.
-# Generator widths are per finger.
+# Generator widths are per finger. A resistor is drawn as l / segments units
+# in series, or an array lists the resistor of each unit of length l.
 set conveyor_devices {
     {Mt1a    0 0  nfet_01v8_lvt {w 4 l 4}}
     {Mt1b    0 1  nfet_01v8_lvt {w 4 l 4}}
     {Mt2b    0 2  nfet_01v8_lvt {w 4 l 4}}
     {Mt2a    0 3  nfet_01v8_lvt {w 4 l 4}}
-    {Dn1     0 4  nfet_01v8_lvt {w 3 l 2}}
-    {Mnx_1   0 5  nfet_01v8_lvt {w 3 l 2}}
-    {Mnz_1   0 6  nfet_01v8_lvt {w 3 l 2}}
-    {Mnz_2   0 7  nfet_01v8_lvt {w 3 l 2}}
-    {Mnx_2   0 8  nfet_01v8_lvt {w 3 l 2}}
-    {Dn2     0 9  nfet_01v8_lvt {w 3 l 2}}
+    {Mbn2    0 4  nfet_01v8_lvt {w 0.5 l 4}}
+    {Mbp1    0 5  nfet_01v8_lvt {w 2 l 2}}
 
     {M1a_1   1 0  nfet_01v8_lvt {w 5 l 2}}
     {M1b_1   1 1  nfet_01v8_lvt {w 5 l 2}}
@@ -54,36 +51,41 @@ set conveyor_devices {
     {M2b_1   1 5  nfet_01v8_lvt {w 5 l 2}}
     {M2b_2   1 6  nfet_01v8_lvt {w 5 l 2}}
     {M2a_2   1 7  nfet_01v8_lvt {w 5 l 2}}
-    {Mnxc    1 8  nfet_01v8_lvt {w 6 l 1}}
-    {Mnzc    1 9  nfet_01v8_lvt {w 6 l 1}}
-    {Mbn2    1 10 nfet_01v8_lvt {w 0.5 l 4}}
-    {Mbp1    1 11 nfet_01v8_lvt {w 2 l 2}}
 
-    {Rs1     2 0  res_high_po_0p35 {l 170 segments 8}}
-    {Rs2     2 1  res_high_po_0p35 {l 170 segments 8}}
-    {Rz      2 2  res_high_po_0p35 {l 100 segments 4}}
-    {Cc      2 3  cap_mim_m3_1 {w 10 l 10}}
+    {Dn1     2 0  nfet_01v8_lvt {w 3 l 2}}
+    {Mnx_1   2 1  nfet_01v8_lvt {w 3 l 2}}
+    {Mnz_1   2 2  nfet_01v8_lvt {w 3 l 2}}
+    {Mnz_2   2 3  nfet_01v8_lvt {w 3 l 2}}
+    {Mnx_2   2 4  nfet_01v8_lvt {w 3 l 2}}
+    {Dn2     2 5  nfet_01v8_lvt {w 3 l 2}}
+    {Mnxc    2 6  nfet_01v8_lvt {w 6 l 1}}
+    {Mnzc    2 7  nfet_01v8_lvt {w 6 l 1}}
 
-    {Dp1     3 0  pfet_01v8_lvt {w 6 l 1}}
-    {Mpx_1   3 1  pfet_01v8_lvt {w 6 l 1}}
-    {Mpz_1   3 2  pfet_01v8_lvt {w 6 l 1}}
-    {Mpz_2   3 3  pfet_01v8_lvt {w 6 l 1}}
-    {Mpx_2   3 4  pfet_01v8_lvt {w 6 l 1}}
-    {Dp2     3 5  pfet_01v8_lvt {w 6 l 1}}
-    {Mla_1   3 6  pfet_01v8_lvt {w 8 l 1}}
-    {Mlb_1   3 7  pfet_01v8_lvt {w 8 l 1}}
-    {Mlb_2   3 8  pfet_01v8_lvt {w 8 l 1}}
-    {Mla_2   3 9  pfet_01v8_lvt {w 8 l 1}}
+    {Rs      3 0  res_high_po_0p35 {l 17 units {Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2
+                                             Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1}}}
+    {Rz      3 1  res_high_po_0p35 {l 100 segments 8}}
+    {Cc      3 2  cap_mim_m3_1 {w 10 l 10}}
 
-    {Mlac    4 0  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mlbc    4 1  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mpxc    4 2  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mpzc    4 3  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mbn1    4 4  pfet_01v8_lvt {w 4 l 2}}
-    {Mbp2    4 5  pfet_01v8_lvt {w 1 l 2}}
-    {Moff    4 6  pfet_01v8 {w 1 l 0.5}}
+    {Dp1     4 0  pfet_01v8_lvt {w 6 l 1}}
+    {Mpx_1   4 1  pfet_01v8_lvt {w 6 l 1}}
+    {Mpz_1   4 2  pfet_01v8_lvt {w 6 l 1}}
+    {Mpz_2   4 3  pfet_01v8_lvt {w 6 l 1}}
+    {Mpx_2   4 4  pfet_01v8_lvt {w 6 l 1}}
+    {Dp2     4 5  pfet_01v8_lvt {w 6 l 1}}
+    {Mla_1   4 6  pfet_01v8_lvt {w 8 l 1}}
+    {Mlb_1   4 7  pfet_01v8_lvt {w 8 l 1}}
+    {Mlb_2   4 8  pfet_01v8_lvt {w 8 l 1}}
+    {Mla_2   4 9  pfet_01v8_lvt {w 8 l 1}}
+
+    {Mlac    5 0  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mlbc    5 1  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mpxc    5 2  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mpzc    5 3  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mbn1    5 4  pfet_01v8_lvt {w 4 l 2}}
+    {Mbp2    5 5  pfet_01v8_lvt {w 1 l 2}}
+    {Moff    5 6  pfet_01v8 {w 1 l 0.5}}
 }
-set conveyor_nwell_rows {3 4}
+set conveyor_nwell_rows {4 5}
 
 # MOS terminals d g s b, resistors t1 t2 b (b is the guard ring), MIM top bot.
 # DEVICE.* is every terminal of a dummy.
@@ -132,9 +134,9 @@ set conveyors {
 # DRAWING RULES
 
 # 5 nm grid; wires are metal1 across channels and metal2 along them
-set pitch 0.6
-set edge 1.0
-set gap 1.0
+set pitch 0.5
+set edge 0.8
+set gap 0.8
 set wire 0.2
 set track_width 0.3
 
@@ -521,6 +523,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
     set y [expr {$edge + 0.6}]
     set channel_y [dict create]
     set row_y {}
+    set row_heights {}
     for {set channel 0} {$channel <= $row_count} {incr channel} {
         set lower 0; set upper 0; set shared 0
         foreach band {lower upper shared} {
@@ -543,16 +546,30 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
             foreach item [lindex $placed_rows $channel] {
                 set height [expr {max($height, [dict get $item height])}]
             }
+            lappend row_heights $height
             set y [expr {$y + $height}]
         }
     }
     set top $y
 
+    # an item whose wires all rise sits at the top of its row
+    set lifted {}
+    foreach row $placed_rows ry $row_y height $row_heights {
+        set placed {}
+        foreach item $row {
+            set directions [lsort -unique [lmap term [dict get $item terms] {lindex $term 4}]]
+            set lift [expr {$directions eq "up" ? $height - [dict get $item height] : 0}]
+            dict set item y [expr {$ry + $lift}]
+            lappend placed $item
+        }
+        lappend lifted $placed
+    }
+    set placed_rows $lifted
+
     # vertical wires, checked for clearance before anything is drawn
     set verticals {}
     set row_index 0
     foreach row $placed_rows {
-        set ry [lindex $row_y $row_index]
         foreach item $row {
             foreach term [dict get $item terms] {
                 lassign $term net x y kind direction
@@ -561,7 +578,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
                 set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
                 set track_y [expr {[dict get $channel_y [list $channel $band]] \
                                    + [dict get $track_of [list $channel $band $net]] * $pitch}]
-                lappend verticals [list $net [expr {[dict get $item x] + $x}] [expr {$ry + $y}] \
+                lappend verticals [list $net [expr {[dict get $item x] + $x}] [expr {[dict get $item y] + $y}] \
                                        $track_y $kind $direction]
             }
         }
@@ -579,31 +596,26 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
     }
 
     # items
-    set row_index 0
     foreach row $placed_rows {
-        set ry [lindex $row_y $row_index]
         foreach item $row {
-            {*}[dict get $item draw] [dict get $item x] $ry
+            {*}[dict get $item draw] [dict get $item x] [dict get $item y]
             if {[dict exists $item draw_extra]} {
                 foreach command [dict get $item draw_extra] {
-                    {*}$command [dict get $item x] $ry
+                    {*}$command [dict get $item x] [dict get $item y]
                 }
             }
         }
-        incr row_index
     }
     if {[llength $nwell_rows]} {
-        set low [lindex $row_y [lindex $nwell_rows 0]]
-        set last [lindex $nwell_rows end]
-        set high [lindex $row_y $last]
-        foreach item [lindex $placed_rows $last] {
-            set high [expr {max($high, [lindex $row_y $last] + [dict get $item height])}]
-        }
-        set nwell_x0 [dict get [lindex [lindex $placed_rows [lindex $nwell_rows 0]] 0] x]
-        set nwell_x1 0
+        set first_row [lindex $nwell_rows 0]
+        set last_row [lindex $nwell_rows end]
+        set low [lindex $row_y $first_row]
+        set high [expr {[lindex $row_y $last_row] + [lindex $row_heights $last_row]}]
+        set nwell_x0 1e9
+        set nwell_x1 -1e9
         foreach r $nwell_rows {
-            set first [lindex [lindex $placed_rows $r] 0]
-            set final [lindex [lindex $placed_rows $r] end]
+            set first [lindex $placed_rows $r 0]
+            set final [lindex $placed_rows $r end]
             set nwell_x0 [expr {min($nwell_x0, [dict get $first x])}]
             set nwell_x1 [expr {max($nwell_x1, [dict get $final x] + [dict get $final width])}]
         }
@@ -668,72 +680,92 @@ proc base_name {name} {
     return $base
 }
 
-proc conveyor_item {name device parameters terminal_nets} {
-    switch -glob $device {
-        nfet* - pfet* {
-            set item [generated_item $name $device $parameters]
-            dict for {terminal points} [mos_points $item] {
-                foreach point $points {
-                    lassign $point x y kind
-                    add_term item [dict get $terminal_nets $terminal] $x $y $kind up
-                }
+# Pins and nets of one device of the table, or of a part of one (NAME_N)
+proc pins_of {name} {
+    global conveyor_nets
+    set pins [dict create]
+    dict for {net terminals} $conveyor_nets {
+        foreach terminal $terminals {
+            lassign [split $terminal .] device pin
+            if {$device ne $name && $device ne [base_name $name]} continue
+            if {$pin eq "*"} {
+                foreach p {d g s b t1 t2 top bot} {dict set pins $p $net}
+            } else {
+                dict set pins $pin $net
             }
         }
-        res_* {
-            set segments [dict get $parameters segments]
-            set length [expr {[dict get $parameters l] / double($segments)}]
-            set item [generated_item $name $device [list l $length nx $segments]]
-            set heads [resistor_heads $item]
-            # units in series, linked alternately at their top and bottom heads
-            set side 0
-            for {set unit 0} {$unit < $segments} {incr unit} {
-                set entry [expr {$unit == 0 ? [dict get $terminal_nets t1] : "${name}_$unit"}]
-                set exit [expr {$unit == $segments - 1 ? [dict get $terminal_nets t2] : "${name}_[expr {$unit + 1}]"}]
-                lassign [lindex $heads $unit] top bottom
-                set entry_point [expr {$side ? $bottom : $top}]
-                set exit_point [expr {$side ? $top : $bottom}]
-                add_term item $entry {*}$entry_point m1 [expr {$side ? "down" : "up"}]
-                add_term item $exit {*}$exit_point m1 [expr {$side ? "up" : "down"}]
-                set side [expr {!$side}]
-            }
-            add_term item [dict get $terminal_nets b] {*}[ring_corner $item top] ring up
-        }
-        cap_mim* {
-            set item [mim_item $name $parameters [dict get $terminal_nets top] [dict get $terminal_nets bot]]
+    }
+    return $pins
+}
+
+proc mos_item {name device parameters} {
+    set item [generated_item $name $device $parameters]
+    set pins [pins_of $name]
+    dict for {terminal points} [mos_points $item] {
+        foreach point $points {
+            lassign $point x y kind
+            add_term item [dict get $pins $terminal] $x $y $kind up
         }
     }
     return $item
 }
 
+# One row of resistor units. Each unit belongs to the resistor named in
+# units; a resistor's units are joined in series from the left, alternately
+# at their top and bottom heads, and a dummy's heads go to its rail.
+proc resistor_array_item {name device parameters} {
+    if {[dict exists $parameters units]} {
+        set units [dict get $parameters units]
+        set length [dict get $parameters l]
+    } else {
+        set segments [expr {[dict exists $parameters segments] ? [dict get $parameters segments] : 1}]
+        set units [lrepeat $segments $name]
+        set length [expr {[dict get $parameters l] / double($segments)}]
+    }
+    set item [generated_item $name $device [list l $length nx [llength $units]]]
+    set heads [resistor_heads $item]
+    set side [dict create]
+    set count [dict create]
+    foreach owner $units heads_of_unit $heads {
+        set pins [pins_of $owner]
+        lassign $heads_of_unit top bottom
+        set total [llength [lsearch -all -exact $units $owner]]
+        if {[dict get $pins t1] eq [dict get $pins t2]} {
+            add_term item [dict get $pins t1] {*}$top m1 up
+            add_term item [dict get $pins t1] {*}$bottom m1 down
+            continue
+        }
+        dict incr count $owner
+        set index [dict get $count $owner]
+        set entry [expr {$index == 1 ? [dict get $pins t1] : "${owner}_[expr {$index - 1}]"}]
+        set exit [expr {$index == $total ? [dict get $pins t2] : "${owner}_$index"}]
+        set on_top [expr {![dict exists $side $owner] || [dict get $side $owner]}]
+        add_term item $entry {*}[expr {$on_top ? $top : $bottom}] m1 [expr {$on_top ? "up" : "down"}]
+        add_term item $exit {*}[expr {$on_top ? $bottom : $top}] m1 [expr {$on_top ? "down" : "up"}]
+        dict set side $owner [expr {!$on_top}]
+    }
+    set body [pins_of $name]
+    if {![dict exists $body b]} {set body [pins_of [lindex $units 0]]}
+    add_term item [dict get $body b] {*}[ring_corner $item top] ring up
+    return $item
+}
+
 proc draw_conveyor {} {
-    global conveyor_devices conveyor_nets conveyor_ports conveyor_nwell_rows edge
+    global conveyor_devices conveyor_ports conveyor_nwell_rows edge
 
     load iccii
-    set terminal_net [dict create]
-    dict for {net terminals} $conveyor_nets {
-        foreach terminal $terminals {
-            lassign [split $terminal .] device pin
-            dict lappend terminal_net $device [list $pin $net]
-        }
-    }
     set rows {}
     foreach entry [lsort -integer -index 2 $conveyor_devices] {
         lassign $entry name row column device parameters
         while {[llength $rows] <= $row} {lappend rows {}}
-        set nets [dict create]
-        foreach key [list $name [base_name $name]] {
-            if {[dict exists $terminal_net $key]} {
-                foreach pair [dict get $terminal_net $key] {
-                    lassign $pair pin net
-                    if {$pin eq "*"} {
-                        foreach p {d g s b t1 t2 top bot} {dict set nets $p $net}
-                    } else {
-                        dict set nets $pin $net
-                    }
-                }
+        switch -glob $device {
+            nfet* - pfet* {set item [mos_item $name $device $parameters]}
+            res_* {set item [resistor_array_item $name $device $parameters]}
+            cap_mim* {
+                set pins [pins_of $name]
+                set item [mim_item $name $parameters [dict get $pins top] [dict get $pins bot]]
             }
         }
-        set item [conveyor_item $name $device $parameters $nets]
         lset rows $row [concat [lindex $rows $row] [list $item]]
     }
 
