@@ -180,21 +180,19 @@ proc via4 {x y} {
 
 # Stacking mcon under via1 is avoided: the via sits 0.4 um off the tap
 proc tap_via {x y direction} {
-    set offset [expr {$direction eq "up" ? 0.4 : -0.4}]
-    set via_y [expr {$y + $offset}]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16 * ($offset > 0 ? 1 : -1)}] \
-        [expr {$x + 0.16}] [expr {$via_y + 0.16 * ($offset > 0 ? 1 : -1)}]
+    set via_y [expr {$direction eq "up" ? $y + 0.4 : $y - 0.4}]
+    rect metal1 [expr {$x - 0.16}] [expr {min($y, $via_y) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $via_y) + 0.16}]
     square viali $x $y 0.085
     via1 $x $via_y
     return $via_y
 }
 
+# A 0.41 um tap with a 0.17 um contact strip down its middle (licon.5, li.5)
 proc tap_ring {x0 y0 x1 y1 diffusion contact} {
     foreach {ax ay bx by} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        rect $diffusion [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
-        rect locali [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
-    }
-    foreach {ax ay bx by} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        foreach layer [list $diffusion locali] {
+            rect $layer [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+        }
         rect $contact [expr {$ax - 0.085}] [expr {$ay - 0.085}] [expr {$bx + 0.085}] [expr {$by + 0.085}]
     }
 }
@@ -300,10 +298,10 @@ proc generated_item {instance device parameters} {
     dict create instance $instance cell $cell geometry $geometry \
         width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] \
         origin [list [expr {-$x0}] [expr {-$y0}]] terms {} \
-        draw [list place_instance $instance [expr {-$x0}] [expr {-$y0}]]
+        draw [list place_instance $instance]
 }
 
-proc place_instance {instance origin_x origin_y x y} {
+proc place_instance {instance x y} {
     select cell $instance
     lassign [select bbox] bx0 by0 bx1 by1
     box values $bx0 $by0 $bx1 $by1
@@ -401,7 +399,8 @@ proc mim_exports {top_x bottom_x top_plate plate_top via_y x y} {
 # ---------------------------------------------------------------------------
 # ROWS AND CHANNELS
 
-# Items sit in rows, bottom row first, their bottoms aligned. Each terminal
+# Items sit in rows, bottom row first; an item whose wires all rise sits at
+# the top of its row, any other at the bottom. Each terminal
 # rises (or falls) on metal2 to a metal1 track in the channel above (below)
 # its row. A banded channel keeps the tracks of the row below under those of
 # the row above, so wires from the two rows never meet; a shared channel is
@@ -662,8 +661,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         rect metal2 [expr {$x - $wire / 2}] $a [expr {$x + $wire / 2}] $b
     }
 
-    return [dict create width [expr {$right + $edge}] height [expr {$top + $edge}] \
-                spine_of $spine_of row_y $row_y rows $placed_rows]
+    return [dict create width [expr {$right + $edge}] height [expr {$top + $edge}] spine_of $spine_of]
 }
 
 proc label_port {net x y layer} {
@@ -942,7 +940,7 @@ proc mim_array_item {} {
     set left_net [lindex $nets 0]
     set right_net [lindex $nets 1]
     set item [dict create width $width height $height terms {} \
-        draw [list draw_mim_array $units $margin $step_x $step_y $plane_width $plane_height \
+        draw [list draw_mim_array $units $row_count $margin $step_x $step_y $plane_width $plane_height \
                   [list $mx0 $my0 $tx0 $ty0 $tx1 $ty1] $left_net $right_net]]
     set export_y [expr {$plane_height + 2.6}]
     add_term item $left_net 0.8 $export_y m2 up
@@ -953,7 +951,7 @@ proc mim_array_item {} {
 
 # Bottom plates share one metal3 plane; the top plates of each capacitor are
 # joined by metal5 straps, two a row, to a metal5 riser at each side.
-proc draw_mim_array {units margin step_x step_y plane_width plane_height plate left_net right_net x y} {
+proc draw_mim_array {units row_count margin step_x step_y plane_width plane_height plate left_net right_net x y} {
     lassign $plate mx0 my0 tx0 ty0 tx1 ty1
     set plane_x0 [expr {$x + $margin}]
     set plane_y0 $y
@@ -961,9 +959,9 @@ proc draw_mim_array {units margin step_x step_y plane_width plane_height plate l
     foreach unit $units {
         lassign $unit r c item net
         set unit_x [expr {$plane_x0 + $c * $step_x}]
-        set unit_y [expr {$plane_y0 + ([llength [lsort -unique [lmap u $units {lindex $u 0}]]] - 1 - $r) * $step_y}]
+        set unit_y [expr {$plane_y0 + ($row_count - 1 - $r) * $step_y}]
         lassign [dict get $item origin] ox oy
-        place_instance [dict get $item instance] $ox $oy [expr {$unit_x}] [expr {$unit_y}]
+        place_instance [dict get $item instance] $unit_x $unit_y
         set plate_x [expr {$unit_x + $ox + ($tx0 + $tx1) / 2.0}]
         set plate_y [expr {$unit_y + $oy + ($ty0 + $ty1) / 2.0}]
         set strap_y [expr {$net eq $left_net ? $plate_y + 6.0 : $plate_y - 6.0}]
