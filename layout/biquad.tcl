@@ -36,11 +36,11 @@ set hold_switches {
 # Generator widths are per finger. A resistor is drawn as l / segments units
 # in series, or an array lists the resistor of each unit of length l.
 set conveyor_devices {
-    {Mt1a    0 0  nfet_01v8_lvt {w 4 l 4}}
-    {Mt1b    0 1  nfet_01v8_lvt {w 4 l 4}}
-    {Mt2b    0 2  nfet_01v8_lvt {w 4 l 4}}
-    {Mt2a    0 3  nfet_01v8_lvt {w 4 l 4}}
-    {Mbn2    0 4  nfet_01v8_lvt {w 0.5 l 4}}
+    {Mbn2    0 0  nfet_01v8_lvt {w 0.5 l 4}}
+    {Mt1a    0 1  nfet_01v8_lvt {w 4 l 4}}
+    {Mt1b    0 2  nfet_01v8_lvt {w 4 l 4}}
+    {Mt2b    0 3  nfet_01v8_lvt {w 4 l 4}}
+    {Mt2a    0 4  nfet_01v8_lvt {w 4 l 4}}
     {Mbp1    0 5  nfet_01v8_lvt {w 2 l 2}}
 
     {M1a_1   1 0  nfet_01v8_lvt {w 5 l 2}}
@@ -52,12 +52,12 @@ set conveyor_devices {
     {M2b_2   1 6  nfet_01v8_lvt {w 5 l 2}}
     {M2a_2   1 7  nfet_01v8_lvt {w 5 l 2}}
 
-    {Dn1     2 0  nfet_01v8_lvt {w 3 l 2}}
+    {Mdn1    2 0  nfet_01v8_lvt {w 3 l 2}}
     {Mnx_1   2 1  nfet_01v8_lvt {w 3 l 2}}
     {Mnz_1   2 2  nfet_01v8_lvt {w 3 l 2}}
     {Mnz_2   2 3  nfet_01v8_lvt {w 3 l 2}}
     {Mnx_2   2 4  nfet_01v8_lvt {w 3 l 2}}
-    {Dn2     2 5  nfet_01v8_lvt {w 3 l 2}}
+    {Mdn2    2 5  nfet_01v8_lvt {w 3 l 2}}
     {Mnxc    2 6  nfet_01v8_lvt {w 6 l 1}}
     {Mnzc    2 7  nfet_01v8_lvt {w 6 l 1}}
 
@@ -66,12 +66,12 @@ set conveyor_devices {
     {Rz      3 1  res_high_po_0p35 {l 100 segments 8}}
     {Cc      3 2  cap_mim_m3_1 {w 10 l 10}}
 
-    {Dp1     4 0  pfet_01v8_lvt {w 6 l 1}}
+    {Mdp1    4 0  pfet_01v8_lvt {w 6 l 1}}
     {Mpx_1   4 1  pfet_01v8_lvt {w 6 l 1}}
     {Mpz_1   4 2  pfet_01v8_lvt {w 6 l 1}}
     {Mpz_2   4 3  pfet_01v8_lvt {w 6 l 1}}
     {Mpx_2   4 4  pfet_01v8_lvt {w 6 l 1}}
-    {Dp2     4 5  pfet_01v8_lvt {w 6 l 1}}
+    {Mdp2    4 5  pfet_01v8_lvt {w 6 l 1}}
     {Mla_1   4 6  pfet_01v8_lvt {w 8 l 1}}
     {Mlb_1   4 7  pfet_01v8_lvt {w 8 l 1}}
     {Mlb_2   4 8  pfet_01v8_lvt {w 8 l 1}}
@@ -87,14 +87,18 @@ set conveyor_devices {
 }
 set conveyor_nwell_rows {4 5}
 
+# MOS rows wire to the channel above (up) or below (down), so that two rows
+# can face one channel
+set conveyor_facing {up down up up down up}
+
 # MOS terminals d g s b, resistors t1 t2 b (b is the guard ring), MIM top bot.
 # DEVICE.* is every terminal of a dummy.
 set conveyor_nets {
     vdd   {Mbn1.s Mbn1.b Mbp2.s Mbp2.b Mla.s Mla.b Mlb.s Mlb.b Mlac.b Mlbc.b
-           Mpx.s Mpx.b Mpz.s Mpz.b Mpxc.b Mpzc.b Moff.s Moff.b Dp1.* Dp2.*}
+           Mpx.s Mpx.b Mpz.s Mpz.b Mpxc.b Mpzc.b Moff.s Moff.b Mdp1.* Mdp2.*}
     vss   {Mbn2.s Mbn2.b Mbp1.s Mbp1.b M1a.b M1b.b M2a.b M2b.b
            Mt1a.s Mt1a.b Mt1b.s Mt1b.b Mt2a.s Mt2a.b Mt2b.s Mt2b.b
-           Mnx.s Mnx.b Mnz.s Mnz.b Mnxc.b Mnzc.b Rs1.b Rs2.b Rz.b Dn1.* Dn2.*}
+           Mnx.s Mnx.b Mnz.s Mnz.b Mnxc.b Mnzc.b Rs1.b Rs2.b Rz.b Mdn1.* Mdn2.*}
     vagnd {M1b.g M2b.g}
     en    {Moff.g}
     y     {M1a.g}
@@ -309,8 +313,9 @@ proc place_instance {instance x y} {
     select clear
 }
 
-# Terminal points of a MOS: diffusion strips alternate s and d from the left
-proc mos_points {item} {
+# Terminal points of a MOS on its top or bottom side: diffusion strips
+# alternate s and d from the left
+proc mos_points {item {side top}} {
     set geometry [dict get $item geometry]
     lassign [dict get $item origin] ox oy
     set points [dict create]
@@ -324,12 +329,11 @@ proc mos_points {item} {
     }
     foreach contact [layer_rects $geometry polycont] {
         lassign [center $contact] x y
-        if {$y > 0} {
+        if {($y > 0) == ($side eq "top")} {
             dict lappend points g [list [expr {$x + $ox}] [expr {$y + $oy}] gate]
         }
     }
-    lassign [dict get $geometry fixed] fx0 fy0 fx1 fy1
-    dict lappend points b [list [expr {$fx0 + $ox}] [expr {$fy1 + $oy}] ring]
+    dict lappend points b [concat [ring_corner $item $side] ring]
     return $points
 }
 
@@ -696,13 +700,13 @@ proc pins_of {name} {
     return $pins
 }
 
-proc mos_item {name device parameters} {
+proc mos_item {name device parameters facing} {
     set item [generated_item $name $device $parameters]
     set pins [pins_of $name]
-    dict for {terminal points} [mos_points $item] {
+    dict for {terminal points} [mos_points $item [expr {$facing eq "up" ? "top" : "bottom"}]] {
         foreach point $points {
             lassign $point x y kind
-            add_term item [dict get $pins $terminal] $x $y $kind up
+            add_term item [dict get $pins $terminal] $x $y $kind $facing
         }
     }
     return $item
@@ -749,7 +753,7 @@ proc resistor_array_item {name device parameters} {
 }
 
 proc draw_conveyor {} {
-    global conveyor_devices conveyor_ports conveyor_nwell_rows edge
+    global conveyor_devices conveyor_ports conveyor_nwell_rows conveyor_facing edge
 
     load iccii
     set rows {}
@@ -757,7 +761,7 @@ proc draw_conveyor {} {
         lassign $entry name row column device parameters
         while {[llength $rows] <= $row} {lappend rows {}}
         switch -glob $device {
-            nfet* - pfet* {set item [mos_item $name $device $parameters]}
+            nfet* - pfet* {set item [mos_item $name $device $parameters [lindex $conveyor_facing $row]]}
             res_* {set item [resistor_array_item $name $device $parameters]}
             cap_mim* {
                 set pins [pins_of $name]

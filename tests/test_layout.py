@@ -1,0 +1,71 @@
+import importlib.util
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = (ROOT / "layout" / "biquad.tcl").read_text()
+
+
+def tcl_block(name):
+    """Body of `set NAME { ... }` in the layout script, braces balanced."""
+    start = SCRIPT.index(f"set {name} {{") + len(f"set {name} {{")
+    depth = 1
+    for index in range(start, len(SCRIPT)):
+        depth += {"{": 1, "}": -1}.get(SCRIPT[index], 0)
+        if depth == 0:
+            return SCRIPT[start:index]
+    raise ValueError(name)
+
+
+def tcl_entries(body):
+    """Top-level {...} entries of a Tcl list, each as its text."""
+    entries, depth, start = [], 0, None
+    for index, char in enumerate(body):
+        if char == "{":
+            if depth == 0:
+                start = index + 1
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                entries.append(body[start:index])
+    return entries
+
+
+def schematic_devices(path):
+    """Instance names without the leading X."""
+    return {line.split()[0][1:] for line in path.read_text().splitlines() if line.startswith("X")}
+
+
+def test_strings_match_the_biquad_generator():
+    spec = importlib.util.spec_from_file_location("gen_biquad", ROOT / "cells" / "gen_biquad.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    drawn = [tuple(entry.split()) for entry in tcl_entries(tcl_block("strings"))]
+    wanted = [(name.upper(), top, str(units)) for name, top, units, _ in generator.STRINGS]
+    assert drawn == wanted
+
+
+def test_conveyor_table_draws_every_schematic_device():
+    drawn = set()
+    for entry in tcl_entries(tcl_block("conveyor_devices")):
+        units = re.search(r"units \{([^}]*)\}", entry)
+        if units:
+            drawn.update(units.group(1).split())
+        else:
+            drawn.add(re.sub(r"_[0-9]+$", "", entry.split()[0]))
+    assert drawn == schematic_devices(ROOT / "cells" / "iccii.spice")
+
+
+@pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
+def test_layout_fault_still_applies(tmp_path):
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "biquad.tcl", tmp_path / "layout" / "biquad.tcl")
+    patch = ROOT / "tests" / "faults" / "r4_unit_in_r1.patch"
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -106,6 +106,23 @@ A single bench at one corner, while designing:
 
     signoff sim signoff/hurdl.toml biquad_ac --corner tt_1v80_27c
 
+## Layout
+
+The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's own
+devices through Magic's device generators and paints every wire and via. The conveyor
+is drawn once from a table of its devices and a table of its nets, and placed three
+times; the resistor strings are one interdigitated array, the capacitors a 4 x 4
+common-centroid MIM array. The script stops on any warning from a generator.
+
+    make layout                          # build/layout/biquad.gds and iccii.gds
+    signoff run signoff/biquad.toml      # DRC, LVS, extraction and f0 on the drawn biquad
+    make layout-picture                  # doc/biquad_layout.png, committed
+
+`signoff extract signoff/biquad.toml biquad` matches the layout in seconds while
+drawing.
+
+![Biquad layout](doc/biquad_layout.png)
+
 ## Files
 
 - `cells/`: the analog blocks, one subcircuit a file, with estimated wire loads at the
@@ -114,6 +131,9 @@ A single bench at one corner, while designing:
 - `benches/`: plain ngspice decks, one a figure group, and `measure.py`, which turns the
   tables they write into figures.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
-- `tests/`: unit tests of `measure.py`, their cases, and the planted fault.
+- `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
+  GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
+- `tests/`: unit tests of `measure.py` and of the layout's tables, their cases, and the
+  planted faults.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
