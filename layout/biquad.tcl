@@ -746,8 +746,13 @@ proc resistor_array_item {name device parameters} {
         add_term item $exit {*}[expr {$on_top ? $bottom : $top}] m1 [expr {$on_top ? "down" : "up"}]
         dict set side $owner [expr {!$on_top}]
     }
+    # the guard ring is the substrate: never take it from a dummy tied to vdd
     set body [pins_of $name]
-    if {![dict exists $body b]} {set body [pins_of [lindex $units 0]]}
+    foreach owner $units {
+        if {[dict exists $body b]} break
+        set pins [pins_of $owner]
+        if {[dict get $pins t1] ne [dict get $pins t2]} {set body $pins}
+    }
     add_term item [dict get $body b] {*}[ring_corner $item top] ring up
     return $item
 }
