@@ -66,3 +66,46 @@ Slicer switch with no model
 Slicer hysteresis lost in .dc
    A .dc sweep of the slicer jumped between states and showed no hysteresis. Fix: every
    trip point comes from a slow transient ramp.
+
+Layout
+------
+
+Each failure met while drawing the biquad with ``layout/biquad.tcl``, with its cause and
+fix. Figures are from ``signoff run signoff/biquad.toml``.
+
+Generated cell placed on its own copy
+   Magic refused a second generated device with the same parameters at the same spot
+   ("Can't place a cell on an exact copy of itself"). Fix: each device is generated at
+   a spot of its own, away from the drawing, and then moved into place.
+
+Stale device views
+   A generator whose parameters hash to a cell name already on disk reads that view
+   instead of drawing one. Fix: the script works in ``build/layout/generated``, emptied
+   at every run.
+
+Ideal wire loads in the schematics
+   LVS refuses the ``Cw_`` capacitors of the schematics' wire-load sections, which
+   cannot be drawn. Fix: the drawn biquad has none; the conveyor's are still in
+   ``cells/iccii.spice``.
+
+Conveyor resistors read as poly
+   Judged alone, the conveyor's res_high_po_0p35 resistors extracted as
+   res_generic_po: a second ``gds write`` in one Magic session left out the RPM marker
+   of every cell already written. Fix: one ``gds write`` of the biquad, and
+   ``layout/cell_gds.py`` cuts the conveyor's GDS out of it.
+
+MIM landing too close to its plate
+   The metal3 landing of the conveyor's Miller capacitor top plate sat 0.8 um above the
+   plate and broke capm.11 (1.34 um to the capacitor) and capm.2b_a (1.2 um to the
+   bottom plate). Fix: 1.8 um.
+
+Undrawn cells in the analog configuration
+   With bias and slicer listed as cells without layout, the f0 row was judged on the
+   schematic only. Fix: their schematics come in through ``spice.include``.
+
+f0 lower on the extracted biquad
+   The extracted biquad reads f0 of 180, 222 and 277 kHz at ss, tt and ff against 192,
+   238 and 301 kHz on the schematic without wire loads. Magic extracts about 54 fF
+   between the plates of each MIM unit outside the device, 435 fF on each of na and
+   nb, and the wiring adds about 250 fF more, so C1 and C2 each grow by about 7%.
+   Open: the strings are not retuned, which leaves 3% of margin at ss.
