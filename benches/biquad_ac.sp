@@ -5,8 +5,13 @@ Vdd vdd 0 {vdd}
 Vidd vdd vdd_macro 0
 Vag vagnd 0 {vagnd}
 Vbench vbench 0 {vdd}
-Ven en 0 {vdd}
 Vhold hold 0 0
+
+* CONTROL DRIVER
+* The kit buffer runs from the bench's supply, as the chip's logic would. The DC
+* value of its source sets the operating point of the small-signal analysis.
+Ven en_source 0 dc {vdd} pwl(0 0 0.1u 0 0.103u {vdd})
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * ENVELOPE DETECTOR SOURCE
 Iin vagnd iin dc 1u ac 1

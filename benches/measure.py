@@ -258,8 +258,15 @@ def bench_wakeup(folder):
     print(f"settle_margin_us = {1e6 * (raised - settled):.4g}")
 
 
+def largest_average(times, values, marker, levels):
+    """Largest time average over the windows that the marker sets at each of levels."""
+    if not levels:
+        raise MeasureError("no window to average")
+    return max(average(times, values, *marked_span(times, marker, level)) for level in levels)
+
+
 def marked_span(times, marker, level):
-    """First and last time at which the bench's marker sits at level (1, 2, ...), in one run."""
+    """First and last time at which the bench's marker sits at level (1, 2, -1, ...), in one run."""
     inside = [index for index, value in enumerate(marker) if abs(value - level) < 0.25]
     if not inside:
         raise MeasureError(f"marker never at {level}")
@@ -274,11 +281,16 @@ def bench_supply(folder):
     vdd_current = column(table, "idd")
     vagnd_current = column(table, "iagnd")
     marker = column(table, "window")
-    active = marked_span(times, marker, 1)
+
+    # Marker 1 is enabled with iin at zero, -1 enabled with iin at 2 uA, 2 power-down.
+    idd_active = largest_average(times, vdd_current, marker, (1, -1))
     off = marked_span(times, marker, 2)
-    idd_active = average(times, vdd_current, *active)
     idd_pd = powerdown_current(times, vdd_current, vagnd_current, *off)
     print(f"idd_active_ua = {1e6 * idd_active:.4g}")
+    zero_input = average(times, vdd_current, *marked_span(times, marker, 1))
+    full_scale = average(times, vdd_current, *marked_span(times, marker, -1))
+    print(f"idd_active_zero_ua = {1e6 * zero_input:.4g}")
+    print(f"idd_active_full_scale_ua = {1e6 * full_scale:.4g}")
     print(f"idd_pd_ua = {1e6 * idd_pd:.4g}")
     print(f"idd_pd_vdd_ua = {1e6 * average(times, vdd_current, *off):.4g}")
     print(f"idd_pd_vagnd_ua = {1e6 * average(times, vagnd_current, *off):.4g}")

@@ -4,8 +4,12 @@ HURDL input-referred offset of the whole channel from rising and falling trip po
 Vdd vdd 0 {vdd}
 Vag vagnd 0 {vagnd}
 Vbench vbench 0 {vdd}
-Ven en 0 {vdd}
 Vhold hold 0 0
+
+* CONTROL DRIVER
+* The kit buffer runs from the bench's supply, as the chip's logic would.
+Ven en_source 0 PWL(0 0 1u 0 1.003u {vdd})
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * ENVELOPE DETECTOR SOURCE
 * -1.5 to 3.5 uA and back, slow against the filter so its delay cancels in the midpoint.

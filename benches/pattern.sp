@@ -9,9 +9,15 @@ Vag vagnd 0 {vagnd}
 Vbench vbench 0 {vdd}
 
 * CLOCK, RESET AND ENABLE
-Vclk clk 0 PULSE(0 {vdd} 100n 3n 3n 247n 500n)
-Vrst rst_n 0 PWL(0 0 0.5u 0 0.503u {vdd})
-Ven en 0 PWL(0 0 1u 0 1.003u {vdd})
+Vclk clk_source 0 PULSE(0 {vdd} 100n 3n 3n 247n 500n)
+Vrst rst_n_source 0 PWL(0 0 0.5u 0 0.503u {vdd})
+Ven en_source 0 PWL(0 0 1u 0 1.003u {vdd})
+
+* CONTROL DRIVERS
+* Kit buffers on the bench's supply, as the chip's logic would drive the macro.
+Xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+Xrst_driver rst_n_source 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * PATTERN FRAME
 * Rises where the first bit starts, 12 us after enable, once data-valid is up.

@@ -17,7 +17,10 @@ XMbp_off vbp en vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * STIMULUS
 * power-down to 10 us, a step of the sink at 40 us, then a ramp up and down through the threshold
-Ven en 0 dc {vdd} pwl(0 0 10u 0 10.002u {vdd})
+* The kit buffer runs from the bench's supply, ahead of Vidd. The DC value of its
+* source sets the operating point of the small-signal analyses.
+Ven en_source 0 dc {vdd} pwl(0 0 10u 0 10.002u {vdd})
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 Venb enb_bench 0 dc 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 Ithr thr_sup ithr 1u
 * The sink follows sink_ua in uA; its DC value puts the operating point at the threshold.

@@ -1,4 +1,4 @@
-HURDL supply current, enabled and settled, and in power-down with the clock running
+HURDL supply current, enabled and settled at zero and full-scale input, and in power-down
 
 .include ../cells/hurdl_afe.spice
 .include ../cells/sequencer_io.spice
@@ -13,16 +13,27 @@ Viagnd vagnd vagnd_macro 0
 Vbench vbench 0 {vdd}
 
 * CLOCK, RESET AND ENABLE
-Vclk clk 0 PULSE(0 {vdd} 100n 3n 3n 247n 500n)
-Vrst rst_n 0 PWL(0 0 0.5u 0 0.503u {vdd})
-Ven en 0 PWL(0 0 1u 0 1.003u {vdd} 26u {vdd} 26.003u 0)
+Vclk clk_source 0 PULSE(0 {vdd} 100n 3n 3n 247n 500n)
+Vrst rst_n_source 0 PWL(0 0 0.5u 0 0.503u {vdd})
+Ven en_source 0 PWL(0 0 1u 0 1.003u {vdd} 46u {vdd} 46.003u 0)
+
+* CONTROL DRIVERS
+* Kit buffers on the bench's supply, as the chip's logic would drive the macro. Their
+* current stays out of Vidd, since the chip would not feed them from the macro's pin.
+Xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+Xrst_driver rst_n_source 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * MEASUREMENT WINDOWS
-* 1 while enabled and settled, 2 in power-down
-Vwindow window 0 PWL(0 0 15u 0 15.001u 1 25u 1 25.001u 0 32u 0 32.001u 2 40u 2 40.001u 0)
+* 1 enabled and settled with iin at zero, -1 the same at 2 uA, 2 in power-down. The
+* full-scale window sits below zero because the solver places points inside the
+* marker's edges, and an edge from 0 to 3 would pass through the other levels.
+Vwindow window 0 PWL(0 0 15u 0 15.001u 1 25u 1 25.001u 0 35u 0 35.001u -1 45u -1 45.001u 0
++ 52u 0 52.001u 2 60u 2 60.001u 0)
 
-* ENVELOPE DETECTOR SOURCE, AT ZERO
-Iin vagnd iin dc 0
+* ENVELOPE DETECTOR SOURCE
+* Full scale from 25 to 45 us, then back to zero before power-down.
+Iin vagnd iin PWL(0 0 25u 0 25.2u 2u 45u 2u 45.2u 0)
 Rsrc iin vagnd 1meg
 Csrc iin vagnd 2p
 
@@ -38,7 +49,7 @@ Cdvalid dvalid 0 20f
 .control
 set num_threads=1
 save window Vidd#branch Viagnd#branch
-tran 5n 41u 0 20n
+tran 5n 61u 0 20n
 let idd = i(Vidd)
 let iagnd = i(Viagnd)
 let window = v(window)

@@ -10,9 +10,15 @@ Vbench vbench 0 {vdd}
 
 * CLOCK, RESET AND ENABLE
 * The second wake comes 5 ns after a clock edge, the latest phase for the synchroniser.
-Vclk clk 0 PULSE(0 {vdd} 100n 3n 3n 247n 500n)
-Vrst rst_n 0 PWL(0 0 0.5u 0 0.503u {vdd})
-Ven en 0 PWL(0 0 1.205u 0 1.208u {vdd} 16u {vdd} 16.003u 0 24.105u 0 24.108u {vdd})
+Vclk clk_source 0 PULSE(0 {vdd} 100n 3n 3n 247n 500n)
+Vrst rst_n_source 0 PWL(0 0 0.5u 0 0.503u {vdd})
+Ven en_source 0 PWL(0 0 1.205u 0 1.208u {vdd} 16u {vdd} 16.003u 0 24.105u 0 24.108u {vdd})
+
+* CONTROL DRIVERS
+* Kit buffers on the bench's supply, as the chip's logic would drive the macro.
+Xclk_driver clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+Xrst_driver rst_n_source 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * ENVELOPE DETECTOR SOURCE, HELD AT 2 UA
 Iin vagnd iin dc 2u

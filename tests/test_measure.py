@@ -464,3 +464,39 @@ def test_startup_bench_takes_the_later_case(tmp_path, monkeypatch, capsys, start
         assert figures["start_us"] == pytest.approx(0.3 * math.log(20), abs=0.1)
     else:
         assert figures["start_us"] == pytest.approx(105.0, abs=0.1)
+
+
+# SUPPLY BENCH
+
+def three_windows(zero_input, full_scale):
+    """Enabled at zero input (marker 1), at full scale (-1), then power-down (2)."""
+    times = [0.0, 1.0, 1.001, 3.0, 3.001, 4.0, 4.001, 6.0, 6.001, 7.0, 7.001, 9.0, 9.001, 10.0]
+    marker = [0, 0, 1, 1, 0, 0, -1, -1, 0, 0, 2, 2, 0, 0]
+    current = {0: 50e-6, 1: zero_input, -1: full_scale, 2: 2e-9}
+    return times, marker, [current[level] for level in marker]
+
+
+@pytest.mark.parametrize("zero_input, full_scale", [(93e-6, 97e-6), (97e-6, 93e-6)])
+def test_active_current_is_the_larger_window_in_either_order(zero_input, full_scale):
+    times, marker, current = three_windows(zero_input, full_scale)
+    assert measure.largest_average(times, current, marker, (1, -1)) == pytest.approx(97e-6)
+
+
+def test_active_current_with_a_window_missing_fails():
+    times, marker, current = three_windows(93e-6, 97e-6)
+    marker = [0 if level == -1 else level for level in marker]
+    with pytest.raises(measure.MeasureError):
+        measure.largest_average(times, current, marker, (1, -1))
+
+
+def test_supply_bench_prints_the_larger_active_current(tmp_path, monkeypatch, capsys):
+    times, marker, current = three_windows(93e-6, 97e-6)
+    rows = [(time, idd, 0.0, level) for time, idd, level in zip(times, current, marker)]
+    write_table(tmp_path / "supply.txt", ["time", "idd", "iagnd", "window"], rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["supply"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["idd_active_ua"] == pytest.approx(97.0)
+    assert figures["idd_active_zero_ua"] == pytest.approx(93.0)
+    assert figures["idd_pd_ua"] == pytest.approx(0.002)
