@@ -4,8 +4,9 @@ CONFIG := signoff/hurdl.toml
 CORNERS := tt_1v80_27c ss_1v71_0c ff_1v89_70c
 
 include mk/rtl.mk
+include mk/crossings.mk
 
-.PHONY: all setup chain test unit blocks signoff pending clean
+.PHONY: all setup chain test unit blocks signoff pending clean crossings tian
 
 all: rtl
 

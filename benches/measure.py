@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Figures that the HURDL benches compute from the tables their decks write with wrdata."""
+import cmath
 import math
 import os
 import pathlib
@@ -96,6 +97,51 @@ def phase_margin(frequencies, magnitudes, phases_deg):
         raise MeasureError("loop gain never falls through unity")
     unity = points[-1]
     return unity, 180.0 + interpolate_log(frequencies, phases_deg, unity)
+
+
+def unwrapped_phase(values):
+    """Phases of complex values in degrees, continuous from the first one's principal value."""
+    phases = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            phase += 360.0 * round((phases[-1] - phase) / 360.0)
+        phases.append(phase)
+    return phases
+
+
+def within_one_turn(margin):
+    """A phase margin in degrees brought into (-180, 180]."""
+    return 180.0 - (180.0 - margin) % 360.0
+
+
+def tian_loop_gain(forward, returned, probe_current, injected=1.0):
+    """Loop gain at a break from Tian's two injections.
+
+    The probe's voltage source runs from the loop's input side (forward) to its output
+    side (returned), and its current source pushes injected into the output side. In the
+    voltage injection the two sides give T_v = -returned / forward; in the current
+    injection the source's branch current, probe_current, gives the current into the
+    input side as -probe_current and into the output side as injected + probe_current,
+    so T_i is their ratio. T = (T_v T_i - 1) / (T_v + T_i + 2)."""
+    if forward == 0 or probe_current == 0:
+        raise MeasureError("an injection left the loop's input side at rest")
+    voltage_gain = -returned / forward
+    current_gain = (injected + probe_current) / -probe_current
+    denominator = voltage_gain + current_gain + 2
+    if denominator == 0:
+        raise MeasureError("the two injections give no loop gain")
+    return (voltage_gain * current_gain - 1) / denominator
+
+
+def ratio_loop_gain(x, y):
+    """Loop gain T = H / (1 - H) of a conveyor, with H = -x / y about vagnd."""
+    if y == 0:
+        raise MeasureError("y is at rest")
+    closed = -x / y
+    if closed == 1:
+        raise MeasureError("closed-loop ratio of exactly one")
+    return closed / (1 - closed)
 
 
 def worst(values):
@@ -237,6 +283,32 @@ def bench_stability(folder):
                                         column(table, f"{loop}_phase"))
         print(f"pm_{loop}_deg = {margins[loop]:.4g}")
     print(f"pm_deg = {worst(margins)[1]:.4g}")
+
+
+def complex_column(table, name):
+    return [complex(real, imaginary) for real, imaginary in
+            zip(column(table, f"{name}_re"), column(table, f"{name}_im"))]
+
+
+def bench_tian(folder):
+    table = read_table(folder / "tian.txt")
+    frequencies = column(table, "frequency")
+    tian = [tian_loop_gain(forward, returned, probe) for forward, returned, probe in
+            zip(complex_column(table, "forward"), complex_column(table, "return"),
+                complex_column(table, "probe"))]
+    ratio = [ratio_loop_gain(x, y) for x, y in
+             zip(complex_column(table, "x"), complex_column(table, "y"))]
+    unity_tian, margin_tian = phase_margin(frequencies, [abs(t) for t in tian], unwrapped_phase(tian))
+    unity_ratio, margin_ratio = phase_margin(frequencies, [abs(t) for t in ratio], unwrapped_phase(ratio))
+
+    # At this break the filter's integrator loop adds a zero at DC, so the phase starts
+    # near +90 deg and not at 0. Both margins are therefore read within one turn of -1.
+    margin_tian, margin_ratio = within_one_turn(margin_tian), within_one_turn(margin_ratio)
+    print(f"unity_tian_mhz = {unity_tian / 1e6:.4g}")
+    print(f"unity_ratio_mhz = {unity_ratio / 1e6:.4g}")
+    print(f"pm_tian_deg = {margin_tian:.4g}")
+    print(f"pm_ratio_deg = {margin_ratio:.4g}")
+    print(f"pm_difference_deg = {margin_ratio - margin_tian:.4g}")
 
 
 def bench_wakeup(folder):
@@ -449,6 +521,7 @@ BENCHES = {
     "wakeup": bench_wakeup,
     "supply": bench_supply,
     "pattern": bench_pattern,
+    "tian": bench_tian,
 }
 
 

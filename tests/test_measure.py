@@ -500,3 +500,93 @@ def test_supply_bench_prints_the_larger_active_current(tmp_path, monkeypatch, ca
     assert figures["idd_active_ua"] == pytest.approx(97.0)
     assert figures["idd_active_zero_ua"] == pytest.approx(93.0)
     assert figures["idd_pd_ua"] == pytest.approx(0.002)
+
+
+# TIAN'S DOUBLE INJECTION
+
+# A driver of gain -A(s) behind an output resistance, feeding a load resistance back
+# to its own input, has the single-pole loop gain A Zl / (Zl + Zo).
+GAIN, POLE, OUTPUT_OHM, LOAD_OHM = 100.0, 1e6, 50e3, 100e3
+
+
+def driver_gain(frequency):
+    return GAIN / (1 + 1j * frequency / POLE)
+
+
+def known_loop_gain(frequency):
+    return driver_gain(frequency) * LOAD_OHM / (LOAD_OHM + OUTPUT_OHM)
+
+
+def injections(frequency):
+    """Input-side and output-side voltages for 1 V injected, and the probe's branch current
+    for 1 A injected into the output side."""
+    gain = driver_gain(frequency)
+    forward = 1 / (1 + gain + OUTPUT_OHM / LOAD_OHM)
+    returned = forward - 1
+    node = 1 / (1 / LOAD_OHM + (1 + gain) / OUTPUT_OHM)
+    return forward, returned, -node / LOAD_OHM
+
+
+@pytest.mark.parametrize("frequency", [1e3, 1e6, 50e6, 500e6])
+def test_tian_gives_the_known_loop_gain(frequency):
+    loop = measure.tian_loop_gain(*injections(frequency))
+    assert loop == pytest.approx(known_loop_gain(frequency), rel=1e-9)
+
+
+def test_tian_needs_a_moving_input_side():
+    with pytest.raises(measure.MeasureError):
+        measure.tian_loop_gain(0.0, -1.0, -1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tian_loop_gain(0.01, -0.99, 0.0)
+
+
+def test_ratio_loop_gain_inverts_the_closed_loop():
+    loop = 20 - 15j
+    closed = loop / (1 + loop)
+    assert measure.ratio_loop_gain(-closed, 1.0) == pytest.approx(loop)
+
+
+@pytest.mark.parametrize("margin, within", [(55.0, 55.0), (414.8, 54.8), (-20.0, -20.0), (-300.0, 60.0)])
+def test_margin_within_one_turn(margin, within):
+    assert measure.within_one_turn(margin) == pytest.approx(within)
+
+
+def test_unwrapped_phase_passes_minus_180():
+    values = [cmath.rect(1.0, math.radians(-170 - 5 * index)) for index in range(5)]
+    assert measure.unwrapped_phase(values) == pytest.approx([-170, -175, -180, -185, -190])
+
+
+def tian_table(path):
+    rows = []
+    for index in range(281):
+        frequency = 10 ** (3 + index / 40)
+        forward, returned, probe = injections(frequency)
+        loop = known_loop_gain(frequency)
+        x = -loop / (1 + loop)
+        rows.append((frequency, forward.real, forward.imag, returned.real, returned.imag,
+                     probe.real, probe.imag, x.real, x.imag, 1.0, 0.0))
+    names = ["frequency", "forward_re", "forward_im", "return_re", "return_im", "probe_re",
+             "probe_im", "x_re", "x_im", "y_re", "y_im"]
+    write_table(path, names, rows)
+
+
+def test_tian_bench_prints_both_margins(tmp_path, monkeypatch, capsys):
+    tian_table(tmp_path / "tian.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tian"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    low = GAIN * LOAD_OHM / (LOAD_OHM + OUTPUT_OHM)
+    unity = POLE * math.sqrt(low ** 2 - 1)
+    margin = 180 - math.degrees(math.atan(unity / POLE))
+    assert figures["unity_tian_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["pm_tian_deg"] == pytest.approx(margin, abs=0.1)
+    assert figures["pm_ratio_deg"] == pytest.approx(margin, abs=0.1)
+    assert abs(figures["pm_difference_deg"]) < 0.01
+
+
+def test_tian_bench_with_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "tian.txt").write_text((CASES / "table_garbled.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tian"]) == 1
+    assert "measure.py tian" in capsys.readouterr().err

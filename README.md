@@ -51,7 +51,9 @@ and Q are set by ratios of one res_high_po unit, and f0 is centred at 245 kHz.
 
 In ngspice the sequencer runs in Icarus through `d_cosim` (`cells/sequencer_io.spice`),
 and its outputs reach the analog blocks through kit standard cells simulated as
-transistors. The sequencer counts 16 clock cycles from the synchronised enable to
+transistors. The benches drive en, clk and rst_n through kit buffers as well, from
+sources with real edges and on the bench's own supply, so that no bench driver's
+current counts in the macro's supply current. The sequencer counts 16 clock cycles from the synchronised enable to
 dvalid and releases hold after 3.
 
 Note that data can pulse high for about 70 ns just after en rises, while the slicer's
@@ -106,14 +108,32 @@ A single bench at one corner, while designing:
 
     signoff sim signoff/hurdl.toml biquad_ac --corner tt_1v80_27c
 
+Run each block's shortest bench once at the four crossings that the specification's
+corners leave out, and print each row as met or missed at each crossing. The
+configuration, `crossings/hurdl_crossings.toml`, sits outside `signoff/` so that CI
+does not run it. The target fails if any bench cannot run or misses a row:
+
+    make crossings
+
+Check the stability bench's closed-loop ratio against Tian's double injection on
+conveyor 2 at ff 70 C, on the schematic. The target derives a copy of the conveyor
+with its x-pair gate brought out to a port, and of the biquad around it, from the
+current cells into `build/tian/`:
+
+    make tian
+
 ## Files
 
 - `cells/`: the analog blocks, one subcircuit a file, with estimated wire loads at the
   end of each under `WIRE LOADS`.
 - `rtl/`: the sequencer and its co-simulation shell; `mk/rtl.mk` builds the Icarus image.
-- `benches/`: plain ngspice decks, one a figure group, and `measure.py`, which turns the
-  tables they write into figures.
+- `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
+  tables they write into figures, and `probe_conveyor.py`, which writes the probe copy
+  for `make tian`.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
-- `tests/`: unit tests of `measure.py`, their cases, and the planted fault.
+- `crossings/`: configurations run once outside CI, for the crossings and for Tian's
+  check; `mk/crossings.mk` holds both targets.
+- `tests/`: unit tests of `measure.py` and of the probe copy, their cases, and the
+  planted fault.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
