@@ -68,18 +68,46 @@ pattern benches run the whole chain with the sequencer.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
 |---|---|---|---|---|
-| DC current gain | 0.97 to 1.03 | 1.000 | 0.991 | 1.008 |
-| Q | 0.636 to 0.778 | 0.697 | 0.706 | 0.685 |
-| f0 | 175 to 325 kHz | 245 kHz | 198 kHz | 308 kHz |
-| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -1.88 to 1.89 uA (missed) | | |
+| DC current gain | 0.97 to 1.03 | 0.995 | 0.986 | 1.004 |
+| Q | 0.636 to 0.778 | 0.718 | 0.728 | 0.706 |
+| f0 | 175 to 325 kHz | 238 kHz | 192 kHz | 300 kHz |
+| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -1.87 to 1.90 uA (missed) | | |
 | Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us |
-| dvalid after settling to 1% | 0 us min | 2.50 us | 1.75 us | 3.29 us |
-| Active supply current | 280 uA max | 93.1 uA | | |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.032 uA |
+| dvalid after settling to 1% | 0 us min | 2.35 us | 1.57 us | 3.17 us |
+| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 97.5 uA | | |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.036 uA |
 | Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 |
 | Least loop phase margin | 45 deg min | 63 deg | 69 deg | 56 deg |
-| Bias start-up | 2 us max | 0.57 us | 0.59 us | 0.56 us |
-| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 9.1 nA | 10.6 nA | 8.4 nA |
+| Bias start-up | 2 us max | 0.56 us | 0.59 us | 0.56 us |
+| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 9.3 nA | 11.0 nA | 8.5 nA |
+
+At tt the active supply current is 93.1 uA with iin at zero and 97.5 uA at 2 uA.
+
+### Crossings
+
+`make crossings` ran each block's shortest bench once at four crossings, on the
+schematic. Every bench ran and every row was met.
+
+| Row | Limit | ss, RC low, 1.71 V 0 C | ff, RC high, 1.89 V 70 C | ff, RC low, 1.71 V 70 C | ss, RC high, 1.71 V 70 C |
+|---|---|---|---|---|---|
+| DC current gain | 0.97 to 1.03 | 1.002 | 0.987 | 1.004 | 0.985 |
+| Q | 0.636 to 0.778 | 0.697 | 0.736 | 0.707 | 0.732 |
+| f0 | 175 to 325 kHz | 322 kHz | 179 kHz | 300 kHz | 185 kHz |
+| Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 | 0 |
+| Bias start-up | 2 us max | 0.49 us | 0.66 us | 0.56 us | 0.63 us |
+| Slicer loop phase margin | 45 deg min | 70 deg | 77 deg | 71 deg | 76 deg |
+| Sequencer, en to dvalid, first and second wake | 10 us max | 8.90, 8.55 us | 8.90, 8.55 us | 8.90, 8.55 us | 8.90, 8.55 us |
+| Conveyor voltage transfer error (no row) | | 3.3% | 1.8% | 2.4% | 1.3% |
+| Conveyor current transfer error (no row) | | 1.4% | 1.0% | 1.3% | 1.3% |
+
+f0 at slow transistors with low passives, 322 kHz, is within 1% of its limit.
+
+### Stability method
+
+`make tian` compared the stability bench's closed-loop ratio with Tian's double
+injection on conveyor 2 at ff 1.89 V 70 C, on the schematic: 55.97 deg from the ratio
+against 54.84 deg from Tian's method (unity gain at 4.52 and 4.53 MHz), so the ratio
+reads 1.1 deg high.
 
 Every row of the specification that is not met, or whose part is not built yet, stands
 in `signoff/pending` with its figure and reason. The offset row is missed by a wide
