@@ -107,3 +107,77 @@ Second review
      - ``supply`` holds iin at zero, and the vagnd current is added only where vagnd
        delivers it, point by point, before averaging.
      - powerdown_current row; ``tests/test_measure.py`` (the 2 uA against -1.87 uA case)
+
+Third review
+------------
+
+After the first whole chain landed, the revised plan was read against the landed cells,
+benches and figures, hunting faults that the redesign for matching, the layout and the
+model bring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, 1.71 V, 0 C with 2 uA in, conveyor 1 drives about 2.6 uA out of X1 at
+       1.10 V. A degenerated PMOS copy sized for 0.2 V at rest then drops 0.37 to 0.41 V,
+       leaves its cascode in triode and opens X1's loop on every '1'.
+     - serious
+     - Each source resistor's drop is budgeted at the stage's peak current.
+     - headroom case of ``iccii_dc`` at ss_1v71_0c (2.7 uA out of X at vagnd + 0.2 V,
+       V_DS - V_DSAT of each copy and cascode); wakeup and pattern rows at ss
+   * - Degeneration cuts the output stage's transconductance, and the pole of X2 with
+       R1' and 2.1 pF falls under the loop's unity-gain frequency: about 25 deg at
+       ff 70 C.
+     - serious
+     - The pole is kept at least twice the unity-gain frequency at ff 70 C by the stage
+       current, the Miller capacitor and the zero resistor; R3 absorbs the larger lag.
+     - stability row at every corner; ``make tian`` once at ff_1v89_70c
+   * - The offset budget left out the pairs' PMOS load mirror, whose 3 to 5% error
+       reaches X as 15 to 28 mV, 0.25 to 0.4 uA sigma over R4.
+     - serious
+     - The load mirror is sized and degenerated like the copies.
+     - ``iccii_dc`` with 30 samples, which prints the spread of v_os and e_os apart;
+       offset row
+   * - The model took C from the extracted netlist, but the MIM corner (about 11%)
+       lives in the kit's models, so its f0 would read 11% off at ss and ff.
+     - serious
+     - R and C from one-unit runs at the corner plus the extracted parasitics, f0 at
+       the model's own -90 deg crossing, each conveyor's lag under its own load.
+     - model_f0 row at every corner (the model is not built yet; listed in
+       ``signoff/pending``)
+   * - The planned 35.2 um MIM unit is over the generator's 30 um limit, which only
+       warns in batch and clamps: each capacitor would come out near 7.3 pF.
+     - serious
+     - 24.8 x 24.8 um units (1.25 pF), eight a capacitor in a 4 x 4 common-centroid
+       array, the same units in the schematic; the layout script stops on any generator
+       warning.
+     - LVS of the biquad in ``signoff/biquad.toml`` and its f0 row
+   * - No probe can break the X wire in the extracted biquad.
+     - minor
+     - The in-place row keeps the closed-loop ratio, exact for identical pairs, and is
+       checked once against Tian's double injection on a schematic conveyor.
+     - ``make tian`` at ff_1v89_70c, recorded in ``doc/crossings.rst``
+   * - One unit of R3's ten moved Q by 10% against a 10% window.
+     - minor
+     - A 2.17 kohm unit (res_high_po_1p41, l = 8.25 um), so that R2 and R3 land within
+       2% of their ideal values.
+     - q row
+   * - The plan's wake table said 14 cycles; the sequencer counts 16.
+     - minor
+     - The table follows the RTL.
+     - wakeup rows; the logic bench (not built yet)
+   * - The supply bench cannot read the flow's netlist, because benches share no
+       results.
+     - minor
+     - make synthesises the sequencer to SPICE under ``build/`` before signoff runs.
+     - supply rows with the logic as kit cells (not built yet; listed in
+       ``signoff/pending``)
+   * - Dummies add devices to the extracted netlist.
+     - minor
+     - Every dummy terminal is tied to one rail, and the dummies stand in the schematic.
+     - LVS of the biquad
