@@ -6,6 +6,10 @@ Vag vagnd 0 {vagnd}
 Vbench vbench 0 {vdd}
 Vhold hold 0 0
 
+* CONTROL DRIVER
+Ven en_source 0 PWL(0 0 1u 0 1.003u {vdd})
+Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+
 * ENVELOPE DETECTOR SOURCE
 * -1.5 to 3.5 uA and back, slow against the filter so its delay cancels in the midpoint.
 * Below zero the bench draws current out of the input, which only widens the range of
@@ -22,13 +26,6 @@ Ithr vbench ithr 1u
 .include ../cells/hurdl_afe.spice
 Xafe vdd 0 vagnd iin ithr en hold data hurdl_afe
 Cdata data 0 20f
-
-* CONTROL DRIVER
-* The kit buffer runs from the bench's supply, as the chip's logic would. It comes
-* after the chain because mismatch is drawn in netlist order: a device ahead of the
-* macro would shift every draw and change the 30 samples.
-Ven en_source 0 PWL(0 0 1u 0 1.003u {vdd})
-Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
