@@ -5,8 +5,9 @@ CORNERS := tt_1v80_27c ss_1v71_0c ff_1v89_70c
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/crossings.mk
 
-.PHONY: all setup chain test unit blocks signoff pending clean layout
+.PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout
 
 all: rtl
 
