@@ -609,6 +609,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
             }
         }
     }
+    set well {}
     if {[llength $nwell_rows]} {
         set first_row [lindex $nwell_rows 0]
         set last_row [lindex $nwell_rows end]
@@ -622,7 +623,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
             set nwell_x0 [expr {min($nwell_x0, [dict get $first x])}]
             set nwell_x1 [expr {max($nwell_x1, [dict get $final x] + [dict get $final width])}]
         }
-        rect nwell $nwell_x0 $low $nwell_x1 $high
+        set well [list $nwell_x0 $low $nwell_x1 $high]
     }
 
     # terminals
@@ -665,7 +666,8 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         rect metal2 [expr {$x - $wire / 2}] $a [expr {$x + $wire / 2}] $b
     }
 
-    return [dict create width [expr {$right + $edge}] height [expr {$top + $edge}] spine_of $spine_of]
+    return [dict create width [expr {$right + $edge}] height [expr {$top + $edge}] \
+                spine_of $spine_of well $well]
 }
 
 proc label_port {net x y layer} {
@@ -781,7 +783,19 @@ proc draw_conveyor {} {
     set height [dict get $drawn height]
     set spine_of [dict get $drawn spine_of]
 
+    # well ring around the PMOS rows, tied to the vdd spine on metal1
+    lassign [dict get $drawn well] x0 y0 x1 y1
+    rect nwell [expr {$x0 - 1.2}] [expr {$y0 - 1.2}] [expr {$x1 + 1.2}] [expr {$y1 + 1.2}]
+    tap_ring [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] nsubdiff nsubdiffcont
+    set vdd_x [dict get $spine_of vdd]
+    set stub_y [expr {$y0 + 1.0}]
+    rect metal1 [expr {$vdd_x - 0.16}] [expr {$stub_y - 0.16}] [expr {$x0 - 0.44}] [expr {$stub_y + 0.16}]
+    square viali [expr {$x0 - 0.6}] $stub_y 0.085
+    via1 $vdd_x $stub_y
+
     # substrate ring, tied to vss where its spine crosses
+    set width [expr {max($width, $x1 + 3.0)}]
+    set height [expr {max($height, $y1 + 3.0)}]
     set ring_y0 [expr {$edge - 0.2}]
     tap_ring 0.205 $ring_y0 [expr {$width - 0.3}] [expr {$height - 0.3}] psubdiff psubdiffcont
     tap_via [dict get $spine_of vss] $ring_y0 up
