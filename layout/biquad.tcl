@@ -313,8 +313,7 @@ proc place_instance {instance x y} {
     select clear
 }
 
-# Terminal points of a MOS on its top or bottom side: diffusion strips
-# alternate s and d from the left
+# MOS terminals on one side; diffusion strips alternate s and d from the left
 proc mos_points {item {side top}} {
     set geometry [dict get $item geometry]
     lassign [dict get $item origin] ox oy
@@ -763,6 +762,8 @@ proc draw_conveyor {} {
     global conveyor_devices conveyor_ports conveyor_nwell_rows conveyor_facing edge
 
     load iccii
+
+    # rows from the table
     set rows {}
     foreach entry [lsort -integer -index 2 $conveyor_devices] {
         lassign $entry name row column device parameters
@@ -978,6 +979,7 @@ proc draw_mim_array {units row_count margin step_x step_y plane_width plane_heig
     lassign $plate mx0 my0 tx0 ty0 tx1 ty1
     set plane_x0 [expr {$x + $margin}]
     set plane_y0 $y
+    # units, with a via onto each top plate at its strap
     set reach [dict create]
     foreach unit $units {
         lassign $unit r c item net
@@ -993,6 +995,7 @@ proc draw_mim_array {units row_count margin step_x step_y plane_width plane_heig
     }
     rect metal3 $plane_x0 $plane_y0 [expr {$plane_x0 + $plane_width}] [expr {$plane_y0 + $plane_height}]
 
+    # straps
     set left_x [expr {$x + 0.8}]
     set right_x [expr {$x + $margin * 2 + $plane_width - 0.8}]
     set export_y [expr {$y + $plane_height + 2.6}]
@@ -1008,6 +1011,7 @@ proc draw_mim_array {units row_count margin step_x step_y plane_width plane_heig
             dict set lowest $net $strap_y
         }
     }
+    # risers and their landings
     foreach net [list $left_net $right_net] riser_x [list $left_x $right_x] {
         set riser_top [expr {$export_y - 1.6}]
         rect metal5 [expr {$riser_x - 0.8}] [expr {[dict get $lowest $net] - 0.8}] \
@@ -1018,6 +1022,7 @@ proc draw_mim_array {units row_count margin step_x step_y plane_width plane_heig
         rect metal3 [expr {$riser_x - 0.21}] [expr {$export_y - 0.6}] [expr {$riser_x + 0.21}] $export_y
         via2 $riser_x $export_y
     }
+    # bottom plate landing
     set middle_x [expr {$x + $margin + $plane_width / 2.0}]
     rect metal3 [expr {$middle_x - 0.5}] [expr {$plane_y0 + $plane_height - 0.5}] \
                 [expr {$middle_x + 0.5}] $export_y
@@ -1055,11 +1060,13 @@ proc draw_biquad {conveyor} {
     global conveyors biquad_ports hold_switch hold_switches
     load biquad
 
+    # string order
     lassign [split_strings] upper_counts lower_counts
     set upper_row [palindrome $upper_counts]
     set lower_row [palindrome $lower_counts]
     set links [string_links $upper_row $lower_row]
 
+    # hold switches
     lassign $hold_switch device w_key w l_key l
     set device [string range $device [string length sky130_fd_pr__] end]
     set holds {}
@@ -1075,6 +1082,7 @@ proc draw_biquad {conveyor} {
         }
         lappend holds $item
     }
+    # rows
     set rows [list \
         [list [lindex $holds 0] [mim_array_item] [lindex $holds 1]] \
         [list [resistor_row_item Rlower lower $lower_row $links bottom]] \
@@ -1102,7 +1110,7 @@ set generated_count 0
 
 if {[catch {
     set conveyor [draw_conveyor]
-    set biquad [draw_biquad $conveyor]
+    draw_biquad $conveyor
     load biquad
     select top cell
     lassign [select bbox] x0 y0 x1 y1
