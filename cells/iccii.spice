@@ -55,6 +55,8 @@ XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.5
 XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRd1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=17
+XRd2 vss vss vss sky130_fd_pr__res_high_po_0p35 l=17
 
 * WIRE LOADS
 Cw_a a vss 4f

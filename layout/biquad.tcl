@@ -61,8 +61,8 @@ set conveyor_devices {
     {Mnxc    2 6  nfet_01v8_lvt {w 6 l 1}}
     {Mnzc    2 7  nfet_01v8_lvt {w 6 l 1}}
 
-    {Rs      3 0  res_high_po_0p35 {l 17 units {Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2
-                                             Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1}}}
+    {Rs      3 0  res_high_po_0p35 {l 17 units {Rd1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2
+                                             Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rd2}}}
     {Rz      3 1  res_high_po_0p35 {l 100 segments 8}}
     {Cc      3 2  cap_mim_m3_1 {w 10 l 10}}
 
@@ -98,7 +98,7 @@ set conveyor_nets {
            Mpx.s Mpx.b Mpz.s Mpz.b Mpxc.b Mpzc.b Moff.s Moff.b Mdp1.* Mdp2.*}
     vss   {Mbn2.s Mbn2.b Mbp1.s Mbp1.b M1a.b M1b.b M2a.b M2b.b
            Mt1a.s Mt1a.b Mt1b.s Mt1b.b Mt2a.s Mt2a.b Mt2b.s Mt2b.b
-           Mnx.s Mnx.b Mnz.s Mnz.b Mnxc.b Mnzc.b Rs1.b Rs2.b Rz.b Mdn1.* Mdn2.*}
+           Mnx.s Mnx.b Mnz.s Mnz.b Mnxc.b Mnzc.b Rs1.b Rs2.b Rz.b Mdn1.* Mdn2.* Rd1.* Rd2.*}
     vagnd {M1b.g M2b.g}
     en    {Moff.g}
     y     {M1a.g}
