@@ -34,7 +34,8 @@ set hold_switches {
 # name row column device parameters; row 0 is the bottom row.
 # A name ending in _N is one part of the schematic's device of the base name.
 # Generator widths are per finger. A resistor is drawn as l / segments units
-# in series, or an array lists the resistor of each unit of length l.
+# in series; an array lists the resistor of each unit of length l, or
+# interleaves resistors of length l, segments units each, between dummies.
 set conveyor_devices {
     {Mbn2    0 0  nfet_01v8_lvt {w 0.5 l 4}}
     {Mt1a    0 1  nfet_01v8_lvt {w 4 l 4}}
@@ -61,8 +62,7 @@ set conveyor_devices {
     {Mnxc    2 6  nfet_01v8_lvt {w 6 l 1}}
     {Mnzc    2 7  nfet_01v8_lvt {w 6 l 1}}
 
-    {Rs      3 0  res_high_po_0p35 {l 17 units {Rd1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2
-                                             Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rs1 Rs2 Rs2 Rs1 Rd2}}}
+    {Rs      3 0  res_high_po_0p35 {l 170 interleave {Rs1 Rs2} segments 10 dummies {Rd1 Rd2}}}
     {Rz      3 1  res_high_po_0p35 {l 100 segments 8}}
     {Cc      3 2  cap_mim_m3_1 {w 10 l 10}}
 
@@ -720,6 +720,19 @@ proc resistor_array_item {name device parameters} {
     if {[dict exists $parameters units]} {
         set units [dict get $parameters units]
         set length [dict get $parameters l]
+    } elseif {[dict exists $parameters interleave]} {
+        # forward and backward in turn, so each resistor's centroid is the array's
+        set names [dict get $parameters interleave]
+        set segments [dict get $parameters segments]
+        set units {}
+        for {set cycle 0} {$cycle < $segments} {incr cycle} {
+            lappend units {*}[expr {$cycle % 2 ? [lreverse $names] : $names}]
+        }
+        if {[dict exists $parameters dummies]} {
+            lassign [dict get $parameters dummies] left right
+            set units [list $left {*}$units $right]
+        }
+        set length [expr {[dict get $parameters l] / double($segments)}]
     } else {
         set segments [expr {[dict exists $parameters segments] ? [dict get $parameters segments] : 1}]
         set units [lrepeat $segments $name]

@@ -54,8 +54,13 @@ def test_conveyor_table_draws_every_schematic_device():
     drawn = set()
     for entry in tcl_entries(tcl_block("conveyor_devices")):
         units = re.search(r"units \{([^}]*)\}", entry)
+        interleaved = re.search(r"interleave \{([^}]*)\}", entry)
+        dummies = re.search(r"dummies \{([^}]*)\}", entry)
         if units:
             drawn.update(units.group(1).split())
+        elif interleaved:
+            drawn.update(interleaved.group(1).split())
+            drawn.update(dummies.group(1).split() if dummies else [])
         else:
             drawn.add(re.sub(r"_[0-9]+$", "", entry.split()[0]))
     assert drawn == schematic_devices(ROOT / "cells" / "iccii.spice")
