@@ -29,6 +29,20 @@ XRload14 r13 vagnd 0 sky130_fd_pr__res_high_po_1p41 l=19
 Rsrc xload vagnd 1meg
 Vzprobe z vagnd 0
 
+* HEADROOM AT THE PEAK OF X
+* 2.7 uA out of X at vagnd + 0.2 V, with Z as high as X, the worst case for its PMOS copy.
+Vyhead yhead vagnd -0.2
+Xhead vdd 0 vagnd en yhead xhead zhead vbn vbp iccii
+Ihead xhead 0 2.7u
+Vzhead zhead vagnd 0.2
+
+* HEADROOM, Z HELD AT THE SLICER'S SUMMING NODE
+* Conveyor 3 on a '1': 2 uA into X, and Z sinks it from the summing node at ss.
+Vylow ylow vagnd 0.13
+Xlow vdd 0 vagnd en ylow xlow zlow vbn vbp iccii
+Ilow 0 xlow 2u
+Vzlow zlow 0 0.64
+
 .control
 set num_threads=1
 save x y vagnd Vxprobe#branch Vzprobe#branch
@@ -42,5 +56,37 @@ let iz = -i(Vzprobe)
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.txt vin vout ix iz
+
+* HEADROOM
+* A two-point sweep, since the table reader wants two rows; the figures use the last.
+save xhead zhead xhead.b zlow
++ @m.xhead.xmpx.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xhead.xmpx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xhead.xmnxc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead.xmnxc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead.xmnx.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead.xmnx.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead.xmpz.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xhead.xmpz.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xhead.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xhead.xmnz.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xhead.xmnz.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xlow.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xlow.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xlow.xmnz.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xlow.xmnz.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+dc Ihead 2.6u 2.7u 0.1u
+let x_level = v(xhead) - v(vagnd)
+let b_level = v(xhead.b)
+let px_vds = @m.xhead.xmpx.msky130_fd_pr__pfet_01v8_lvt[vds]
+let px_vdsat = @m.xhead.xmpx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let nxc_vds = @m.xhead.xmnxc.msky130_fd_pr__nfet_01v8_lvt[vds]
+let nxc_vdsat = @m.xhead.xmnxc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let nx_vds = @m.xhead.xmnx.msky130_fd_pr__nfet_01v8_lvt[vds]
+let nx_vdsat = @m.xhead.xmnx.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pz_vds = @m.xhead.xmpz.msky130_fd_pr__pfet_01v8_lvt[vds]
+let pz_vdsat = @m.xhead.xmpz.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let nzc_vds = @m.xhead.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vds]
+let nzc_vdsat = @m.xhead.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let nz_vds = @m.xhead.xmnz.msky130_fd_pr__nfet_01v8_lvt[vds]
+let nz_vdsat = @m.xhead.xmnz.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let low_nzc_vds = @m.xlow.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vds]
+let low_nzc_vdsat = @m.xlow.xmnzc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let low_nz_vds = @m.xlow.xmnz.msky130_fd_pr__nfet_01v8_lvt[vds]
+let low_nz_vdsat = @m.xlow.xmnz.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata headroom.txt x_level b_level px_vds px_vdsat nxc_vds nxc_vdsat nx_vds nx_vdsat pz_vds pz_vdsat nzc_vds nzc_vdsat nz_vds nz_vdsat low_nzc_vds low_nzc_vdsat low_nz_vds low_nz_vdsat
 .endc
 .end

@@ -226,6 +226,18 @@ def transfer_errors(vin, vout, ix, iz, exclude=0.05):
     return max(voltage), max(current), voltage_offset, current_offset
 
 
+# HEADROOM
+
+# Copies and cascodes of the X and Z stages with 2.7 uA out of X, then Z's sink and
+# cascode with Z held at the slicer's summing node
+HEADROOM_DEVICES = ("px", "nxc", "nx", "pz", "nzc", "nz", "low_nzc", "low_nz")
+
+
+def saturation_margin(vds, vdsat):
+    """V_DS - V_DSAT, both as magnitudes so that a PMOS reads like an NMOS."""
+    return abs(vds) - abs(vdsat)
+
+
 # BENCHES
 
 def bench_stability(folder):
@@ -355,6 +367,14 @@ def bench_iccii_dc(folder):
     print(f"current_error_pct = {100 * current:.4g}")
     print(f"voltage_offset_mv = {1e3 * voltage_offset:.4g}")
     print(f"current_offset_na = {1e9 * current_offset:.4g}")
+
+    headroom = read_table(folder / "headroom.txt")
+    print(f"headroom_x_mv = {1e3 * column(headroom, 'x_level')[-1]:.4g}")
+    print(f"headroom_b_v = {column(headroom, 'b_level')[-1]:.4g}")
+    for device in HEADROOM_DEVICES:
+        margin = saturation_margin(column(headroom, f"{device}_vds")[-1],
+                                   column(headroom, f"{device}_vdsat")[-1])
+        print(f"margin_{device}_mv = {1e3 * margin:.4g}")
 
 
 def first_after(events, moment, end):

@@ -1,61 +1,98 @@
 .subckt iccii vdd vss vagnd en y x z vbn vbp
 
+* TAIL BIAS
+XMft nt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 bias units, about 3 uA
+XMtd nt nt ntd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of the four tails
+XRtd ntd vss vss sky130_fd_pr__res_high_po_1p41 l=120
+
+* SINK BIAS
+* Half the sink's width over two units keeps the sinks' current density and resistor
+* drop, so each degenerated sink carries twice this diode's current.
+XMfn ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 bias units, sinks near 7 uA
+XMnd ng ng nd1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRnd1 nd1 nd2 vss sky130_fd_pr__res_high_po_1p41 l=120
+XRnd2 nd2 vss vss sky130_fd_pr__res_high_po_1p41 l=120
+
 * CASCODE BIASES
 XMbn1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* weak diode puts vbnc one overdrive above the output sink's gate
+XMbn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ splits the room under Z at 0.64 V between sink and cascode
 XMbp1 vbpc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, keeps the load mirror 160 mV out of triode at ss
 
 * Y PAIR
-XM1a a y s1a vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM1b b vagnd s1b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRs1 s1a s1b vss sky130_fd_pr__res_high_po_0p35 l=170
-* 175 kohm against 2.5 uA halves keeps the pair linear over +-0.25 V
-XMt1a s1a vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt1b s1b vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each pair has split tails with four units between its sources, 3 uA a side: the
+* resistors carry no current at balance, and the pair stays linear over +-0.25 V.
+XM1a a y s1a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 for Vt matching, l=4 for the first stage's gain
+XM1b b vagnd s1b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRd1a s1a d1a vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd1b d1a d1b vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd1c d1b d1c vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd1d d1c s1b vss sky130_fd_pr__res_high_po_1p41 l=120
+XMt1a s1a nt t1a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so one unit and saturation fit under y at 0.7 V
+XRt1a t1a vss vss sky130_fd_pr__res_high_po_1p41 l=120
+XMt1b s1b nt t1b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRt1b t1b vss vss sky130_fd_pr__res_high_po_1p41 l=120
 
 * X PAIR
-XM2a a x s2a vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2b b vagnd s2b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRs2 s2a s2b vss sky130_fd_pr__res_high_po_0p35 l=170
-XMt2a s2a vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt2b s2b vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2a a x s2a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2b b vagnd s2b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRd2a s2a d2a vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd2b d2a d2b vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd2c d2b d2c vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd2d d2c s2b vss sky130_fd_pr__res_high_po_1p41 l=120
+XMt2a s2a nt t2a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRt2a t2a vss vss sky130_fd_pr__res_high_po_1p41 l=120
+XMt2b s2b nt t2b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRt2b t2b vss vss sky130_fd_pr__res_high_po_1p41 l=120
 
 * MIRROR LOAD
-XMla am a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRla vdd la vss sky130_fd_pr__res_high_po_1p41 l=120
+XMla am a la vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.36% lone-pair spread at 6 uA, tt
 XMlac a vbpc am vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMlb bm a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRlb vdd lb vss sky130_fd_pr__res_high_po_1p41 l=120
+XMlb bm a lb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMlbc b vbpc bm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* W/L 16 at 5 uA gives a 0.12 V saturation voltage, and the cascodes raise the resistance at b
 
 * X STAGE
-XMpx px b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* W/L 12 keeps the saturation voltage near 0.16 V at the 6.5 uA of the sink
-XMpxc x vbpc px vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMnxc x vbnc nx vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMnx nx vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRz b cz vss sky130_fd_pr__res_high_po_0p35 l=100
-XCc cz x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 0.2 pF Miller capacitor, so gm/Cc near 4 MHz tracks f0 through the bias.
-* The 100 kohm zero resistor puts a left-half-plane zero near the pole that the
-* source's 2 pF makes at x of conveyor 2, which would otherwise leave it 43 deg.
+* The PMOS copies have no cascode: with 2.7 uA out of X at 1.10 V at ss, the copy
+* keeps about 150 mV above saturation and nothing is left for one.
+XRpx vdd px vss sky130_fd_pr__res_high_po_1p41 l=120
+XMpx x b px vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.45% lone-pair spread at 7 uA, tt
+XMnxc x vbnc nx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnx nx ng sx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.26% lone-pair spread at 7 uA, tt
+XRnx sx vss vss sky130_fd_pr__res_high_po_1p41 l=120
 
 * Z STAGE
-XMpz pz b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMpzc z vbpc pz vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMnzc z vbnc nz vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMnz nz vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRpz vdd pz vss sky130_fd_pr__res_high_po_1p41 l=120
+XMpz z b pz vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMnzc z vbnc nz vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnz nz ng sz vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRnz sz vss vss sky130_fd_pr__res_high_po_1p41 l=120
 
-* POWER-DOWN CLAMP
+* COMPENSATION
+* Cc returns into the load cascode's source rather than b. The degenerated stage's gain
+* into R1' is near one, too little for Miller splitting against b's gate capacitance;
+* this way conveyor 2's X loop keeps 63 deg at ff 70 C with 2.2 pF on X. Cc's current
+* is part of I_X but not of I_Z, which R3 and the f0 centring have to absorb.
+XCc bm x sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* POWER-DOWN
+XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail replica's gate is clamped too. Left to discharge through its own diode, it
+* kept 0.13 uA flowing through the pairs in the supply bench's power-down window at tt.
+XMntoff nt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS
 Cw_a a vss 4f
-Cw_b b vss 4f
+Cw_b b vss 6f
+Cw_bm bm vss 3f
 Cw_x x vss 5f
 Cw_z z vss 5f
-Cw_cz cz vss 2f
+Cw_ng ng vss 4f
+Cw_nt nt vss 4f
 Cw_vbnc vbnc vss 3f
 Cw_vbpc vbpc vss 3f
 .ends iccii

@@ -272,6 +272,45 @@ def test_transfer_errors_need_points_away_from_the_centre():
         measure.transfer_errors([0.0, 0.01], [0.0, -0.01], [0.0, 1e-7], [0.0, 1e-7])
 
 
+@pytest.mark.parametrize("vds, vdsat", [(0.35, 0.2), (-0.35, -0.2), (0.35, -0.2)])
+def test_saturation_margin_reads_pmos_like_nmos(vds, vdsat):
+    assert measure.saturation_margin(vds, vdsat) == pytest.approx(0.15)
+
+
+def conveyor_tables(folder, headroom=True):
+    vin = [index * 0.05 - 0.25 for index in range(11)]
+    rows = [(v, v, -v, v / 65e3, v / 65e3) for v in vin]
+    write_table(folder / "transfer.txt", ["v-sweep", "vin", "vout", "ix", "iz"], rows)
+    if headroom:
+        names = ["i-sweep", "x_level", "b_level"]
+        for device in measure.HEADROOM_DEVICES:
+            names += [f"{device}_vds", f"{device}_vdsat"]
+        first = [2.6e-6, 0.2, 0.6] + [0.3, 0.2] * len(measure.HEADROOM_DEVICES)
+        last = [2.7e-6, 0.199, 0.55] + [0.3, 0.25] * len(measure.HEADROOM_DEVICES)
+        last[-2:] = [0.1, 0.15]
+        write_table(folder / "headroom.txt", names, [first, last])
+
+
+def test_conveyor_bench_prints_margins_at_the_forced_current(tmp_path, monkeypatch, capsys):
+    conveyor_tables(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["iccii_dc"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["headroom_x_mv"] == pytest.approx(199)
+    assert figures["headroom_b_v"] == pytest.approx(0.55)
+    assert figures["margin_px_mv"] == pytest.approx(50)
+    assert figures["margin_low_nz_mv"] == pytest.approx(-50)
+    assert figures["voltage_offset_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_conveyor_bench_without_its_headroom_table_fails(tmp_path, monkeypatch, capsys):
+    conveyor_tables(tmp_path, headroom=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["iccii_dc"]) == 1
+    assert "headroom.txt" in capsys.readouterr().err
+
+
 # OFFSET BENCH
 
 def write_table(path, names, rows):
