@@ -71,10 +71,16 @@ XRnz sz vss vss sky130_fd_pr__res_high_po_1p41 l=120
 
 * COMPENSATION
 * Cc returns into the load cascode's source rather than b. The degenerated stage's gain
-* into R1' is near one, too little for Miller splitting against b's gate capacitance;
-* this way conveyor 2's X loop keeps 63 deg at ff 70 C with 2.2 pF on X. Cc's current
-* is part of I_X but not of I_Z, which R3 and the f0 centring have to absorb.
-XCc bm x sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* into R1' is near one, too little for Miller splitting against b's gate capacitance.
+* Cc's current is part of I_X but not of I_Z, a fixed lead that R3 and the f0 centring
+* absorb, so Cc is kept no larger than conveyor 2's margin needs.
+XRc1 bm cc1 vss sky130_fd_pr__res_high_po_1p41 l=120
+XRc2 cc1 cc vss sky130_fd_pr__res_high_po_1p41 l=120
+XCc cc x sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Two units in series with Cc put a zero near 2 MHz: conveyor 2's X loop keeps 60 deg at
+* ff 70 C in the stability bench, 71 deg by injection at the x pair's gate with 2.2 pF
+* on X. They also keep X light above 10 MHz; without them, the bench's in-place estimate
+* of conveyor 2's loop creeps back through unity near 40 MHz.
 
 * POWER-DOWN
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,6 +95,7 @@ XMntoff nt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 Cw_a a vss 4f
 Cw_b b vss 6f
 Cw_bm bm vss 3f
+Cw_cc cc vss 2f
 Cw_x x vss 5f
 Cw_z z vss 5f
 Cw_ng ng vss 4f
