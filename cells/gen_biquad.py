@@ -2,17 +2,17 @@
 """Write cells/biquad.spice: three conveyors, the resistor strings and the MIM arrays."""
 import pathlib
 
-UNIT = "sky130_fd_pr__res_high_po_1p41 l=8.25"   # 2.17 kohm at tt, so R3 lands within 2%
+UNIT = "sky130_fd_pr__res_high_po_1p41 l=5"   # 1.43 kohm at tt, so R2 and R3 land within 2%
 MIM = "sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8"  # 1.25 pF, under the generator's 30 um limit
 MIM_UNITS = 8
 
 # String lengths in units. R1 || 1 Mohm source = R4 sets K = 1; R1' R2 sets f0;
 # R3 is trimmed on the biquad_ac bench for Q with the source's 2 pF and the conveyors' lag.
 STRINGS = [
-    ("r1", "iin", 32, "R1 || 1 Mohm source gives 64.8 kohm against R4's 65.0 kohm, so K = 0.997"),
-    ("r2", "x1", 30, "with R1' sets f0 for equal margins at ss and ff on the extracted biquad"),
-    ("r3", "nb", 23, "Q of 0.707 with the source's 2 pF and the conveyors' lag"),
-    ("r4", "x3", 30, None),
+    ("r1", "iin", 47, "R1 || 1 Mohm source gives 62.9 kohm, the same as R4, so K = 1"),
+    ("r2", "x1", 35, "with R1' sets f0 for equal margins at ss and ff, with the conveyors' lag"),
+    ("r3", "nb", 22, "Q of 0.707 with the source's 2 pF and the conveyors' lag"),
+    ("r4", "x3", 44, None),
 ]
 
 WIRE_LOADS = [("na", "20f"), ("nb", "20f"), ("x1", "10f"), ("x3", "10f"),
