@@ -66,3 +66,56 @@ Slicer switch with no model
 Slicer hysteresis lost in .dc
    A .dc sweep of the slicer jumped between states and showed no hysteresis. Fix: every
    trip point comes from a slow transient ramp.
+
+Conveyor redesign for matching
+------------------------------
+
+Figures are from ``signoff sim`` runs of ``iccii_dc``, ``biquad_ac``, ``stability`` and
+``supply`` on the schematic, at the corner named.
+
+Conveyor loop gain too low
+   With the input pairs at l = 2, their 1.7 Mohm output resistance left a loop gain near
+   45 and a 2.4% voltage transfer error at ss_1v71_0c. Fix: l = 4, which gives a gain of
+   96 to 124.
+
+Load mirror in triode
+   The degenerated load mirror sat at V_DS 0.20 V against V_DSAT 0.23 V at tt, because
+   its cascode gate was too high. Fix: a weaker cascode-bias diode (w=1 l=8), which
+   leaves about 160 mV at ss.
+
+Miller compensation failed with degenerated stages
+   With the capacitor into b, the degenerated output stage's gain into R1' is about one,
+   so the poles never split. The X loops crossed at 650 kHz and Q rose to 1.16. Fix: the
+   capacitor returns into the load cascode's source.
+
+False unity crossing in the stability estimate
+   The in-place estimate T = H/(1 - H) of conveyor 2's loop crossed unity again at 40 to
+   55 MHz and read -0.7 deg, while double injection in place gave 63 deg at ff_1v89_70c.
+   The compensation capacitor loads x3, which collapses at high frequency while X2 still
+   picks up feedthrough. Fix: two resistor units in series with the capacitor. The
+   estimate's high-frequency peak still reaches 0.998, so it is watched after
+   extraction.
+
+Pairs conducting in power-down
+   The tail replica's gate discharged slowly through its own diode and kept 0.13 uA
+   flowing through the pairs at tt. Fix: that gate is clamped by the inverted enable,
+   leaving 0.006 uA at tt and 0.029 uA at ff_1v89_70c.
+
+Z sink without headroom at the slicer's input
+   With Z held at 0.64 V at ff_1v89_70c the Z sink and its cascode had no margin left.
+   Fix: wider sinks (16/8 from 8/8) and a cascode-bias diode of l = 7.
+
+Q raised by the conveyors' lag
+   The redesigned conveyors cross at 1.3 to 1.8 MHz, and the compensation capacitor's
+   current is part of I_X but is not copied to Z. Q rose to 0.89 to 0.905 and f0 fell to
+   223 kHz at tt. Both are fixed ratios that track over corners. Fix: a 1.43 kohm unit
+   and strings of 47, 35, 22 and 44 units, giving Q 0.712 to 0.717 and f0 190, 238 and
+   305 kHz at ss, tt and ff on the schematic.
+
+Benches
+-------
+
+Supply windows mixed up
+   The bench marks its windows with levels of one PWL source. A rise from 0 to 3 passed
+   through the levels of the other windows at time points inside the edge, and the
+   measurement found two spans. Fix: the full-scale window's level is -1.
