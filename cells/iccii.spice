@@ -92,12 +92,16 @@ XMngoff ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XMntoff nt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DUMMIES
-XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRd1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=17
-XRd2 vss vss vss sky130_fd_pr__res_high_po_0p35 l=17
+XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRdum1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
+XRdum2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
+XRdum3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
+XRdum4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
+XRdum5 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
+XRdum6 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
 
 * WIRE LOADS
 Cw_a a vss 4f

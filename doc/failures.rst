@@ -157,8 +157,9 @@ Undrawn cells in the analog configuration
    schematic only. Fix: their schematics come in through ``spice.include``.
 
 f0 lower on the extracted biquad
-   The extracted biquad reads f0 of 180, 222 and 277 kHz at ss, tt and ff against 192,
-   238 and 301 kHz on the schematic without wire loads. Magic extracts about 54 fF
-   between the plates of each MIM unit outside the device, 435 fF on each of na and
-   nb, and the wiring adds about 250 fF more, so C1 and C2 each grow by about 7%.
-   Open: the strings are not retuned, which leaves 3% of margin at ss.
+   With the redesigned conveyor the extracted biquad reads f0 of 175.6, 218.5 and
+   277.3 kHz at ss, tt and ff, against 190, 238 and 305 kHz on the schematic. Magic
+   extracts about 54 fF between the plates of each MIM unit outside the device, 435 fF
+   on each of na and nb, and the wiring adds about 300 fF more, so C1 and C2 each grow
+   by about 7.5%. Open: the strings are not recentred on the extracted biquad, which
+   leaves 0.35% of margin at ss. A wider pitch between blocks moved ss by 0.1% only.

@@ -6,12 +6,12 @@
 
 # name, head net, units of the unit resistor; every string ends on vagnd
 set strings {
-    {R1 iin 32}
-    {R2 x1  30}
-    {R3 nb  23}
-    {R4 x3  30}
+    {R1 iin 47}
+    {R2 x1  35}
+    {R3 nb  22}
+    {R4 x3  44}
 }
-set resistor_unit {sky130_fd_pr__res_high_po_1p41 l 8.25}
+set resistor_unit {sky130_fd_pr__res_high_po_1p41 l 5}
 
 set mim_unit {w 24.8 l 24.8}
 set mim_rows {
@@ -37,90 +37,129 @@ set hold_switches {
 # in series; an array lists the resistor of each unit of length l, or
 # interleaves resistors of length l, segments units each, between dummies.
 set conveyor_devices {
-    {Mbn2    0 0  nfet_01v8_lvt {w 0.5 l 4}}
-    {Mt1a    0 1  nfet_01v8_lvt {w 4 l 4}}
-    {Mt1b    0 2  nfet_01v8_lvt {w 4 l 4}}
-    {Mt2b    0 3  nfet_01v8_lvt {w 4 l 4}}
-    {Mt2a    0 4  nfet_01v8_lvt {w 4 l 4}}
-    {Mbp1    0 5  nfet_01v8_lvt {w 2 l 2}}
+    {Mt1a    0 0  nfet_01v8_lvt {w 16 l 8}}
+    {Mt1b    0 1  nfet_01v8_lvt {w 16 l 8}}
+    {Mtd     0 2  nfet_01v8_lvt {w 16 l 8}}
+    {Mt2b    0 3  nfet_01v8_lvt {w 16 l 8}}
+    {Mt2a    0 4  nfet_01v8_lvt {w 16 l 8}}
 
-    {M1a_1   1 0  nfet_01v8_lvt {w 5 l 2}}
-    {M1b_1   1 1  nfet_01v8_lvt {w 5 l 2}}
-    {M1b_2   1 2  nfet_01v8_lvt {w 5 l 2}}
-    {M1a_2   1 3  nfet_01v8_lvt {w 5 l 2}}
-    {M2a_1   1 4  nfet_01v8_lvt {w 5 l 2}}
-    {M2b_1   1 5  nfet_01v8_lvt {w 5 l 2}}
-    {M2b_2   1 6  nfet_01v8_lvt {w 5 l 2}}
-    {M2a_2   1 7  nfet_01v8_lvt {w 5 l 2}}
+    {M1a_1   1 0  nfet_01v8_lvt {w 10 l 4}}
+    {M1b_1   1 1  nfet_01v8_lvt {w 10 l 4}}
+    {M1b_2   1 2  nfet_01v8_lvt {w 10 l 4}}
+    {M1a_2   1 3  nfet_01v8_lvt {w 10 l 4}}
+    {M2a_1   1 4  nfet_01v8_lvt {w 10 l 4}}
+    {M2b_1   1 5  nfet_01v8_lvt {w 10 l 4}}
+    {M2b_2   1 6  nfet_01v8_lvt {w 10 l 4}}
+    {M2a_2   1 7  nfet_01v8_lvt {w 10 l 4}}
 
-    {Mdn1    2 0  nfet_01v8_lvt {w 3 l 2}}
-    {Mnx_1   2 1  nfet_01v8_lvt {w 3 l 2}}
-    {Mnz_1   2 2  nfet_01v8_lvt {w 3 l 2}}
-    {Mnz_2   2 3  nfet_01v8_lvt {w 3 l 2}}
-    {Mnx_2   2 4  nfet_01v8_lvt {w 3 l 2}}
-    {Mdn2    2 5  nfet_01v8_lvt {w 3 l 2}}
-    {Mnxc    2 6  nfet_01v8_lvt {w 6 l 1}}
-    {Mnzc    2 7  nfet_01v8_lvt {w 6 l 1}}
+    {Mdn1    2 0  nfet_01v8_lvt {w 8 l 8}}
+    {Mnx_1   2 1  nfet_01v8_lvt {w 8 l 8}}
+    {Mnz_1   2 2  nfet_01v8_lvt {w 8 l 8}}
+    {Mnz_2   2 3  nfet_01v8_lvt {w 8 l 8}}
+    {Mnx_2   2 4  nfet_01v8_lvt {w 8 l 8}}
+    {Mdn2    2 5  nfet_01v8_lvt {w 8 l 8}}
 
-    {Rs      3 0  res_high_po_0p35 {l 170 interleave {Rs1 Rs2} segments 10 dummies {Rd1 Rd2}}}
-    {Rz      3 1  res_high_po_0p35 {l 100 segments 8}}
-    {Cc      3 2  cap_mim_m3_1 {w 10 l 10}}
+    {Mnxc    3 0  nfet_01v8_lvt {w 8 l 1}}
+    {Mnzc    3 1  nfet_01v8_lvt {w 8 l 1}}
+    {Mnd     3 2  nfet_01v8_lvt {w 8 l 8}}
+    {Mbn2    3 3  nfet_01v8_lvt {w 0.42 l 7}}
+    {Mbp1    3 4  nfet_01v8_lvt {w 2 l 2}}
+    {Menn    3 5  nfet_01v8 {w 0.42 l 0.5}}
+    {Mngoff  3 6  nfet_01v8 {w 0.42 l 0.5}}
+    {Mntoff  3 7  nfet_01v8 {w 0.42 l 0.5}}
 
-    {Mdp1    4 0  pfet_01v8_lvt {w 6 l 1}}
-    {Mpx_1   4 1  pfet_01v8_lvt {w 6 l 1}}
-    {Mpz_1   4 2  pfet_01v8_lvt {w 6 l 1}}
-    {Mpz_2   4 3  pfet_01v8_lvt {w 6 l 1}}
-    {Mpx_2   4 4  pfet_01v8_lvt {w 6 l 1}}
-    {Mdp2    4 5  pfet_01v8_lvt {w 6 l 1}}
-    {Mla_1   4 6  pfet_01v8_lvt {w 8 l 1}}
-    {Mlb_1   4 7  pfet_01v8_lvt {w 8 l 1}}
-    {Mlb_2   4 8  pfet_01v8_lvt {w 8 l 1}}
-    {Mla_2   4 9  pfet_01v8_lvt {w 8 l 1}}
+    {Rpair   4 0  res_high_po_1p41 {l 120 interleave {Rd1a Rd1b Rd1c Rd1d Rd2a Rd2b Rd2c Rd2d}
+                                    segments 4 dummies {Rdum1 Rdum2}}}
 
-    {Mlac    5 0  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mlbc    5 1  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mpxc    5 2  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mpzc    5 3  pfet_01v8_lvt {w 8 l 1 nf 2}}
-    {Mbn1    5 4  pfet_01v8_lvt {w 4 l 2}}
-    {Mbp2    5 5  pfet_01v8_lvt {w 1 l 2}}
-    {Moff    5 6  pfet_01v8 {w 1 l 0.5}}
+    {Rtail   5 0  res_high_po_1p41 {l 120 interleave {Rt1a Rt1b Rtd Rt2b Rt2a}
+                                    segments 4 dummies {Rdum3 Rdum4}}}
+    {Rc      5 1  res_high_po_1p41 {l 120 interleave {Rc1 Rc2} segments 4}}
+    {Cc      5 2  cap_mim_m3_1 {w 25 l 25}}
+
+    {Rcopy   6 0  res_high_po_1p41 {l 120 interleave {Rpx Rpz Rla Rlb Rnd1 Rnd2 Rnz Rnx}
+                                    segments 4 dummies {Rdum5 Rdum6}}}
+
+    {Mdp1    7 0  pfet_01v8_lvt {w 8 l 4}}
+    {Mpx_1   7 1  pfet_01v8_lvt {w 8 l 4}}
+    {Mpz_1   7 2  pfet_01v8_lvt {w 8 l 4}}
+    {Mpz_2   7 3  pfet_01v8_lvt {w 8 l 4}}
+    {Mpx_2   7 4  pfet_01v8_lvt {w 8 l 4}}
+    {Mdp2    7 5  pfet_01v8_lvt {w 8 l 4}}
+    {Mla_1   7 6  pfet_01v8_lvt {w 10 l 5}}
+    {Mlb_1   7 7  pfet_01v8_lvt {w 10 l 5}}
+    {Mlb_2   7 8  pfet_01v8_lvt {w 10 l 5}}
+    {Mla_2   7 9  pfet_01v8_lvt {w 10 l 5}}
+
+    {Mlac    8 0  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mlbc    8 1  pfet_01v8_lvt {w 8 l 1 nf 2}}
+    {Mft     8 2  pfet_01v8_lvt {w 7 l 2}}
+    {Mfn     8 3  pfet_01v8_lvt {w 8 l 2}}
+    {Mbn1    8 4  pfet_01v8_lvt {w 4 l 2}}
+    {Mbp2    8 5  pfet_01v8_lvt {w 1 l 8}}
+    {Menp    8 6  pfet_01v8 {w 0.42 l 0.5}}
+    {Moff    8 7  pfet_01v8 {w 1 l 0.5}}
 }
-set conveyor_nwell_rows {4 5}
+set conveyor_nwell_rows {7 8}
 
 # MOS rows wire to the channel above (up) or below (down), so that two rows
 # can face one channel
-set conveyor_facing {up down up up down up}
+set conveyor_facing {up down up down up up up down up}
 
 # MOS terminals d g s b, resistors t1 t2 b (b is the guard ring), MIM top bot.
 # DEVICE.* is every terminal of a dummy.
 set conveyor_nets {
-    vdd   {Mbn1.s Mbn1.b Mbp2.s Mbp2.b Mla.s Mla.b Mlb.s Mlb.b Mlac.b Mlbc.b
-           Mpx.s Mpx.b Mpz.s Mpz.b Mpxc.b Mpzc.b Moff.s Moff.b Mdp1.* Mdp2.*}
-    vss   {Mbn2.s Mbn2.b Mbp1.s Mbp1.b M1a.b M1b.b M2a.b M2b.b
-           Mt1a.s Mt1a.b Mt1b.s Mt1b.b Mt2a.s Mt2a.b Mt2b.s Mt2b.b
-           Mnx.s Mnx.b Mnz.s Mnz.b Mnxc.b Mnzc.b Rs1.b Rs2.b Rz.b Mdn1.* Mdn2.* Rd1.* Rd2.*}
+    vdd   {Mft.s Mft.b Mfn.s Mfn.b Mbn1.s Mbn1.b Mbp2.s Mbp2.b Rla.t1 Rlb.t1 Rpx.t1 Rpz.t1
+           Mla.b Mlb.b Mlac.b Mlbc.b Mpx.b Mpz.b Menp.s Menp.b Moff.s Moff.b Mdp1.* Mdp2.*}
+    vss   {Mtd.b Mnd.b Mbn2.s Mbn2.b Mbp1.s Mbp1.b M1a.b M1b.b M2a.b M2b.b
+           Mt1a.b Mt1b.b Mt2a.b Mt2b.b Mnxc.b Mnzc.b Mnx.b Mnz.b
+           Menn.s Menn.b Mngoff.s Mngoff.b Mntoff.s Mntoff.b Mdn1.* Mdn2.*
+           Rtd.t2 Rnd2.t2 Rt1a.t2 Rt1b.t2 Rt2a.t2 Rt2b.t2 Rnx.t2 Rnz.t2
+           Rtd.b Rnd1.b Rnd2.b Rd1a.b Rd1b.b Rd1c.b Rd1d.b Rd2a.b Rd2b.b Rd2c.b Rd2d.b
+           Rt1a.b Rt1b.b Rt2a.b Rt2b.b Rla.b Rlb.b Rpx.b Rpz.b Rnx.b Rnz.b Rc1.b Rc2.b
+           Rdum1.* Rdum2.* Rdum3.* Rdum4.* Rdum5.* Rdum6.*}
     vagnd {M1b.g M2b.g}
-    en    {Moff.g}
+    en    {Menp.g Menn.g Moff.g}
     y     {M1a.g}
-    x     {M2a.g Mpxc.d Mnxc.d Cc.bot}
-    z     {Mpzc.d Mnzc.d}
-    vbn   {Mbp1.g Mt1a.g Mt1b.g Mt2a.g Mt2b.g Mnx.g Mnz.g}
-    vbp   {Mbn1.g}
+    x     {M2a.g Mpx.d Mnxc.d Cc.bot}
+    z     {Mpz.d Mnzc.d}
+    vbn   {Mbp1.g}
+    vbp   {Mft.g Mfn.g Mbn1.g}
+    nt    {Mft.d Mtd.d Mtd.g Mt1a.g Mt1b.g Mt2a.g Mt2b.g Mntoff.d}
+    ntd   {Mtd.s Rtd.t1}
+    ng    {Mfn.d Mnd.d Mnd.g Mnx.g Mnz.g Mngoff.d}
+    nd1   {Mnd.s Rnd1.t1}
+    nd2   {Rnd1.t2 Rnd2.t1}
     vbnc  {Mbn1.d Mbn2.d Mbn2.g Mnxc.g Mnzc.g}
-    vbpc  {Mbp1.d Mbp2.d Mbp2.g Mlac.g Mlbc.g Mpxc.g Mpzc.g}
+    vbpc  {Mbp1.d Mbp2.d Mbp2.g Mlac.g Mlbc.g}
     a     {M1a.d M2a.d Mla.g Mlb.g Mlac.d}
-    b     {M1b.d M2b.d Mlbc.d Mpx.g Mpz.g Rz.t1 Moff.d}
-    s1a   {M1a.s Rs1.t1 Mt1a.d}
-    s1b   {M1b.s Rs1.t2 Mt1b.d}
-    s2a   {M2a.s Rs2.t1 Mt2a.d}
-    s2b   {M2b.s Rs2.t2 Mt2b.d}
+    b     {M1b.d M2b.d Mlbc.d Mpx.g Mpz.g Moff.d}
+    s1a   {M1a.s Rd1a.t1 Mt1a.d}
+    d1a   {Rd1a.t2 Rd1b.t1}
+    d1b   {Rd1b.t2 Rd1c.t1}
+    d1c   {Rd1c.t2 Rd1d.t1}
+    s1b   {Rd1d.t2 M1b.s Mt1b.d}
+    t1a   {Mt1a.s Rt1a.t1}
+    t1b   {Mt1b.s Rt1b.t1}
+    s2a   {M2a.s Rd2a.t1 Mt2a.d}
+    d2a   {Rd2a.t2 Rd2b.t1}
+    d2b   {Rd2b.t2 Rd2c.t1}
+    d2c   {Rd2c.t2 Rd2d.t1}
+    s2b   {Rd2d.t2 M2b.s Mt2b.d}
+    t2a   {Mt2a.s Rt2a.t1}
+    t2b   {Mt2b.s Rt2b.t1}
+    la    {Rla.t2 Mla.s}
     am    {Mla.d Mlac.s}
-    bm    {Mlb.d Mlbc.s}
-    px    {Mpx.d Mpxc.s}
-    pz    {Mpz.d Mpzc.s}
+    lb    {Rlb.t2 Mlb.s}
+    bm    {Mlb.d Mlbc.s Rc1.t1}
+    cc1   {Rc1.t2 Rc2.t1}
+    cc    {Rc2.t2 Cc.top}
+    px    {Rpx.t2 Mpx.s}
     nx    {Mnxc.s Mnx.d}
+    sx    {Mnx.s Rnx.t1}
+    pz    {Rpz.t2 Mpz.s}
     nz    {Mnzc.s Mnz.d}
-    cz    {Rz.t2 Cc.top}
+    sz    {Mnz.s Rnz.t1}
+    enb   {Menp.d Menn.d Mngoff.g Mntoff.g}
 }
 set conveyor_ports {vdd vss vagnd en y x z vbn vbp}
 
@@ -855,7 +894,7 @@ proc split_strings {} {
         set length_upper [tcl::mathop::+ {*}$upper]
         set length_lower [tcl::mathop::+ {*}$lower]
         if {$odd_upper > $length_upper % 2 || $odd_lower > $length_lower % 2} continue
-        if {abs($length_upper - $length_lower) > 1} continue
+        if {abs($length_upper - $length_lower) > 2} continue
         if {$cost < $best_cost} {
             set best_cost $cost
             set best [list $upper $lower]
@@ -926,7 +965,9 @@ proc string_links {upper_row lower_row} {
     return $links
 }
 
-proc resistor_row_item {instance row_name sequence links body_side} {
+# A shifted row is drawn half a unit to the right, so that the heads of two
+# rows of the same parity do not face each other across their channel.
+proc resistor_row_item {instance row_name sequence links body_side {shifted 0}} {
     global resistor_unit
     lassign $resistor_unit device l_key l_value
     set device [string range $device [string length sky130_fd_pr__] end]
@@ -947,7 +988,20 @@ proc resistor_row_item {instance row_name sequence links body_side} {
         incr index
     }
     add_term item vss {*}[ring_corner $item $body_side] ring [expr {$body_side eq "top" ? "up" : "down"}]
+    if {$shifted} {
+        set heads [resistor_heads $item]
+        set pad [expr {[lindex $heads 1 0 0] - [lindex $heads 0 0 0]}]
+        dict set item terms [lmap term [dict get $item terms] {
+            lset term 1 [expr {[lindex $term 1] + $pad}]
+        }]
+        dict set item width [expr {[dict get $item width] + $pad}]
+        dict set item draw [list place_instance_after $instance $pad]
+    }
     return $item
+}
+
+proc place_instance_after {instance pad x y} {
+    place_instance $instance [expr {$x + $pad}] $y
 }
 
 # ---------------------------------------------------------------------------
@@ -1078,6 +1132,7 @@ proc draw_biquad {conveyor} {
     set upper_row [palindrome $upper_counts]
     set lower_row [palindrome $lower_counts]
     set links [string_links $upper_row $lower_row]
+    set shifted [expr {([llength $upper_row] - [llength $lower_row]) % 2 == 0}]
 
     # hold switches
     lassign $hold_switch device w_key w l_key l
@@ -1098,7 +1153,7 @@ proc draw_biquad {conveyor} {
     # rows
     set rows [list \
         [list [lindex $holds 0] [mim_array_item] [lindex $holds 1]] \
-        [list [resistor_row_item Rlower lower $lower_row $links bottom]] \
+        [list [resistor_row_item Rlower lower $lower_row $links bottom $shifted]] \
         [list [resistor_row_item Rupper upper $upper_row $links top]] \
         [lmap entry $conveyors {block_item [lindex $entry 0] iccii $conveyor [lindex $entry 1]}]]
     set drawn [draw_rows $rows {2 shared} $biquad_ports]
