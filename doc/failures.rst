@@ -157,9 +157,11 @@ Undrawn cells in the analog configuration
    schematic only. Fix: their schematics come in through ``spice.include``.
 
 f0 lower on the extracted biquad
-   With the redesigned conveyor the extracted biquad reads f0 of 175.6, 218.5 and
-   277.3 kHz at ss, tt and ff, against 190, 238 and 305 kHz on the schematic. Magic
+   With the redesigned conveyor the first drawing read f0 of 175.6, 218.5 and 277.3 kHz
+   extracted at ss, tt and ff, against 190, 238 and 305 kHz on the schematic. Magic
    extracts about 54 fF between the plates of each MIM unit outside the device, 435 fF
-   on each of na and nb, and the wiring adds about 300 fF more, so C1 and C2 each grow
-   by about 7.5%. Open: the strings are not recentred on the extracted biquad, which
-   leaves 0.35% of margin at ss. A wider pitch between blocks moved ss by 0.1% only.
+   on each of na and nb, and every net that crossed channels ran to a spine at the
+   left edge and back. A wider pitch between blocks moved ss by 0.1% only. Fix: nets
+   other than ports are joined by short jumpers between their tracks, at the free x
+   nearest their terminals, which gives 178.4, 222.3 and 282.6 kHz. Open: the strings
+   are not recentred on the extracted biquad, which leaves 1.9% of margin at ss.

@@ -446,43 +446,56 @@ proc mim_exports {top_x bottom_x top_plate plate_top via_y x y} {
 # rises (or falls) on metal2 to a metal1 track in the channel above (below)
 # its row. A banded channel keeps the tracks of the row below under those of
 # the row above, so wires from the two rows never meet; a shared channel is
-# for rows whose wires cannot meet. A net on several tracks, or a port,
-# also gets a metal2 spine left of the rows.
+# for rows whose wires cannot meet.
+# Channel and band order, bottom up
+proc by_channel {a b} {
+    set rank {lower 0 shared 0 upper 1}
+    set ka [expr {[lindex $a 0] * 2 + [dict get $rank [lindex $a 1]]}]
+    set kb [expr {[lindex $b 0] * 2 + [dict get $rank [lindex $b 1]]}]
+    expr {$ka - $kb}
+}
+
+# The x nearest wanted that keeps 0.45 um from every taken wire and stays out
+# of the opaque blocks of the rows between the two channels
+proc free_x {wanted taken blocked low high left right} {
+    for {set step 0} {$step < 4 * ($right - $left)} {incr step} {
+        foreach x [list [expr {$wanted + $step * 0.25}] [expr {$wanted - $step * 0.25}]] {
+            if {$x < $left || $x > $right} continue
+            set x [expr {round($x / 0.005) * 0.005}]
+            set clear 1
+            foreach other $taken {
+                if {abs($x - $other) < 0.45} {set clear 0; break}
+            }
+            foreach block $blocked {
+                lassign $block row_index x0 x1
+                if {$row_index >= $low && $row_index < $high && $x > $x0 - 0.5 && $x < $x1 + 0.5} {
+                    set clear 0
+                }
+            }
+            if {$clear} {return $x}
+        }
+    }
+    return ""
+}
+
+proc channel_of {row_index direction} {
+    expr {$direction eq "up" ? $row_index + 1 : $row_index}
+}
+
+proc band_of {modes channel direction} {
+    if {[dict exists $modes $channel] && [dict get $modes $channel] eq "shared"} {
+        return shared
+    }
+    expr {$direction eq "up" ? "lower" : "upper"}
+}
+
 proc draw_rows {rows modes ports {nwell_rows {}}} {
     global pitch edge gap wire track_width
 
-    # channel groups
+    # x placement, rows centred on the widest, right of the port spines
     set row_count [llength $rows]
-    set groups [dict create]
-    set row_index 0
-    foreach row $rows {
-        foreach item $row {
-            foreach term [dict get $item terms] {
-                lassign $term net x y kind direction
-                set channel [expr {$direction eq "up" ? $row_index + 1 : $row_index}]
-                set mode [expr {[dict exists $modes $channel] ? [dict get $modes $channel] : "banded"}]
-                set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
-                dict lappend groups [list $channel $band] $net
-            }
-        }
-        incr row_index
-    }
-    set spined $ports
-    set seen [dict create]
-    dict for {group nets} $groups {
-        foreach net [lsort -unique $nets] {
-            dict incr seen $net
-        }
-    }
-    dict for {net count} $seen {
-        if {$count > 1 && [lsearch -exact $spined $net] < 0} {
-            lappend spined $net
-        }
-    }
-
-    # x placement, rows centred on the widest
     set spine_x0 [expr {$edge + 0.6}]
-    set rows_x0 [expr {$spine_x0 + [llength $spined] * $pitch + $gap}]
+    set rows_x0 [expr {$spine_x0 + [llength $ports] * $pitch + $gap}]
     set widths {}
     foreach row $rows {
         set width [expr {-$gap}]
@@ -505,37 +518,90 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
     }
     set right [expr {$rows_x0 + $widest}]
 
-    # tracks, packed left edge first
-    set spine_of [dict create]
-    set index 0
-    foreach net $spined {
-        dict set spine_of $net [expr {$spine_x0 + $index * $pitch}]
-        incr index
-    }
-    set spans [dict create]
+    # terminals by net, channel and band
+    set terminals {}
+    set groups [dict create]
+    set blocked {}
     set row_index 0
     foreach row $placed_rows {
         foreach item $row {
+            if {[dict exists $item opaque]} {
+                lappend blocked [list $row_index [dict get $item x] \
+                                     [expr {[dict get $item x] + [dict get $item width]}]]
+            }
             foreach term [dict get $item terms] {
                 lassign $term net x y kind direction
-                set channel [expr {$direction eq "up" ? $row_index + 1 : $row_index}]
-                set mode [expr {[dict exists $modes $channel] ? [dict get $modes $channel] : "banded"}]
-                set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
-                set key [list $channel $band $net]
+                set channel [channel_of $row_index $direction]
+                set band [band_of $modes $channel $direction]
                 set ax [expr {[dict get $item x] + $x}]
-                if {![dict exists $spans $key]} {
-                    if {[dict exists $spine_of $net]} {
-                        dict set spans $key [list [dict get $spine_of $net] $ax]
-                    } else {
-                        dict set spans $key [list $ax $ax]
-                    }
-                }
-                lassign [dict get $spans $key] lo hi
-                dict set spans $key [list [expr {min($lo, $ax)}] [expr {max($hi, $ax)}]]
+                lappend terminals [list $net $ax $row_index $channel]
+                dict lappend groups $net [list $channel $band $ax]
             }
         }
         incr row_index
     }
+
+    # A net on several tracks that is not a port is joined by metal2 jumpers
+    # between its tracks, each at the free x nearest its terminals; a port
+    # gets a spine instead.
+    set spine_of [dict create]
+    set index 0
+    foreach net $ports {
+        dict set spine_of $net [expr {$spine_x0 + $index * $pitch}]
+        incr index
+    }
+    set spans [dict create]
+    dict for {net members} $groups {
+        foreach member $members {
+            lassign $member channel band ax
+            set key [list $channel $band $net]
+            if {![dict exists $spans $key]} {
+                set start [expr {[dict exists $spine_of $net] ? [dict get $spine_of $net] : $ax}]
+                dict set spans $key [list $start $start]
+            }
+            lassign [dict get $spans $key] lo hi
+            dict set spans $key [list [expr {min($lo, $ax)}] [expr {max($hi, $ax)}]]
+        }
+    }
+    set jumpers {}
+    dict for {net members} $groups {
+        if {[dict exists $spine_of $net]} continue
+        set keys [lsort -unique [lmap member $members {lrange $member 0 1}]]
+        if {[llength $keys] < 2} continue
+        set keys [lsort -command by_channel $keys]
+        foreach from [lrange $keys 0 end-1] to [lrange $keys 1 end] {
+            set low [lindex $from 0]
+            set high [lindex $to 0]
+            set xs [concat [lmap member $members {expr {[lrange $member 0 1] eq $from ? [lindex $member 2] : [list]}}] \
+                           [lmap member $members {expr {[lrange $member 0 1] eq $to ? [lindex $member 2] : [list]}}]]
+            set xs [concat {*}$xs]
+            set wanted [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            set taken {}
+            # the net's own wires count too: two vias closer than 0.45 um on one
+            # track break the metal spacing rules
+            foreach entry $terminals {
+                lassign $entry other ax row_index channel
+                if {($channel >= $low && $channel <= $high) || ($row_index >= $low && $row_index < $high)} {
+                    lappend taken $ax
+                }
+            }
+            foreach jumper $jumpers {
+                lassign $jumper other jx jfrom jto
+                if {[lindex $jfrom 0] <= $high && [lindex $jto 0] >= $low} {
+                    lappend taken $jx
+                }
+            }
+            set x [free_x $wanted $taken $blocked $low $high [expr {$rows_x0 - $gap + 0.3}] $right]
+            if {$x eq ""} {error "no room for a jumper of $net"}
+            lappend jumpers [list $net $x $from $to]
+            foreach key [list [concat $from $net] [concat $to $net]] {
+                lassign [dict get $spans $key] lo hi
+                dict set spans $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            }
+        }
+    }
+
+    # tracks, packed left edge first
     set track_of [dict create]
     set track_count [dict create]
     set ordered [lsort -real -index 1 [lmap {key span} $spans {list $key [lindex $span 0]}]]
@@ -614,9 +680,8 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         foreach item $row {
             foreach term [dict get $item terms] {
                 lassign $term net x y kind direction
-                set channel [expr {$direction eq "up" ? $row_index + 1 : $row_index}]
-                set mode [expr {[dict exists $modes $channel] ? [dict get $modes $channel] : "banded"}]
-                set band [expr {$mode eq "shared" ? "shared" : ($direction eq "up" ? "lower" : "upper")}]
+                set channel [channel_of $row_index $direction]
+                set band [band_of $modes $channel $direction]
                 set track_y [expr {[dict get $channel_y [list $channel $band]] \
                                    + [dict get $track_of [list $channel $band $net]] * $pitch}]
                 lappend verticals [list $net [expr {[dict get $item x] + $x}] [expr {[dict get $item y] + $y}] \
@@ -625,10 +690,21 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         }
         incr row_index
     }
+    foreach jumper $jumpers {
+        lassign $jumper net x from to
+        set ends {}
+        foreach key [list $from $to] {
+            lappend ends [expr {[dict get $channel_y $key] + [dict get $track_of [concat $key $net]] * $pitch}]
+        }
+        lappend verticals [list $net $x {*}$ends m1 up]
+    }
     for {set i 0} {$i < [llength $verticals]} {incr i} {
         lassign [lindex $verticals $i] net_a xa ya0 ya1
         for {set j [expr {$i + 1}]} {$j < [llength $verticals]} {incr j} {
             lassign [lindex $verticals $j] net_b xb yb0 yb1
+            if {$net_a eq $net_b && $ya1 == $yb1 && abs($xa - $xb) > 0.005 && abs($xa - $xb) < 0.45} {
+                error "vias of $net_a too close near x = $xa"
+            }
             if {$net_a eq $net_b || abs($xa - $xb) >= 0.38} continue
             if {min(max($ya0, $ya1), max($yb0, $yb1)) + 0.5 > max(min($ya0, $ya1), min($yb0, $yb1))} {
                 error "wires of $net_a and $net_b meet near x = $xa"
@@ -1102,7 +1178,7 @@ proc draw_mim_array {units row_count margin step_x step_y plane_width plane_heig
 proc block_item {instance cell drawn nets} {
     set spine_of [dict get $drawn spine_of]
     set item [dict create width [dict get $drawn width] height [dict get $drawn height] terms {} \
-                  draw [list place_block $instance $cell]]
+                  draw [list place_block $instance $cell] opaque 1]
     global conveyor_ports
     foreach port $conveyor_ports {
         set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
