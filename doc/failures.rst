@@ -163,5 +163,13 @@ f0 lower on the extracted biquad
    on each of na and nb, and every net that crossed channels ran to a spine at the
    left edge and back. A wider pitch between blocks moved ss by 0.1% only. Fix: nets
    other than ports are joined by short jumpers between their tracks, at the free x
-   nearest their terminals, which gives 178.4, 222.3 and 282.6 kHz. Open: the strings
-   are not recentred on the extracted biquad, which leaves 1.9% of margin at ss.
+   nearest their terminals, and the strings sit beside the capacitors, which gives
+   178.5, 222.5 and 282.9 kHz. Open: the strings are not recentred on the extracted
+   biquad, which leaves 2.0% of margin at ss.
+
+Via cut left out
+   With the string block moved beside the capacitors, LVS found the capacitors' nb
+   plates cut off from nb. The rows are centred, so the capacitor array sat off the
+   5 nm grid; the via2 of its nb landing rounded to 0.275 um, under the 0.28 um that
+   Magic needs to write a cut, and Magic wrote none without a word. Fix: every item
+   is placed on the grid.

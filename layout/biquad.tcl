@@ -167,6 +167,7 @@ set conveyor_ports {vdd vss vagnd en y x z vbn vbp}
 # BIQUAD CONNECTIONS
 
 set biquad_ports {vdd vss vagnd en iin iout hold vbn vbp}
+set string_ports {iin x1 nb x3 vagnd vss}
 set conveyors {
     {XI1 {y na x x1 z nb}}
     {XI2 {y x3 x iin z na}}
@@ -184,6 +185,10 @@ set wire 0.2
 set track_width 0.3
 
 proc grid {v} {expr {int(round($v / 0.005))}}
+
+# Items sit on the grid: a via painted off it can round below the size that
+# Magic needs to write its cut, and the cut is silently left out.
+proc on_grid {v} {expr {round($v / 0.005) * 0.005}}
 
 proc rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
@@ -507,12 +512,12 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
     set widest [tcl::mathfunc::max {*}$widths]
     set placed_rows {}
     foreach row $rows width $widths {
-        set x [expr {$rows_x0 + ($widest - $width) / 2.0}]
+        set x [on_grid [expr {$rows_x0 + ($widest - $width) / 2.0}]]
         set placed {}
         foreach item $row {
             dict set item x $x
             lappend placed $item
-            set x [expr {$x + [dict get $item width] + $gap}]
+            set x [on_grid [expr {$x + [dict get $item width] + $gap}]]
         }
         lappend placed_rows $placed
     }
@@ -666,7 +671,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         foreach item $row {
             set directions [lsort -unique [lmap term [dict get $item terms] {lindex $term 4}]]
             set lift [expr {$directions eq "up" ? $height - [dict get $item height] : 0}]
-            dict set item y [expr {$ry + $lift}]
+            dict set item y [on_grid [expr {$ry + $lift}]]
             lappend placed $item
         }
         lappend lifted $placed
@@ -931,7 +936,7 @@ proc draw_conveyor {} {
     foreach port $conveyor_ports {
         label_port $port [dict get $spine_of $port] 0 metal2
     }
-    return [dict create width $width height $height spine_of $spine_of]
+    return [dict create spine_of $spine_of bbox [cell_bbox]]
 }
 
 # ---------------------------------------------------------------------------
@@ -1175,40 +1180,67 @@ proc draw_mim_array {units row_count margin step_x step_y plane_width plane_heig
 # ---------------------------------------------------------------------------
 # BIQUAD
 
-proc block_item {instance cell drawn nets} {
-    set spine_of [dict get $drawn spine_of]
-    set item [dict create width [dict get $drawn width] height [dict get $drawn height] terms {} \
-                  draw [list place_block $instance $cell] opaque 1]
-    global conveyor_ports
-    foreach port $conveyor_ports {
+# A block's ports leave its bottom edge; a flipped block is placed upside
+# down, so that they leave its top edge.
+proc block_item {instance cell drawn ports nets {flipped 0}} {
+    lassign [dict get $drawn bbox] bx0 by0 bx1 by1
+    set item [dict create width [expr {$bx1 - $bx0}] height [expr {$by1 - $by0}] terms {} \
+                  draw [list place_block $instance $cell $flipped] opaque 1]
+    foreach port $ports {
         set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
-        add_term item $net [dict get $spine_of $port] 0 m2 down
+        set x [expr {[dict get [dict get $drawn spine_of] $port] - $bx0}]
+        if {$flipped} {
+            add_term item $net $x $by1 m2 up
+        } else {
+            add_term item $net $x [expr {-$by0}] m2 down
+        }
     }
     return $item
 }
 
-proc place_block {instance cell x y} {
+proc place_block {instance cell flipped x y} {
     box values 0 0 0 0
     getcell $cell
     identify $instance
     select cell $instance
+    if {$flipped} {upsidedown}
     lassign [select bbox] bx0 by0 bx1 by1
     box values $bx0 $by0 $bx1 $by1
-    # the cell's own origin is its lower left corner
     move to [grid $x] [grid $y]
     select clear
 }
 
-proc draw_biquad {conveyor} {
-    global conveyors biquad_ports hold_switch hold_switches
-    load biquad
+proc cell_bbox {} {
+    select top cell
+    set bbox [lmap v [select bbox] {expr {$v * 0.005}}]
+    select clear
+    return $bbox
+}
 
-    # string order
+# The strings' two rows of units face each other across one channel
+proc draw_strings {} {
+    global string_ports
+    load strings
+
     lassign [split_strings] upper_counts lower_counts
     set upper_row [palindrome $upper_counts]
     set lower_row [palindrome $lower_counts]
     set links [string_links $upper_row $lower_row]
     set shifted [expr {([llength $upper_row] - [llength $lower_row]) % 2 == 0}]
+    set rows [list \
+        [list [resistor_row_item Rlower lower $lower_row $links bottom $shifted]] \
+        [list [resistor_row_item Rupper upper $upper_row $links top]]]
+    set drawn [draw_rows $rows {1 shared} $string_ports]
+    foreach port $string_ports {
+        label_port $port [dict get [dict get $drawn spine_of] $port] 0 metal2
+    }
+    dict set drawn bbox [cell_bbox]
+    return $drawn
+}
+
+proc draw_biquad {conveyor strings} {
+    global conveyors conveyor_ports string_ports biquad_ports hold_switch hold_switches
+    load biquad
 
     # hold switches
     lassign $hold_switch device w_key w l_key l
@@ -1226,13 +1258,13 @@ proc draw_biquad {conveyor} {
         }
         lappend holds $item
     }
+
     # rows
     set rows [list \
-        [list [lindex $holds 0] [mim_array_item] [lindex $holds 1]] \
-        [list [resistor_row_item Rlower lower $lower_row $links bottom $shifted]] \
-        [list [resistor_row_item Rupper upper $upper_row $links top]] \
-        [lmap entry $conveyors {block_item [lindex $entry 0] iccii $conveyor [lindex $entry 1]}]]
-    set drawn [draw_rows $rows {2 shared} $biquad_ports]
+        [list [lindex $holds 0] [mim_array_item] [lindex $holds 1] \
+              [block_item XR strings $strings $string_ports {} 1]] \
+        [lmap entry $conveyors {block_item [lindex $entry 0] iccii $conveyor $conveyor_ports [lindex $entry 1]}]]
+    set drawn [draw_rows $rows {} $biquad_ports]
     foreach port $biquad_ports {
         label_port $port [dict get [dict get $drawn spine_of] $port] 0 metal2
     }
@@ -1254,7 +1286,8 @@ set generated_count 0
 
 if {[catch {
     set conveyor [draw_conveyor]
-    draw_biquad $conveyor
+    set strings [draw_strings]
+    draw_biquad $conveyor $strings
     load biquad
     select top cell
     lassign [select bbox] x0 y0 x1 y1
