@@ -446,12 +446,6 @@ proc mim_exports {top_x bottom_x top_plate plate_top via_y x y} {
 # ---------------------------------------------------------------------------
 # ROWS AND CHANNELS
 
-# Items sit in rows, bottom row first; an item whose wires all rise sits at
-# the top of its row, any other at the bottom. Each terminal
-# rises (or falls) on metal2 to a metal1 track in the channel above (below)
-# its row. A banded channel keeps the tracks of the row below under those of
-# the row above, so wires from the two rows never meet; a shared channel is
-# for rows whose wires cannot meet.
 # Channel and band order, bottom up
 proc by_channel {a b} {
     set rank {lower 0 shared 0 upper 1}
@@ -494,6 +488,12 @@ proc band_of {modes channel direction} {
     expr {$direction eq "up" ? "lower" : "upper"}
 }
 
+# Items sit in rows, bottom row first; an item whose wires all rise sits at
+# the top of its row, any other at the bottom. Each terminal rises (or falls)
+# on metal2 to a metal1 track in the channel above (below) its row. A banded
+# channel keeps the tracks of the row below under those of the row above, so
+# wires from the two rows never meet; a shared channel is for rows whose wires
+# cannot meet. Ports leave the bottom edge on metal2 spines left of the rows.
 proc draw_rows {rows modes ports {nwell_rows {}}} {
     global pitch edge gap wire track_width
 
@@ -577,9 +577,10 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         foreach from [lrange $keys 0 end-1] to [lrange $keys 1 end] {
             set low [lindex $from 0]
             set high [lindex $to 0]
-            set xs [concat [lmap member $members {expr {[lrange $member 0 1] eq $from ? [lindex $member 2] : [list]}}] \
-                           [lmap member $members {expr {[lrange $member 0 1] eq $to ? [lindex $member 2] : [list]}}]]
-            set xs [concat {*}$xs]
+            set xs {}
+            foreach member $members {
+                if {[lrange $member 0 1] in [list $from $to]} {lappend xs [lindex $member 2]}
+            }
             set wanted [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
             set taken {}
             # the net's own wires count too: two vias closer than 0.45 um on one
