@@ -6,13 +6,16 @@ UNIT = "sky130_fd_pr__res_high_po_1p41 l=5"   # 1.43 kohm at tt, so R2 and R3 la
 MIM = "sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8"  # 1.25 pF, under the generator's 30 um limit
 MIM_UNITS = 8
 
-# String lengths in units. R1 || 1 Mohm source = R4 sets K = 1; R1' R2 sets f0;
-# R3 is trimmed on the biquad_ac bench for Q with the source's 2 pF and the conveyors' lag.
+# String lengths in units, set on the extracted biquad (biquad_ac bench, three corners).
+# R1 || 1 Mohm source = R4 sets K = 1; R1' R2 sets f0; R3 sets Q with the source's 2 pF.
+# R2 and R3 sit below their ideal values on purpose: the conveyors' lag and the drawn
+# parasitics at na and nb pull f0 down and Q up, and these lengths put f0 about midway
+# between the ss and ff limits with Q at 0.715 to 0.722.
 STRINGS = [
-    ("r1", "iin", 47, "R1 || 1 Mohm source gives 62.9 kohm, the same as R4, so K = 1"),
-    ("r2", "x1", 35, "with R1' sets f0 for equal margins at ss and ff, with the conveyors' lag"),
-    ("r3", "nb", 22, "Q of 0.707 with the source's 2 pF and the conveyors' lag"),
-    ("r4", "x3", 44, None),
+    ("r1", "iin", 46, "R1 || 1 Mohm source gives 61.6 kohm against R4's 61.4 kohm, so K = 1"),
+    ("r2", "x1", 28, "with R1' sets f0 for about equal margins at ss and ff on the extracted biquad"),
+    ("r3", "nb", 18, "Q of 0.707 to 0.72 with the source's 2 pF and the conveyors' lag"),
+    ("r4", "x3", 43, None),
 ]
 
 # One unit at each end of both rows of the resistor array

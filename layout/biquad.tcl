@@ -6,10 +6,10 @@
 
 # name, head net, units of the unit resistor; every string ends on vagnd
 set strings {
-    {R1 iin 47}
-    {R2 x1  35}
-    {R3 nb  22}
-    {R4 x3  44}
+    {R1 iin 46}
+    {R2 x1  28}
+    {R3 nb  18}
+    {R4 x3  43}
 }
 set resistor_unit {sky130_fd_pr__res_high_po_1p41 l 5}
 
