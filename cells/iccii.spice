@@ -102,16 +102,4 @@ XRdum3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
 XRdum4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
 XRdum5 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
 XRdum6 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
-
-* WIRE LOADS
-Cw_a a vss 4f
-Cw_b b vss 6f
-Cw_bm bm vss 3f
-Cw_cc cc vss 2f
-Cw_x x vss 5f
-Cw_z z vss 5f
-Cw_ng ng vss 4f
-Cw_nt nt vss 4f
-Cw_vbnc vbnc vss 3f
-Cw_vbpc vbpc vss 3f
 .ends iccii
