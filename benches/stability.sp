@@ -27,8 +27,12 @@ Xslicer vdd 0 en iout ithr data vbn vbp slicer
 Cdata data 0 20f
 
 * EXCITATION
-* The filter is excited at na so that no outside current enters an X node.
+* The filter is excited at a Z node, so that no outside current enters an X node: at na
+* for conveyor 1, whose y it is, and at nb for conveyors 2 and 3. Conveyor 2's Z node
+* is na, so exciting na would drive its X node through the Z stage's feedthrough while
+* its y, two integrators away, falls; nb reaches that y through conveyor 3's buffer.
 Iexcite 0 xbiquad.na dc 0 ac 1n
+Iexcite_nb 0 xbiquad.nb dc 0 ac 0
 Islicer_in 0 iout dc 0 ac 0
 Islicer_tia 0 xslicer.tia dc 0 ac 0
 
@@ -57,13 +61,16 @@ let slicer_phase_values = 180/pi*cph(slicer_loop)
 alter Islicer_tia acmag=0
 alter Iexcite acmag=1n
 ac dec 40 1k 200meg
+alter Iexcite acmag=0
+alter Iexcite_nb acmag=1n
+ac dec 40 1k 200meg
 let slicer_mag = ac2.slicer_mag_values
 let slicer_phase = ac2.slicer_phase_values
 
 * Both input pairs of a conveyor have the same transconductance, so its closed-loop
 * transfer H = -(Vx - Vagnd)/(Vy - Vagnd) gives the loop gain as T = H/(1 - H). The
 * estimate holds near unity gain; at low frequency it is sensitive to pair imbalance.
-let h1 = -(v(xbiquad.x1)-v(vagnd))/(v(xbiquad.na)-v(vagnd))
+let h1 = -(ac3.v(xbiquad.x1)-ac3.v(vagnd))/(ac3.v(xbiquad.na)-ac3.v(vagnd))
 let h2 = -(v(iin)-v(vagnd))/(v(xbiquad.x3)-v(vagnd))
 let h3 = -(v(xbiquad.x3)-v(vagnd))/(v(xbiquad.nb)-v(vagnd))
 let loop1 = h1/(1-h1)

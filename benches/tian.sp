@@ -36,7 +36,8 @@ Vtian xfb iin dc 0 ac 0
 Itian 0 iin dc 0 ac 0
 
 * EXCITATION FOR THE CLOSED-LOOP RATIO
-Iexcite 0 xbiquad.na dc 0 ac 0
+* At nb, as in the stability bench: na is conveyor 2's own Z node.
+Iexcite 0 xbiquad.nb dc 0 ac 0
 
 .control
 set num_threads=1

@@ -138,8 +138,8 @@ Stale device views
 
 Ideal wire loads in the schematics
    LVS refuses the ``Cw_`` capacitors of the schematics' wire-load sections, which
-   cannot be drawn. Fix: the drawn biquad has none; the conveyor's are still in
-   ``cells/iccii.spice``.
+   cannot be drawn. Fix: the drawn biquad has none, and the conveyor's were taken out
+   once the chain judged the extracted conveyor and biquad.
 
 Conveyor resistors read as poly
    Judged alone, the conveyor's res_high_po_0p35 resistors extracted as
@@ -164,8 +164,10 @@ f0 lower on the extracted biquad
    left edge and back. A wider pitch between blocks moved ss by 0.1% only. Fix: nets
    other than ports are joined by short jumpers between their tracks, at the free x
    nearest their terminals, and the strings sit beside the capacitors, which gives
-   178.5, 222.5 and 282.9 kHz. Open: the strings are not recentred on the extracted
-   biquad, which leaves 2.0% of margin at ss.
+   178.5, 222.5 and 282.9 kHz, still 2.0% from the ss limit. The strings were then
+   set on the extracted biquad (R1 46, R2 28, R3 18, R4 43 units), which gives 188.7,
+   235.1 and 298.2 kHz with Q of 0.715 to 0.722 (biquad_ac bench, extracted, three
+   corners).
 
 Via cut left out
    With the string block moved beside the capacitors, LVS found the capacitors' nb
@@ -173,3 +175,17 @@ Via cut left out
    5 nm grid; the via2 of its nb landing rounded to 0.275 um, under the 0.28 um that
    Magic needs to write a cut, and Magic wrote none without a word. Fix: every item
    is placed on the grid.
+
+Stability estimate broken by feedthrough
+   On the extracted chain the stability bench read conveyor 2 at -36 deg of phase
+   margin at ff 70 C, with a unity crossing near 10 MHz. The bench excited the filter
+   at na, which is conveyor 2's own Z node: the excitation reached conveyor 2's X node
+   through the Z stage's drain-gate capacitance while its y, two integrators away, had
+   fallen, so the closed-loop ratio no longer measured its loop. A solve that took the
+   feedthrough out from two runs with different excitations was tried and was
+   ill-conditioned: in both runs nb followed na, so conveyor 1's system was singular
+   and conveyor 2's curve had a bump. Fix: conveyors 2 and 3 are read from a run
+   excited at nb, which reaches conveyor 2's y through conveyor 3's buffer; conveyor 1
+   keeps the run excited at na. Conveyor 2 then reads 62.7 deg at ff 70 C extracted,
+   and 61.1 deg on the schematic, where Tian's double injection gives 70 deg
+   (``make tian``).
