@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/hurdl.toml
+CONFIGS := signoff/hurdl.toml signoff/biquad.toml
 CORNERS := tt_1v80_27c ss_1v71_0c ff_1v89_70c
 
 include mk/rtl.mk
@@ -18,7 +19,7 @@ chain: rtl
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt_1v80_27c
 
 # TESTS
-test: rtl unit blocks signoff pending
+test: rtl layout unit blocks signoff pending
 
 setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
@@ -26,17 +27,20 @@ setup:
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# Block benches that no row reads, run at every corner
-blocks: rtl
+# Block benches that no row reads, run at every corner. The conveyor's DC bench
+# probes its transistors by instance name, so it runs on the schematic.
+blocks: rtl layout
 	@for bench in iccii_dc slicer_dc sequencer_tran; do \
+	  flag=$$([ $$bench = iccii_dc ] && echo --schematic); \
 	  for corner in $(CORNERS); do \
-	    out=$$($(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner 2>&1) || { echo "$$out"; exit 1; }; \
+	    out=$$($(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$flag 2>&1) || { echo "$$out"; exit 1; }; \
 	    echo "$$out" | head -n 1; \
 	  done; \
 	done
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/, each run whole
+signoff: rtl layout
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"

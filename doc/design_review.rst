@@ -161,12 +161,16 @@ model bring.
      - minor
      - The in-place row keeps the closed-loop ratio, exact for identical pairs, and is
        checked once against Tian's double injection on a schematic conveyor.
-     - ``make tian`` at ff_1v89_70c, recorded in ``doc/crossings.rst``
+     - ``make tian`` at ff_1v89_70c, recorded in ``doc/crossings.rst``: the ratio reads
+       8.9 deg under Tian's method. Exciting na, conveyor 2's own Z node, broke the
+       ratio on the extracted biquad; the bench now excites nb for conveyors 2 and 3.
    * - One unit of R3's ten moved Q by 10% against a 10% window.
      - minor
-     - A 2.17 kohm unit (res_high_po_1p41, l = 8.25 um), so that R2 and R3 land within
-       2% of their ideal values.
-     - q row
+     - A 1.43 kohm unit (res_high_po_1p41, l = 5 um): one unit of R3's 18 moves Q by
+       about 5%. R2 and R3 are then set on the extracted biquad, below their ideal
+       values, because the conveyors' lag and the drawn parasitics lower f0 and raise Q
+       (``doc/failures.rst``, f0 lower on the extracted biquad).
+     - q and f0 rows at every corner, extracted
    * - The plan's wake table said 14 cycles; the sequencer counts 16.
      - minor
      - The table follows the RTL.

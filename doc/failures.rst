@@ -189,3 +189,11 @@ Stability estimate broken by feedthrough
    keeps the run excited at na. Conveyor 2 then reads 62.7 deg at ff 70 C extracted,
    and 61.1 deg on the schematic, where Tian's double injection gives 70 deg
    (``make tian``).
+
+Copy out of saturation at a crossing
+   ``make crossings`` found the conveyor's X and Z PMOS copies 25 mV below saturation in
+   the 2.7 uA peak case of ``iccii_dc`` at ff, RC low, 1.71 V, 70 C: the constant-gm
+   bias runs the stages hotter there and each source resistor drops more. The biquad's
+   rows and the pattern are still met at that crossing. Open: a smaller copy resistor
+   costs offset and a redrawn conveyor; listed in ``signoff/pending``
+   (``crossing_headroom``) and in ``doc/crossings.rst``.

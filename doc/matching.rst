@@ -62,11 +62,13 @@ bench's bias stand-in), and the channel's from the ``offset`` bench with 30 samp
      -
      - 69.6 nA, mean +21 nA
 
-The channel's 30 samples span -0.188 to +0.230 uA at mean +- 3 sigma, against the
-specification's 0.4 uA. The stretch goal of 0.2 uA is missed by 0.03 uA. It needs a total
-sigma near 60 nA, and v2 is now the largest term. A 24/6 load mirror cut sigma(v) to
-2.64 mV, but it brought a second unity crossing into the stability bench's in-place
-estimate of conveyor 2's loop, so it was not kept.
+The channel's 30 samples span -0.188 to +0.230 uA at mean +- 3 sigma on the schematic,
+and -0.170 to +0.223 uA with the extracted biquad (``signoff run signoff/hurdl.toml``,
+2026-12-25), against the specification's 0.4 uA. The stretch goal of 0.2 uA is missed by
+0.023 uA. It needs a total sigma near 60 nA, and v2 is now the largest term. Three
+attempts at it are recorded in ``doc/attempts/offset_stretch.rst``: larger copies meet
+it on the schematic, but their gate capacitance slows the X follower, and Q and f0 then
+leave their rows on the extracted biquad.
 
 The sum agrees with the whole channel within 2%, so the terms that the budget leaves out
 (the tails, conveyor 1, the bias) are small.
