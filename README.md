@@ -24,7 +24,8 @@ settled.
 The filter is the three-ICCII+ low-pass of *New Current Mode Low-Pass Filter Using
 Identical Single Output Current Conveyors* (A. M. Soliman), section 2. The input enters
 at X2, where R1 absorbs the source's 1 Mohm, and R3 is sized for the source's 2 pF. Gain
-and Q are set by ratios of one res_high_po unit, and f0 is centred at 245 kHz.
+and Q are set by ratios of one res_high_po unit, and the strings are set on the
+extracted biquad for about equal margins on f0 at ss and ff.
 
 ## Blocks
 
@@ -62,73 +63,69 @@ then, so the receiver must ignore data until dvalid is asserted.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/hurdl.toml` on the
-schematic (no layout is drawn yet), at the corners named in the table. The wake-up and
-pattern benches run the whole chain with the sequencer.
+Every figure below comes from one run of `signoff run signoff/hurdl.toml` (the run of
+the final CI on 2026-12-25), at the corners named in the table. The rows judge the
+**extracted** biquad with its three conveyors (drawn by `layout/biquad.tcl`, extracted by
+Magic); the bias, the slicer and the kit buffers are schematics, since they are not
+drawn. signoff labels such a bench "on the schematic" because part of it is; each run's
+`cells.spice` under `build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic".
+The wake-up and pattern benches run the whole chain with the sequencer.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
 |---|---|---|---|---|
-| DC current gain | 0.97 to 1.03 | 0.995 | 0.986 | 1.004 |
-| Q | 0.636 to 0.778 | 0.718 | 0.728 | 0.706 |
-| f0 | 175 to 325 kHz | 238 kHz | 192 kHz | 300 kHz |
-| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -1.87 to 1.90 uA (missed) | | |
+| DC current gain | 0.97 to 1.03 | 0.998 | 0.994 | 1.000 |
+| Q | 0.636 to 0.778 | 0.715 | 0.719 | 0.722 |
+| f0 | 175 to 325 kHz | 235.1 kHz | 188.7 kHz | 298.2 kHz |
+| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.170 to +0.223 uA | | |
+| Offset, stretch | +-0.2 uA | -0.170 to +0.223 uA (missed) | | |
 | Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us |
-| dvalid after settling to 1% | 0 us min | 2.35 us | 1.57 us | 3.17 us |
-| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 97.5 uA | | |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.036 uA |
+| dvalid after settling to 1% | 0 us min | 3.00 us | 3.42 us | 4.53 us |
+| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 129.2 uA | | |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.034 uA |
 | Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 |
-| Least loop phase margin | 45 deg min | 63 deg | 69 deg | 56 deg |
+| Least loop phase margin | 45 deg min | 69.6 deg | 76.3 deg | 62.7 deg |
 | Bias start-up | 2 us max | 0.56 us | 0.59 us | 0.56 us |
-| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 9.3 nA | 11.0 nA | 8.5 nA |
+| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA |
 
-At tt the active supply current is 93.1 uA with iin at zero and 97.5 uA at 2 uA.
+At tt the active supply current is 120.5 uA with iin at zero and 129.2 uA at 2 uA. The
+least phase margin is conveyor 2's at every corner. f0 has 7.8% of margin at ss and 8.2%
+at ff; on the schematic the same strings give higher f0, because the drawn parasitics
+at na and nb lower it. The offset stretch is missed by 0.023 uA; three attempts are
+recorded in `doc/attempts/offset_stretch.rst`.
 
-### Crossings
+`signoff run signoff/biquad.toml` judges the drawn biquad on its own: zero DRC errors in
+Magic's and KLayout's rules, an LVS match of the biquad and of the conveyor, its f0 row
+extracted (188.7, 235.1 and 298.2 kHz at ss, tt and ff), and the planted layout fault
+caught by LVS. It ends SIGNOFF PASS.
 
-`make crossings` ran each block's shortest bench once at four crossings, on the
-schematic. Every bench ran and every row was met.
-
-| Row | Limit | ss, RC low, 1.71 V 0 C | ff, RC high, 1.89 V 70 C | ff, RC low, 1.71 V 70 C | ss, RC high, 1.71 V 70 C |
-|---|---|---|---|---|---|
-| DC current gain | 0.97 to 1.03 | 1.002 | 0.987 | 1.004 | 0.985 |
-| Q | 0.636 to 0.778 | 0.697 | 0.736 | 0.707 | 0.732 |
-| f0 | 175 to 325 kHz | 322 kHz | 179 kHz | 300 kHz | 185 kHz |
-| Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 | 0 |
-| Bias start-up | 2 us max | 0.49 us | 0.66 us | 0.56 us | 0.63 us |
-| Slicer loop phase margin | 45 deg min | 70 deg | 77 deg | 71 deg | 76 deg |
-| Sequencer, en to dvalid, first and second wake | 10 us max | 8.90, 8.55 us | 8.90, 8.55 us | 8.90, 8.55 us | 8.90, 8.55 us |
-| Conveyor voltage transfer error (no row) | | 3.3% | 1.8% | 2.4% | 1.3% |
-| Conveyor current transfer error (no row) | | 1.4% | 1.0% | 1.3% | 1.3% |
-
-f0 at slow transistors with low passives, 322 kHz, is within 1% of its limit.
-
-### Stability method
-
-`make tian` compared the stability bench's closed-loop ratio with Tian's double
-injection on conveyor 2 at ff 1.89 V 70 C, on the schematic: 55.97 deg from the ratio
-against 54.84 deg from Tian's method (unity gain at 4.52 and 4.53 MHz), so the ratio
-reads 1.1 deg high.
+`make crossings` ran each block's shortest bench once at four crossings of transistor,
+passive, supply and temperature corners, on the extracted biquad; every row was met.
+`make tian` checked the stability bench's closed-loop ratio against Tian's double
+injection: the ratio reads 8.9 deg under it. Both are recorded with their runs in
+`doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
 
 Every row of the specification that is not met, or whose part is not built yet, stands
-in `signoff/pending` with its figure and reason. The offset row is missed by a wide
-margin, mostly through mismatch between the conveyors' X and Z output stages. The
-rows judged on the extracted biquad are met on the schematic only.
+in `signoff/pending` with its figure and reason: the Python model, the sequencer's bench,
+reset test and flow, the logic as kit cells, the datasheet and the faults still to come,
+the offset stretch, and the conveyor's headroom at one crossing.
 
 ## Use
 
 The project needs `signoff`, the project's sign-off command, which judges every bench
 and figure against the locked specification table in `signoff/hurdl.limits.toml`. Only
 a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with
-XSPICE `d_cosim`, Icarus Verilog, Python 3 and the SKY130 kit under `PDK_ROOT`.
+XSPICE `d_cosim`, Icarus Verilog, Magic, Netgen, Python 3, a Python with KLayout's
+module in `PYTHON_EXE` (for the layout's scripts) and the SKY130 kit under `PDK_ROOT`.
 
 Run the whole chain at the typical corner, printing the decoded pattern and the main
 figures:
 
     make chain
 
-Build everything from source, run the unit tests of the bench measurements, the block
-benches at every corner, `signoff run signoff/hurdl.toml` whole, and print
-`signoff/pending`:
+Build everything from source (the sequencer's simulation image and the biquad's
+layout), run the unit tests, the block benches at every corner, `signoff run` on
+`signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and print
+`signoff/pending`. This is the test command that CI runs:
 
     make test
 
@@ -137,7 +134,8 @@ A single bench at one corner, while designing:
     signoff sim signoff/hurdl.toml biquad_ac --corner tt_1v80_27c
 
 Run each block's shortest bench once at the four crossings that the specification's
-corners leave out, and print each row as met or missed at each crossing. The
+corners leave out, with the extracted biquad, and print each row as met or missed at
+each crossing. The
 configuration, `crossings/hurdl_crossings.toml`, sits outside `signoff/` so that CI
 does not run it. The target fails if any bench cannot run or misses a row:
 
@@ -156,7 +154,9 @@ The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's
 devices through Magic's device generators and paints every wire and via. The conveyor
 is drawn once from a table of its devices and a table of its nets, and placed three
 times; the resistor strings are one interdigitated array, the capacitors a 4 x 4
-common-centroid MIM array. The script stops on any warning from a generator.
+common-centroid MIM array of 1.25 pF units. The script stops on any warning from a
+generator. The drawn biquad measures 291.8 x 365.9 um, against the plan's 200 x 200 um:
+the conveyors' long copies and their source resistors set its width.
 
     make layout                          # build/layout/biquad.gds and iccii.gds
     signoff run signoff/biquad.toml      # DRC, LVS, extraction and f0 on the drawn biquad
@@ -169,8 +169,9 @@ drawing.
 
 ## Files
 
-- `cells/`: the analog blocks, one subcircuit a file, with estimated wire loads at the
-  end of each under `WIRE LOADS`.
+- `cells/`: the analog blocks, one subcircuit a file. The undrawn blocks carry
+  estimated wire loads at their end under `WIRE LOADS`; the drawn conveyor and biquad
+  have none, since the chain judges them extracted.
 - `rtl/`: the sequencer and its co-simulation shell; `mk/rtl.mk` builds the Icarus image.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
   tables they write into figures, and `probe_conveyor.py`, which writes the probe copy
@@ -184,3 +185,6 @@ drawing.
   their cases, and the planted faults.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/matching.rst`: the offset budget against the mismatch runs.
+- `doc/crossings.rst`: the crossings and Tian's check, with their runs.
+- `doc/attempts/`: attempts at rows still missed.
