@@ -4,6 +4,10 @@ CONFIG := signoff/hurdl.toml
 CONFIGS := signoff/hurdl.toml signoff/biquad.toml
 CORNERS := tt_1v80_27c ss_1v71_0c ff_1v89_70c
 
+# The flag for a bench named in a recipe's shell variable bench: the conveyor's DC
+# bench probes its transistors by instance name, so it runs on the schematic.
+schematic_flag = $$([ $$bench = iccii_dc ] && echo --schematic)
+
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
@@ -27,13 +31,11 @@ setup:
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# Block benches that no row reads, run at every corner. The conveyor's DC bench
-# probes its transistors by instance name, so it runs on the schematic.
+# Block benches that no row reads, run at every corner
 blocks: rtl layout
 	@for bench in iccii_dc slicer_dc sequencer_tran; do \
-	  flag=$$([ $$bench = iccii_dc ] && echo --schematic); \
 	  for corner in $(CORNERS); do \
-	    out=$$($(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$flag 2>&1) || { echo "$$out"; exit 1; }; \
+	    out=$$($(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $(schematic_flag) 2>&1) || { echo "$$out"; exit 1; }; \
 	    echo "$$out" | head -n 1; \
 	  done; \
 	done

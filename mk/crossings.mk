@@ -8,15 +8,13 @@ CROSSINGS_BENCHES := startup iccii_dc biquad_ac slicer_dc sequencer_tran pattern
 
 # Every run goes ahead so that one report covers all the crossings, and the
 # target then fails if any bench could not run or missed a row. The biquad and
-# its conveyor are extracted; the conveyor's DC bench probes its transistors by
-# instance name, so it runs on the schematic.
+# its conveyor are extracted, but for the benches that schematic_flag names.
 .PHONY: crossings
 crossings: rtl layout
 	@failed=""; \
 	for corner in $(CROSSINGS_CORNERS); do \
 	  for bench in $(CROSSINGS_BENCHES); do \
-	    flag=$$([ $$bench = iccii_dc ] && echo --schematic); \
-	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$flag || failed="$$failed $$bench@$$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $(schematic_flag) || failed="$$failed $$bench@$$corner"; \
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings FAILED:$$failed" >&2; exit 1; fi; \
