@@ -67,8 +67,9 @@ Every figure below comes from one run of `signoff run signoff/hurdl.toml` (the r
 the final CI on 2026-12-25), at the corners named in the table. The rows judge the
 **extracted** biquad with its three conveyors (drawn by `layout/biquad.tcl`, extracted by
 Magic); the bias, the slicer and the kit buffers are schematics, since they are not
-drawn. signoff labels such a bench "on the schematic" because part of it is; each run's
-`cells.spice` under `build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic".
+drawn. signoff's report labels these rows "met on the schematic", while each run's
+`cells.spice` under `build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic"
+and its notes name only the bias, the slicer and the buffers as simulated from SPICE.
 The wake-up and pattern benches run the whole chain with the sequencer.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
