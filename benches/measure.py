@@ -342,11 +342,16 @@ def bench_wakeup(folder):
     print(f"settle_margin_us = {1e6 * (raised - settled):.4g}")
 
 
-def largest_average(times, values, marker, levels):
-    """Largest time average over the windows that the marker sets at each of levels."""
+def window_averages(times, values, marker, levels):
+    """Time average over the window that the marker sets at each of levels, by level."""
     if not levels:
         raise MeasureError("no window to average")
-    return max(average(times, values, *marked_span(times, marker, level)) for level in levels)
+    return {level: average(times, values, *marked_span(times, marker, level)) for level in levels}
+
+
+def largest_average(times, values, marker, levels):
+    """Largest time average over the windows that the marker sets at each of levels."""
+    return max(window_averages(times, values, marker, levels).values())
 
 
 def marked_span(times, marker, level):
@@ -367,14 +372,12 @@ def bench_supply(folder):
     marker = column(table, "window")
 
     # Marker 1 is enabled with iin at zero, -1 enabled with iin at 2 uA, 2 power-down.
-    idd_active = largest_average(times, vdd_current, marker, (1, -1))
+    active = window_averages(times, vdd_current, marker, (1, -1))
     off = marked_span(times, marker, 2)
     idd_pd = powerdown_current(times, vdd_current, vagnd_current, *off)
-    print(f"idd_active_ua = {1e6 * idd_active:.4g}")
-    zero_input = average(times, vdd_current, *marked_span(times, marker, 1))
-    full_scale = average(times, vdd_current, *marked_span(times, marker, -1))
-    print(f"idd_active_zero_ua = {1e6 * zero_input:.4g}")
-    print(f"idd_active_full_scale_ua = {1e6 * full_scale:.4g}")
+    print(f"idd_active_ua = {1e6 * max(active.values()):.4g}")
+    print(f"idd_active_zero_ua = {1e6 * active[1]:.4g}")
+    print(f"idd_active_full_scale_ua = {1e6 * active[-1]:.4g}")
     print(f"idd_pd_ua = {1e6 * idd_pd:.4g}")
     print(f"idd_pd_vdd_ua = {1e6 * average(times, vdd_current, *off):.4g}")
     print(f"idd_pd_vagnd_ua = {1e6 * average(times, vagnd_current, *off):.4g}")

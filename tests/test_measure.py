@@ -11,6 +11,12 @@ import measure  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
+def printed_figures(capsys):
+    """The figures that a bench printed as name = value lines, by name."""
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 # TABLES
 
 def test_reads_a_wrdata_table():
@@ -295,8 +301,7 @@ def test_conveyor_bench_prints_margins_at_the_forced_current(tmp_path, monkeypat
     conveyor_tables(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["iccii_dc"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     assert figures["headroom_x_mv"] == pytest.approx(199)
     assert figures["headroom_b_v"] == pytest.approx(0.55)
     assert figures["margin_px_mv"] == pytest.approx(50)
@@ -330,9 +335,9 @@ def test_offset_bench_reads_both_trip_points(tmp_path, monkeypatch, capsys, rise
     write_table(tmp_path / "ramp.txt", ["time", "ramp_ua", "data", "vdd"], rows)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["offset"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["offset_ua"]) == pytest.approx((rise + fall) / 2 - 1, abs=0.01)
-    assert float(figures["hysteresis_na"]) == pytest.approx(1e3 * (rise - fall), abs=10)
+    figures = printed_figures(capsys)
+    assert figures["offset_ua"] == pytest.approx((rise + fall) / 2 - 1, abs=0.01)
+    assert figures["hysteresis_na"] == pytest.approx(1e3 * (rise - fall), abs=10)
 
 
 def test_offset_bench_without_a_switch_fails(tmp_path, monkeypatch):
@@ -360,8 +365,7 @@ def test_wakeup_bench_times_the_second_wake(tmp_path, monkeypatch, capsys, dvali
     write_table(tmp_path / "wakeup.txt", ["time", "en", "dvalid", "output"], wake_record(dvalid_at, tau))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["wakeup"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     settle = 2 + tau * 1e6 * math.log(100)
     assert figures["wakeup_us"] == pytest.approx(dvalid_at * 1e6, abs=0.02)
     assert figures["settle_us"] == pytest.approx(settle, abs=0.05)
@@ -372,8 +376,7 @@ def test_wakeup_without_dvalid_fails_its_rows(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "wakeup.txt", ["time", "en", "dvalid", "output"], wake_record(None, 0.8e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["wakeup"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     # the record ends 30 us after the second wake, far past the 10 us limit
     assert figures["wakeup_us"] == pytest.approx(30.0, abs=0.02)
 
@@ -416,8 +419,7 @@ def test_sequencer_bench_reads_its_schedule(tmp_path, monkeypatch, capsys, clear
     write_table(tmp_path / "sequencer.txt", names, sequencer_record(clears))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["sequencer_tran"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     assert figures["sync_us"] == pytest.approx(0.9, abs=0.02)
     assert figures["hold_release_us"] == pytest.approx(2.4, abs=0.02)
     assert figures["dvalid_us"] == pytest.approx(8.9, abs=0.02)
@@ -463,8 +465,7 @@ def test_slicer_bench_reads_trips_and_margin(tmp_path, monkeypatch, capsys, up, 
     slicer_tables(tmp_path, up, down)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["slicer_dc"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     assert figures["trip_up_ua"] == pytest.approx(up, abs=0.002)
     assert figures["trip_down_ua"] == pytest.approx(down, abs=0.002)
     assert figures["hyst_na"] == pytest.approx(1e3 * (up - down), abs=3)
@@ -496,8 +497,7 @@ def test_startup_bench_takes_the_later_case(tmp_path, monkeypatch, capsys, start
     write_table(tmp_path / "startup.txt", ["time", "en_step", "vdd_ramp", "load_step", "load_ramp", "idd"], rows)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["startup"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     if starts:
         assert figures["start_en_us"] == pytest.approx(0.2 * math.log(20), abs=0.1)
         assert figures["start_us"] == pytest.approx(0.3 * math.log(20), abs=0.1)
@@ -534,8 +534,7 @@ def test_supply_bench_prints_the_larger_active_current(tmp_path, monkeypatch, ca
     write_table(tmp_path / "supply.txt", ["time", "idd", "iagnd", "window"], rows)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["supply"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     assert figures["idd_active_ua"] == pytest.approx(97.0)
     assert figures["idd_active_zero_ua"] == pytest.approx(93.0)
     assert figures["idd_pd_ua"] == pytest.approx(0.002)
@@ -613,8 +612,7 @@ def test_tian_bench_prints_both_margins(tmp_path, monkeypatch, capsys):
     tian_table(tmp_path / "tian.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["tian"]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    figures = printed_figures(capsys)
     low = GAIN * LOAD_OHM / (LOAD_OHM + OUTPUT_OHM)
     unity = POLE * math.sqrt(low ** 2 - 1)
     margin = 180 - math.degrees(math.atan(unity / POLE))
