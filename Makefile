@@ -11,6 +11,7 @@ schematic_flag = $$([ $$bench = iccii_dc ] && echo --schematic)
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 .PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout
 

@@ -99,6 +99,13 @@ Magic's and KLayout's rules, an LVS match of the biquad and of the conveyor, its
 extracted (188.7, 235.1 and 298.2 kHz at ss, tt and ff), and the planted layout fault
 caught by LVS. It ends SIGNOFF PASS.
 
+The sequencer goes through the stock OpenROAD flow on sky130hd with the kit's
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, a 2 MHz clock and a 5% derate. Run as the
+bench `flow` by `signoff sim signoff/hurdl.toml flow`, it reported no routing, antenna or
+KLayout DRC violation, a worst setup slack of 4.313 ns and a worst hold slack of 0.193 ns,
+in about 80 s on one core. The setup figure is the 5 ns bound on the clear from en and
+rst_n, and the hold figure is sync[0] to sync[1] at the fast corner.
+
 `make crossings` ran each block's shortest bench once at four crossings of transistor,
 passive, supply and temperature corners, on the extracted biquad; every row was met.
 `make tian` checked the stability bench's closed-loop ratio against Tian's double
@@ -106,8 +113,8 @@ injection: the ratio reads 8.9 deg under it. Both are recorded with their runs i
 `doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
 
 Every row of the specification that is not met, or whose part is not built yet, stands
-in `signoff/pending` with its figure and reason: the Python model, the sequencer's bench,
-reset test and flow, the logic as kit cells, the datasheet and the faults still to come,
+in `signoff/pending` with its figure and reason: the Python model, the sequencer's bench
+and reset test, the logic as kit cells, the datasheet and the faults still to come,
 the offset stretch, and the conveyor's headroom at one crossing.
 
 ## Use
@@ -115,8 +122,10 @@ the offset stretch, and the conveyor's headroom at one crossing.
 The project needs `signoff`, the project's sign-off command, which judges every bench
 and figure against the locked specification table in `signoff/hurdl.limits.toml`. Only
 a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with
-XSPICE `d_cosim`, Icarus Verilog, Magic, Netgen, Python 3, a Python with KLayout's
-module in `PYTHON_EXE` (for the layout's scripts) and the SKY130 kit under `PDK_ROOT`.
+XSPICE `d_cosim`, Icarus Verilog, Magic, Netgen, the OpenROAD flow scripts in
+`FLOW_HOME` with OpenROAD, Yosys and KLayout on the path, Python 3, a Python with
+KLayout's module in `PYTHON_EXE` (for the layout's scripts) and the SKY130 kit under
+`PDK_ROOT`.
 
 Run the whole chain at the typical corner, printing the decoded pattern and the main
 figures:
@@ -149,6 +158,11 @@ current cells into `build/tian/`:
 
     make tian
 
+Run the sequencer through the OpenROAD flow into `build/flow/` and print its violations
+and worst slack:
+
+    make flow
+
 ## Layout
 
 The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's own
@@ -174,6 +188,8 @@ drawing.
   estimated wire loads at their end under `WIRE LOADS`; the drawn conveyor and biquad
   have none, since the chain judges them extracted.
 - `rtl/`: the sequencer and its co-simulation shell; `mk/rtl.mk` builds the Icarus image.
+- `flow/`: the OpenROAD flow's configuration and constraints for the sequencer, and
+  `run.py`, which runs the flow and reads its figures; `mk/flow.mk` holds `make flow`.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
   tables they write into figures, and `probe_conveyor.py`, which writes the probe copy
   for `make tian`.
@@ -182,8 +198,8 @@ drawing.
   check; `mk/crossings.mk` holds both targets.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
-- `tests/`: unit tests of `measure.py`, of the probe copy and of the layout's tables,
-  their cases, and the planted faults.
+- `tests/`: unit tests of `measure.py`, of the flow's figures, of the probe copy and of
+  the layout's tables, their cases, and the planted faults.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/matching.rst`: the offset budget against the mismatch runs.
