@@ -12,6 +12,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/records.mk
 
 .PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout
 
