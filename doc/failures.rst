@@ -197,3 +197,16 @@ Copy out of saturation at a crossing
    rows and the pattern are still met at that crossing. Open: a smaller copy resistor
    costs offset and a redrawn conveyor; listed in ``signoff/pending``
    (``crossing_headroom``) and in ``doc/crossings.rst``.
+
+Model f0 high with a plain pole
+   The first model gave each conveyor one pole, set from the phase of its X follower
+   in place at 250 kHz, and a fixed X resistance from a DC sweep. Its f0 read 2.8 to
+   3.4% above the extracted transistors' at every corner and its Q 4% low. The
+   follower's magnitude falls faster than that pole's phase implies, and conveyor 2's
+   X carries the input current, where the X resistance, rising with frequency as the
+   loop's gain falls (about 0.7 + j3.4 kohm at 250 kHz), drops a voltage that no load
+   run sees. Fix: the follower gets the closed-loop pole and the Miller network's zero,
+   both from its complex transfer at 250 kHz, and the X resistance rises from the
+   open-loop pole, taken from a second run that pushes a current into X. The three
+   conveyors then read alike (pole near 0.7 MHz, zero near 1.9 MHz at ss), and the
+   model's f0 is within 1.6% of the transistors' at tt, ss and ff (model bench).
