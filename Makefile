@@ -28,7 +28,7 @@ chain: rtl
 test: rtl layout unit blocks signoff pending
 
 setup:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import pytest, numpy, scipy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy scipy
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
