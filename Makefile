@@ -12,7 +12,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-.PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout
+.PHONY: all setup chain test unit blocks logic signoff pending clean crossings tian layout
 
 all: rtl
 
@@ -39,6 +39,10 @@ blocks: rtl layout
 	    echo "$$out" | head -n 1; \
 	  done; \
 	done
+
+# Sequencer bench in Icarus, outside signoff
+logic:
+	$(PYTHON) benches/logic.py
 
 # Every configuration in signoff/, each run whole
 signoff: rtl layout
