@@ -45,7 +45,9 @@ First review
      - serious
      - Raw en low clears the synchroniser, counter and dvalid and sets hold
        asynchronously; the clock gate is enabled by the synchronised en.
-     - ``sequencer_tran`` (short pulse, second wake); wakeup row on the second wake
+     - ``sequencer_tran`` (short pulse, second wake); wakeup row on the second wake;
+       the logic bench (en pulses shorter than a clock, en falling at every count,
+       back-to-back wakes)
    * - Power-down clamps only the bias lines, so the start-up injector fights them and
        the X and Z output gates float.
      - serious
@@ -174,7 +176,7 @@ model bring.
    * - The plan's wake table said 14 cycles; the sequencer counts 16.
      - minor
      - The table follows the RTL.
-     - wakeup rows; the logic bench (not built yet)
+     - wakeup rows; the logic bench, whose cycle model counts 16
    * - The supply bench cannot read the flow's netlist, because benches share no
        results.
      - minor

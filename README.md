@@ -105,10 +105,30 @@ passive, supply and temperature corners, on the extracted biquad; every row was 
 injection: the ratio reads 8.9 deg under it. Both are recorded with their runs in
 `doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
 
+The sequencer's testbench (`benches/sequencer_tb.sv`, run by `benches/logic.py`)
+simulates the RTL in Icarus with the kit's model of the clock gate. It compares hold and
+dvalid with a cycle model of its own just before every clock edge and 1 ns after every
+change of en or rst_n, and it counts any x or z on them after the first reset as a reset
+unknown. The run starts from power-up with every input unknown. Directed cases follow:
+
+- en low for less than a clock period inside either clock phase and across a rising edge,
+  at every count
+- en high for less than a clock period from power-down
+- en dropped and reset asserted at every count
+- back-to-back wakes, with en dropped as dvalid rises
+- the clock stopped high and low at every count, and a wake with no clock at all
+- a wake long enough to pass the point where the counter's register would wrap
+
+Then come 20,000 seeded random steps of en, rst_n and a clock that stops and starts.
+`signoff sim signoff/hurdl.toml logic` printed failures = 0 and reset_unknowns = 0 over
+478,760 checks, and the random steps reached dvalid 4,305 times. With the planted logic
+fault (the synchroniser cleared by rst_n alone) applied to a copy, the same bench
+printed failures = 31,868.
+
 Every row of the specification that is not met, or whose part is not built yet, stands
-in `signoff/pending` with its figure and reason: the Python model, the sequencer's bench,
-reset test and flow, the logic as kit cells, the datasheet and the faults still to come,
-the offset stretch, and the conveyor's headroom at one crossing.
+in `signoff/pending` with its figure and reason: the Python model, the sequencer's flow,
+the logic as kit cells, the datasheet and the circuit fault still to come, the offset
+stretch, and the conveyor's headroom at one crossing.
 
 ## Use
 
@@ -129,6 +149,11 @@ layout), run the unit tests, the block benches at every corner, `signoff run` on
 `signoff/pending`. This is the test command that CI runs:
 
     make test
+
+Run the sequencer's testbench in Icarus outside signoff, printing its two figures
+(the files go to `build/logic/`):
+
+    make logic
 
 A single bench at one corner, while designing:
 
@@ -175,15 +200,15 @@ drawing.
   have none, since the chain judges them extracted.
 - `rtl/`: the sequencer and its co-simulation shell; `mk/rtl.mk` builds the Icarus image.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
-  tables they write into figures, and `probe_conveyor.py`, which writes the probe copy
-  for `make tian`.
+  tables they write into figures, `probe_conveyor.py`, which writes the probe copy
+  for `make tian`, and the sequencer's testbench with `logic.py`, its command bench.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `crossings/`: configurations run once outside CI, for the crossings and for Tian's
   check; `mk/crossings.mk` holds both targets.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
-- `tests/`: unit tests of `measure.py`, of the probe copy and of the layout's tables,
-  their cases, and the planted faults.
+- `tests/`: unit tests of `measure.py`, of `logic.py`, of the probe copy and of the
+  layout's tables, their cases, and the planted faults.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/matching.rst`: the offset budget against the mismatch runs.
