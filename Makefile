@@ -14,7 +14,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
 
-.PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout
+.PHONY: all setup chain test unit blocks logic signoff pending clean crossings tian layout
 
 all: rtl
 
@@ -41,6 +41,10 @@ blocks: rtl layout
 	    echo "$$out" | head -n 1; \
 	  done; \
 	done
+
+# Sequencer bench in Icarus, outside signoff
+logic:
+	$(PYTHON) benches/logic.py
 
 # Every configuration in signoff/, each run whole
 signoff: rtl layout
