@@ -150,8 +150,8 @@ model bring.
      - serious
      - R and C from one-unit runs at the corner plus the extracted parasitics, f0 at
        the model's own -90 deg crossing, each conveyor's lag under its own load.
-     - model_f0 row at every corner (the model is not built yet; listed in
-       ``signoff/pending``)
+     - model_f0 row at every corner (``model`` bench, 1.5% at tt, ss and ff), and the
+       planted fault ``r2_string_short``, which the row catches
    * - The planned 35.2 um MIM unit is over the generator's 30 um limit, which only
        warns in batch and clamps: each capacitor would come out near 7.3 pF.
      - serious
