@@ -10,20 +10,21 @@ schematic_flag = $$([ $$bench = iccii_dc ] && echo --schematic)
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/logic.mk
 include mk/crossings.mk
 
-.PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout
+.PHONY: all setup chain test unit blocks signoff pending clean crossings tian layout logic
 
 all: rtl
 
 # MAIN JOB
-chain: rtl
+chain: rtl logic
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) biquad_ac --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt_1v80_27c
 
 # TESTS
-test: rtl layout unit blocks signoff pending
+test: rtl layout logic unit blocks signoff pending
 
 setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
@@ -41,7 +42,7 @@ blocks: rtl layout
 	done
 
 # Every configuration in signoff/, each run whole
-signoff: rtl layout
+signoff: rtl layout logic
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
