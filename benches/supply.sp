@@ -1,7 +1,8 @@
 HURDL supply current, enabled and settled at zero and full-scale input, and in power-down
 
 .include ../cells/hurdl_afe.spice
-.include ../cells/sequencer_io.spice
+.include ../build/logic/sequencer.spice
+.include ../cells/sequencer_cells.spice
 
 * SUPPLIES
 * The macro's vdd and vagnd pins are read through their own 0 V sources, while the
@@ -41,10 +42,15 @@ Csrc iin vagnd 2p
 Ithr vbench ithr 1u
 
 * MACRO
-Xsequencer vdd_macro 0 clk rst_n en hold dvalid sequencer_io
+Xsequencer vdd_macro 0 clk rst_n en hold dvalid sequencer_cells
 Xafe vdd_macro 0 vagnd_macro iin ithr en hold data hurdl_afe
 Cdata data 0 20f
 Cdvalid dvalid 0 20f
+
+* SOLVER
+* The kit cells' inner nodes hold a few fC, under the default charge tolerance of 10 fC.
+* With the defaults a clock edge was taken in one step and the counter miscounted.
+.option chgtol=1e-15 trtol=1
 
 .control
 set num_threads=1

@@ -178,9 +178,9 @@ model bring.
    * - The supply bench cannot read the flow's netlist, because benches share no
        results.
      - minor
-     - make synthesises the sequencer to SPICE under ``build/`` before signoff runs.
-     - supply rows with the logic as kit cells (not built yet; listed in
-       ``signoff/pending``)
+     - ``make logic`` synthesises the sequencer with yosys on the kit's Liberty and
+       writes it as kit SPICE cells under ``build/`` before signoff runs.
+     - supply rows with the logic as kit cells, run with ``signoff sim`` at tt and ff
    * - Dummies add devices to the extracted netlist.
      - minor
      - Every dummy terminal is tied to one rail, and the dummies stand in the schematic.

@@ -197,3 +197,16 @@ Copy out of saturation at a crossing
    rows and the pattern are still met at that crossing. Open: a smaller copy resistor
    costs offset and a redrawn conveyor; listed in ``signoff/pending``
    (``crossing_headroom``) and in ``doc/crossings.rst``.
+
+Kit flip-flops miscounted in the supply bench
+   With the sequencer as kit cells, the first ``supply`` run at tt_1v80_27c raised dvalid
+   at 25.1 us instead of 9.6 us and set hold again at 32.6 and 41.1 us. The cells' inner
+   nodes hold a few fC, under ngspice's default charge tolerance of 10 fC, so the solver
+   took each clock edge in one step of about 1 ns, and a flip-flop could pass new data
+   on the same edge or on the falling one. A throw-away deck of the sequencer alone,
+   run to 4 us with steps of at most 10 ps, counted correctly and left the slave latch
+   undisturbed on the falling edge. Fix: the supply bench sets chgtol=1e-15 and
+   trtol=1, which in the same deck kept steps under 30 ps while a clock or latch node
+   swung. In the supply bench hold then falls at 3.10 us and dvalid rises at 9.60 us at tt, ss
+   and ff, and both return as en falls at 46 us. A run takes 5.3 to 6.6 minutes a
+   corner, against 1.1 minutes at tt before.

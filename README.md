@@ -57,6 +57,25 @@ sources with real edges and on the bench's own supply, so that no bench driver's
 current counts in the macro's supply current. The sequencer counts 16 clock cycles from the synchronised enable to
 dvalid and releases hold after 3.
 
+The supply bench simulates the sequencer as the kit's transistor cells instead, so that
+its flip-flops, clock gate and buffers count in both supply rows. `make logic`
+synthesises `rtl/sequencer.sv` with yosys on the kit's typical Liberty and writes
+`build/logic/sequencer.spice` with `write_spice`, whose instances call the kit's SPICE
+cells in their own port order, supply pins included. `cells/sequencer_cells.spice`
+wraps it with the same kit buffers on hold and dvalid as `cells/sequencer_io.spice`.
+The synthesised netlist has 23 cells:
+
+| Cells | Count |
+|---|---|
+| dfrtp_1 (synchroniser, counter, dvalid) | 7 |
+| dfstp_1 (hold) | 1 |
+| dlclkp_1 (counter clock gate) | 1 |
+| conb_1 (tie-high) | 1 |
+| a21oi_1, and2_0, clkinv_1, nand2_1, nand3_1, nand4_1, nor3_1, o21ai_0, or4_1, xor2_1 | 1 each |
+| xnor2_1 | 3 |
+
+Its inner nets carry no estimated wire load, since the cells are not placed.
+
 Note that data can pulse high for about 70 ns just after en rises, while the slicer's
 summing node charges from 0 V (seen in `slicer_dc` at every corner). dvalid is low
 then, so the receiver must ignore data until dvalid is asserted.
@@ -70,7 +89,10 @@ Magic); the bias, the slicer and the kit buffers are schematics, since they are 
 drawn. signoff's report labels these rows "met on the schematic", while each run's
 `cells.spice` under `build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic"
 and its notes name only the bias, the slicer and the buffers as simulated from SPICE.
-The wake-up and pattern benches run the whole chain with the sequencer.
+The wake-up and pattern benches run the whole chain with the sequencer. The two supply
+rows were run again, each alone with `signoff sim signoff/hurdl.toml supply`, after the
+sequencer became kit cells in that bench, and their figures below come from those runs;
+the whole run has not been repeated since.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
 |---|---|---|---|---|
@@ -81,14 +103,18 @@ The wake-up and pattern benches run the whole chain with the sequencer.
 | Offset, stretch | +-0.2 uA | -0.170 to +0.223 uA (missed) | | |
 | Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us |
 | dvalid after settling to 1% | 0 us min | 3.00 us | 3.42 us | 4.53 us |
-| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 129.2 uA | | |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.034 uA |
+| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 129.4 uA | | |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.114 uA |
 | Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 |
 | Least loop phase margin | 45 deg min | 69.6 deg | 76.3 deg | 62.7 deg |
 | Bias start-up | 2 us max | 0.56 us | 0.59 us | 0.56 us |
 | Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA |
 
-At tt the active supply current is 120.5 uA with iin at zero and 129.2 uA at 2 uA. The
+At tt the active supply current is 120.7 uA with iin at zero and 129.4 uA at 2 uA. With
+the sequencer in Icarus the same bench read 129.2 uA at tt and 0.034 uA in power-down at
+ff. The sequencer as kit cells, with the tighter solver tolerances that it needs in
+that bench (`doc/failures.rst`), adds about 0.2 uA active and 0.08 uA in power-down,
+where the clock still runs the synchroniser and the clock gate. The
 least phase margin is conveyor 2's at every corner. f0 has 7.8% of margin at ss and 8.2%
 at ff; on the schematic the same strings give higher f0, because the drawn parasitics
 at na and nb lower it. The offset stretch is missed by 0.023 uA; three attempts are
@@ -107,24 +133,25 @@ injection: the ratio reads 8.9 deg under it. Both are recorded with their runs i
 
 Every row of the specification that is not met, or whose part is not built yet, stands
 in `signoff/pending` with its figure and reason: the Python model, the sequencer's bench,
-reset test and flow, the logic as kit cells, the datasheet and the faults still to come,
-the offset stretch, and the conveyor's headroom at one crossing.
+reset test and flow, the datasheet and the faults still to come, the offset stretch,
+and the conveyor's headroom at one crossing.
 
 ## Use
 
 The project needs `signoff`, the project's sign-off command, which judges every bench
 and figure against the locked specification table in `signoff/hurdl.limits.toml`. Only
 a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with
-XSPICE `d_cosim`, Icarus Verilog, Magic, Netgen, Python 3, a Python with KLayout's
-module in `PYTHON_EXE` (for the layout's scripts) and the SKY130 kit under `PDK_ROOT`.
+XSPICE `d_cosim`, Icarus Verilog, yosys with `read_slang` built in, Magic, Netgen,
+Python 3, a Python with KLayout's module in `PYTHON_EXE` (for the layout's scripts) and
+the SKY130 kit under `PDK_ROOT`.
 
 Run the whole chain at the typical corner, printing the decoded pattern and the main
 figures:
 
     make chain
 
-Build everything from source (the sequencer's simulation image and the biquad's
-layout), run the unit tests, the block benches at every corner, `signoff run` on
+Build everything from source (the sequencer's simulation image, its netlist of kit
+cells and the biquad's layout), run the unit tests, the block benches at every corner, `signoff run` on
 `signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and print
 `signoff/pending`. This is the test command that CI runs:
 
@@ -173,7 +200,9 @@ drawing.
 - `cells/`: the analog blocks, one subcircuit a file. The undrawn blocks carry
   estimated wire loads at their end under `WIRE LOADS`; the drawn conveyor and biquad
   have none, since the chain judges them extracted.
-- `rtl/`: the sequencer and its co-simulation shell; `mk/rtl.mk` builds the Icarus image.
+- `rtl/`: the sequencer, its co-simulation shell, and the yosys script and blackbox
+  writer that turn it into kit cells; `mk/rtl.mk` builds the Icarus image and
+  `mk/logic.mk` the netlist of kit cells.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
   tables they write into figures, and `probe_conveyor.py`, which writes the probe copy
   for `make tian`.
@@ -182,7 +211,8 @@ drawing.
   check; `mk/crossings.mk` holds both targets.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
-- `tests/`: unit tests of `measure.py`, of the probe copy and of the layout's tables,
+- `tests/`: unit tests of `measure.py`, of the probe copy, of the kit blackboxes and of
+  the layout's tables,
   their cases, and the planted faults.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
