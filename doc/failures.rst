@@ -206,7 +206,7 @@ Kit flip-flops miscounted in the supply bench
    on the same edge or on the falling one. A throw-away deck of the sequencer alone,
    run to 4 us with steps of at most 10 ps, counted correctly and left the slave latch
    undisturbed on the falling edge. Fix: the supply bench sets chgtol=1e-15 and
-   trtol=1, which in the same deck kept steps under 30 ps while a clock or latch node
-   swung. In the supply bench hold then falls at 3.10 us and dvalid rises at 9.60 us at tt, ss
-   and ff, and both return as en falls at 46 us. A run takes 5.3 to 6.6 minutes a
+   trtol=1, which in a deck of the sequencer alone kept steps under 30 ps while a clock
+   or latch node swung. In the supply bench hold then falls at 3.10 us and dvalid rises
+   at 9.60 us at tt, ss and ff, and both return as en falls at 46 us. A run takes 5.3 to 6.6 minutes a
    corner, against 1.1 minutes at tt before.
