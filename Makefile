@@ -10,22 +10,23 @@ schematic_flag = $$([ $$bench = iccii_dc ] && echo --schematic)
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/logic.mk
 include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
 
-.PHONY: all setup chain test unit blocks logic signoff pending clean crossings tian layout
+.PHONY: all setup chain test unit blocks logic sequencer-cells signoff pending clean crossings tian layout
 
 all: rtl
 
 # MAIN JOB
-chain: rtl
+chain: rtl sequencer-cells
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) biquad_ac --corner tt_1v80_27c
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt_1v80_27c
 
 # TESTS
-test: rtl layout unit blocks signoff pending
+test: rtl layout sequencer-cells unit blocks signoff pending
 
 setup:
 	@$(PYTHON) -c "import pytest, numpy, scipy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy scipy
@@ -47,7 +48,7 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # Every configuration in signoff/, each run whole
-signoff: rtl layout
+signoff: rtl layout sequencer-cells
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

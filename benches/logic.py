@@ -82,7 +82,7 @@ def simulate(folder):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
     try:
         log = simulate(folder)
         summary = read_summary(log)

@@ -1,0 +1,98 @@
+Channel model
+=============
+
+The model in ``model/`` solves the biquad's nodal equations in s with three non-ideal
+conveyors. Each conveyor obeys
+
+   V_X - V_AGND = -beta(s) (V_Y - V_AGND) + r_x(s) I_X + v_os,   I_Z = alpha I_X + e_os
+
+with both currents counted into the conveyor, I_X being the X stage's own current. The
+X loop has one closed-loop pole w_p, and the Miller network (Cc with its two series
+units) one zero w_z, so beta(s) = beta (1 + s/w_z) / (1 + s/w_p). The loop's gain falls
+from its open-loop pole w_a on, so the X resistance rises with frequency,
+r_x(s) = r_x (1 + s/w_a) / (1 + s/w_p). The rest of each conveyor is its port
+admittances: c_x at X (the Miller capacitor and the stage's own drains, whose current
+the X stage carries but Z does not copy), c_y at Y, and g_z, c_z at Z.
+
+Nothing in the model is fitted to the biquad's transistors. Every figure comes from the
+``model`` bench's own runs at the corner that signoff gives, on the same extracted
+netlists:
+
+- ``benches/model_passives.sp``: one res_high_po_1p41 unit and one MIM unit of the
+  biquad's sizes. The strings and capacitors are these units times the counts in the
+  biquad's schematic (``cells/biquad.spice``), which LVS ties to the drawn biquad.
+- ``benches/model_conveyor.sp``: the extracted conveyor at DC (beta, alpha, v_os, e_os),
+  then in each of its three places at the operating point that 1 uA of input gives,
+  driving its own load (its string, the source's 1 Mohm and 2 pF for conveyor 2, the
+  drawn wiring and the next conveyor's Y). At 100 Hz and 250 kHz a volt on Y gives
+  beta, alpha, w_p, w_z, c_x and c_y, a current pushed into X gives r_x and w_a, and a
+  volt on Z gives g_z and c_z. Its ``.noise`` runs give each conveyor's X voltage noise
+  and Z current noise.
+- The drawn capacitance of na, nb, iin, x1 and x3, to ground and between them, comes
+  from the extracted biquad, less what the conveyor cell carries on its own ports. A
+  string's inner nets count at its top node, each weighted by the square of its share
+  of the string's voltage, which is the string's admittance to first order.
+- ``benches/biquad_ac.sp`` itself, on the extracted biquad, for the transistors' f0.
+
+The model takes f0 where its own H(jw) falls through -90 deg, Q as |H(f0)| / |H(0)| and
+K as |H(0)|, as the ``biquad_ac`` bench does. Its noise is the conveyors' X and Z noise
+and the strings' thermal noise, referred to the input and integrated from 1 Hz to
+500 kHz. The Z noise that a conveyor's own X noise explains through its load is taken
+out first, so that it is not counted twice.
+
+Agreement with the extracted transistors
+----------------------------------------
+
+From ``signoff sim signoff/hurdl.toml model --corner CORNER`` (the runs of
+``make records``); the same figures are printed by every ``signoff run``. Transistor
+figures are the extracted biquad's ``biquad_ac`` response in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V 27 C
+     - ss 1.71 V 0 C
+     - ff 1.89 V 70 C
+   * - f0, transistors (kHz)
+     - 235.13
+     - 188.67
+     - 298.23
+   * - f0, model (kHz)
+     - 231.70
+     - 185.92
+     - 293.61
+   * - model_f0 row, error (%), 5 at most
+     - 1.46
+     - 1.46
+     - 1.55
+   * - Q, model (transistors)
+     - 0.690 (0.715)
+     - 0.696 (0.719)
+     - 0.696 (0.722)
+   * - DC gain, model (transistors)
+     - 1.003 (0.998)
+     - 0.998 (0.994)
+     - 1.006 (1.000)
+   * - input noise to 500 kHz, model (chain's .noise), nA rms
+     - 4.66 (4.6)
+     - 5.75 (5.5)
+     - 4.07 (4.1)
+   * - conveyor pole / zero / open-loop pole
+     - 0.90 MHz / 2.45 MHz / 42 kHz
+     - 0.71 MHz / 1.89 MHz / 41 kHz
+     - 1.19 MHz / 3.30 MHz / 44 kHz
+
+The model reads Q 3.5% low and the gain 0.5% high at every corner. Its f0 reads 1.5%
+low. The remaining error is in the conveyor's X resistance, whose real part rises with
+frequency faster than the single-pole form gives (1.34 kohm against 0.8 kohm at
+250 kHz, ss), and the model matches only its imaginary part.
+
+The planted fault ``tests/faults/r2_string_short.patch`` types R2's string short in the
+schematic only. The model then reads f0 7.6% from the transistors at tt, and signoff
+checks that model_f0 catches it at every corner.
+
+Long records
+------------
+
+RECORDS_HERE
