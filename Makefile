@@ -15,7 +15,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
 
-.PHONY: all setup chain test unit blocks logic sequencer-cells signoff pending clean crossings tian layout
+.PHONY: all setup chain test unit blocks logic sequencer-cells signoff plots pending clean crossings tian layout
 
 all: rtl
 
@@ -50,6 +50,10 @@ logic:
 # Every configuration in signoff/, each run whole
 signoff: rtl layout sequencer-cells
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# The datasheet's plots, from the runs of make test and make records
+plots:
+	$(PYTHON) doc/plots.py
 
 pending:
 	@echo "signoff/pending:"

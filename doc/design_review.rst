@@ -180,9 +180,10 @@ model bring.
    * - The supply bench cannot read the flow's netlist, because benches share no
        results.
      - minor
-     - ``make sequencer-cells`` synthesises the sequencer with yosys on the kit's Liberty and
-       writes it as kit SPICE cells under ``build/`` before signoff runs.
-     - supply rows with the logic as kit cells, run with ``signoff sim`` at tt and ff
+     - ``make sequencer-cells`` synthesises the sequencer with yosys on the kit's
+       Liberty and writes it as kit SPICE cells under ``build/`` before signoff runs.
+     - active_current and powerdown_current rows, with the logic as kit cells
+       (129.4 uA at tt, 0.114 uA at ff, ``make test``)
    * - Dummies add devices to the extracted netlist.
      - minor
      - Every dummy terminal is tied to one rail, and the dummies stand in the schematic.

@@ -34,8 +34,8 @@ netlists:
   of the string's voltage, which is the string's admittance to first order.
 - ``benches/biquad_ac.sp`` itself, on the extracted biquad, for the transistors' f0.
 
-The model takes f0 where its own H(jw) falls through -90 deg, Q as |H(f0)| / |H(0)| and
-K as |H(0)|, as the ``biquad_ac`` bench does. Its noise is the conveyors' X and Z noise
+The model takes f0 where its own H(jw) falls through -90 deg, Q as ``|H(f0)| / |H(0)|`` and
+K as ``|H(0)|``, as the ``biquad_ac`` bench does. Its noise is the conveyors' X and Z noise
 and the strings' thermal noise, referred to the input and integrated from 1 Hz to
 500 kHz. The Z noise that a conveyor's own X noise explains through its load is taken
 out first, so that it is not counted twice.
@@ -95,4 +95,81 @@ checks that model_f0 catches it at every corner.
 Long records
 ------------
 
-RECORDS_HERE
+Both records are make targets outside CI. They were run once, with the results below,
+on the commit that adds this note. Build products are in ``build/records/``.
+
+Bit error rate against amplitude
+   ``make ber`` runs the ``model`` bench and the ``slicer_dc`` bench at tt, ss and ff,
+   then sends 10^5 seeded OOK bits (seed 1) at 100 kb/s through the model's
+   zero-order-hold equivalent, ten samples a bit. The model's own output noise is added
+   as a seeded record shaped from its density up to 500 kHz. The slicer has the 1 uA
+   threshold, the hysteresis of ``slicer_dc`` at that corner (31.8, 26.1 and 33.2 nA
+   at tt, ss and ff) and an offset of the offset row's mean - 3 sigma, mean and
+   mean + 3 sigma (-0.170, +0.027 and +0.223 uA, 30 samples, extracted biquad).
+   Each bit is read once, at the sample where the noiseless eye is widest, which
+   stands for a receiver whose bit clock is recovered perfectly. The slicer's own
+   noise and the noise of the envelope detector ahead are not in the record.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Offset
+        - Least error-free peak input, tt
+        - ss
+        - ff
+      * - -0.170 uA
+        - 0.839 uA
+        - 0.837 uA
+        - 0.846 uA
+      * - +0.027 uA
+        - 1.033 uA
+        - 1.030 uA
+        - 1.039 uA
+      * - +0.223 uA
+        - 1.227 uA
+        - 1.223 uA
+        - 1.232 uA
+
+   The bit error rate falls from 0.5 to zero within about 10 nA of input at every
+   corner and offset, because the output noise is only 2.3 to 3.0 nA rms after the
+   filter. The error-free amplitude is the threshold plus the offset and half the
+   hysteresis, over the DC gain, plus about 7 nA. The pattern's 2 uA peak is 0.77 uA
+   above the worst of them. Swept with 1 nA steps over +-20 nA around the upper trip
+   point, so the curve's lower end at ss lies below the sweep.
+
+Offset spread
+   ``make offset-spread`` runs 200 fixed-seed mismatch samples of ``iccii_dc`` (on the
+   schematic, since it probes devices) and of ``slicer_dc``, and the whole chain's
+   ``offset`` bench with 30 samples, all at tt. Channel k takes conveyor samples k and
+   k + 100 as conveyors 2 and 3 and slicer sample k, and the model solves its DC
+   offset, so the 200 conveyor samples give 100 channels.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Offset at tt
+        - Samples
+        - Mean
+        - Sigma
+        - Mean - 3 sigma
+        - Mean + 3 sigma
+      * - model
+        - 100
+        - -0.037 uA
+        - 0.070 uA
+        - -0.248 uA
+        - +0.174 uA
+      * - whole chain, transistors
+        - 30
+        - +0.027 uA
+        - 0.066 uA
+        - -0.170 uA
+        - +0.223 uA
+
+   The spreads agree within 7%. The means differ by 0.064 uA: ``slicer_dc`` runs the
+   slicer from a stand-in for the bias and reads its trip midpoint at -0.047 uA, while
+   in the chain the real bias sets it, and the model's nominal offset adds -0.009 uA.
+   Both put the span from mean - 3 sigma to mean + 3 sigma near 0.4 uA (model 0.42,
+   transistors 0.39), the whole width that the stretch goal of +-0.2 uA allows, so the
+   stretch goal is out of reach without a smaller spread
+   (``doc/attempts/offset_stretch.rst``).

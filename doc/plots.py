@@ -2,7 +2,6 @@
 """Write the datasheet's plots from the runs that make test and make records leave in build/."""
 import csv
 import json
-import math
 import pathlib
 import sys
 
@@ -65,10 +64,11 @@ def pattern():
     figure, axes = plt.subplots(3, 1, figsize=(6.0, 3.8), sharex=True)
     for axis, name in zip(axes, ("frame", "dvalid", "data")):
         axis.plot(times, measure.column(table, name), linewidth=0.8)
-        axis.set_ylabel(name)
+        axis.set_ylabel(f"{name} (V)")
         axis.grid(True, alpha=0.3)
     axes[-1].set_xlabel("time (us)")
-    axes[0].set_title(f"Wake-up pattern {measure.WAKE_PATTERN} at 2 uA peak, tt, extracted biquad")
+    axes[0].set_title(f"Pattern {measure.WAKE_PATTERN}, 2 uA peak, tt, extracted biquad",
+                      fontsize=10)
     save(figure, "pattern.png")
 
 
@@ -87,7 +87,7 @@ def offset_histogram():
         axis.axvline(limit, color="k", linestyle=":")
     axis.set_xlabel("input-referred offset (uA)")
     axis.set_ylabel("samples")
-    axis.set_title("Offset at tt, fixed-seed mismatch, schematic")
+    axis.set_title("Offset at tt, fixed-seed mismatch")
     axis.legend(fontsize=8)
     save(figure, "offset_histogram.png")
 
@@ -96,22 +96,26 @@ def offset_histogram():
 
 def bit_error_rate():
     figure, axis = plt.subplots(figsize=SIZE)
+    colours = dict(zip(CORNERS, ("C0", "C1", "C2")))
     for corner, label in CORNERS.items():
         with open(RECORDS / f"ber_{corner}.csv") as handle:
             rows = list(csv.DictReader(handle))
-        offsets = sorted({float(row["offset_ua"]) for row in rows})
-        for offset, style in zip(offsets, (":", "-", "--")):
+        for offset in sorted({float(row["offset_ua"]) for row in rows}):
             own = [row for row in rows if float(row["offset_ua"]) == offset]
             amplitude = [float(row["amplitude_ua"]) for row in own]
             rate = [max(float(row["ber"]), 1e-6) for row in own]
-            axis.semilogy(amplitude, rate, style, linewidth=1,
-                          label=f"{label}, offset {offset:+.3f} uA")
-    axis.set_ylim(5e-6, 1)
+            first = offset == min(float(row["offset_ua"]) for row in rows)
+            axis.semilogy(amplitude, rate, color=colours[corner], linewidth=1,
+                          label=label if first else None)
+            if corner == "tt_1v80_27c":
+                axis.annotate(f"{offset:+.3f} uA", (amplitude[-1], 2e-6), fontsize=7,
+                              ha="right")
+    axis.set_ylim(1e-6, 1)
     axis.set_xlabel("peak input (uA)")
     axis.set_ylabel("bit error rate")
-    axis.set_title("10^5 bits a point through the model; 1e-6 marks no error")
+    axis.set_title("Model, 10^5 bits a point, slicer offset as marked", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=6, ncol=3, loc="lower left")
+    axis.legend(fontsize=8, loc="center right")
     save(figure, "ber.png")
 
 

@@ -82,17 +82,17 @@ then, so the receiver must ignore data until dvalid is asserted.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/hurdl.toml` (the run of
-the final CI on 2026-12-25), at the corners named in the table. The rows judge the
-**extracted** biquad with its three conveyors (drawn by `layout/biquad.tcl`, extracted by
-Magic); the bias, the slicer and the kit buffers are schematics, since they are not
-drawn. signoff's report labels these rows "met on the schematic", while each run's
-`cells.spice` under `build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic"
-and its notes name only the bias, the slicer and the buffers as simulated from SPICE.
-The wake-up and pattern benches run the whole chain with the sequencer. The two supply
-rows were run again, each alone with `signoff sim signoff/hurdl.toml supply`, after the
-sequencer became kit cells in that bench, and their figures below come from those runs;
-the whole run has not been repeated since.
+The datasheet, `doc/datasheet.rst`, gives the macro's pins, operating conditions and
+characteristics over corners and mismatch, with plots. Every figure in the table below
+comes from one run of `make test` on 2026-12-25, whose `signoff run
+signoff/hurdl.toml` and `signoff run signoff/biquad.toml` both ended SIGNOFF PASS. The
+rows judge the **extracted** biquad with its three conveyors (drawn by
+`layout/biquad.tcl`, extracted by Magic); the bias, the slicer and the kit buffers are
+schematics, since they are not drawn. signoff's report labels these rows "met on the
+schematic", while each run's `cells.spice` under `build/signoff/hurdl/spec/` opens with
+"biquad, extracted by Magic" and its notes name only the bias, the slicer and the kit
+cells as simulated from SPICE. The wake-up and pattern benches run the whole chain with
+the sequencer in Icarus, and the supply bench with the sequencer as kit cells.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
 |---|---|---|---|---|
@@ -109,34 +109,46 @@ the whole run has not been repeated since.
 | Least loop phase margin | 45 deg min | 69.6 deg | 76.3 deg | 62.7 deg |
 | Bias start-up | 2 us max | 0.56 us | 0.59 us | 0.56 us |
 | Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA |
+| Model f0 against the extracted transistors | 5% max | 1.46% | 1.46% | 1.55% |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Sequencer flow: violations, worst setup and hold slack | 0, 0 ns min | 0, 4.313 ns, 0.193 ns | | |
 
-At tt the active supply current is 120.7 uA with iin at zero and 129.4 uA at 2 uA. With
-the sequencer in Icarus the same bench read 129.2 uA at tt and 0.034 uA in power-down at
-ff. The sequencer as kit cells, with the tighter solver tolerances that it needs in
-that bench (`doc/failures.rst`), adds about 0.2 uA active and 0.08 uA in power-down,
-where the clock still runs the synchroniser and the clock gate. The
-least phase margin is conveyor 2's at every corner. f0 has 7.8% of margin at ss and 8.2%
-at ff; on the schematic the same strings give higher f0, because the drawn parasitics
-at na and nb lower it. The offset stretch is missed by 0.023 uA; three attempts are
-recorded in `doc/attempts/offset_stretch.rst`.
+At tt the active supply current is 120.7 uA with iin at zero and 129.4 uA at 2 uA.
+With the sequencer in Icarus the same bench read 129.2 uA at tt and 0.034 uA in
+power-down at ff; the kit cells add about 0.2 uA active and 0.08 uA in power-down,
+where the clock still runs the synchroniser and the clock gate. The least phase margin
+is conveyor 2's at every corner. f0 has 7.8% of margin at ss and 8.2% at ff; on the
+schematic the same strings give higher f0, because the drawn parasitics at na and nb
+lower it. The offset stretch is missed by 0.023 uA; three attempts are recorded in
+`doc/attempts/offset_stretch.rst`. The noise stretch row is an estimate from `.noise`,
+since ngspice's devices are silent in transient; the model's own estimate from the
+conveyor's `.noise` spectra agrees within 5% (`doc/model.rst`).
+
+The planted faults are caught in the same run: the start-up injector's drain moved to
+vbn (startup row), R2's string typed short in the schematic only (model_f0 row), the
+sequencer's synchroniser cleared by rst_n alone (logic_bench row), and one unit of R4
+wired into R1's string in the layout (LVS, in `signoff/biquad.toml`).
 
 `signoff run signoff/biquad.toml` judges the drawn biquad on its own: zero DRC errors in
 Magic's and KLayout's rules, an LVS match of the biquad and of the conveyor, its f0 row
 extracted (188.7, 235.1 and 298.2 kHz at ss, tt and ff), and the planted layout fault
-caught by LVS. It ends SIGNOFF PASS.
+caught by LVS.
 
-The sequencer goes through the stock OpenROAD flow on sky130hd with the kit's
-ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, a 2 MHz clock and a 5% derate. Run as the
-bench `flow` by `signoff sim signoff/hurdl.toml flow`, it reported no routing, antenna or
-KLayout DRC violation, a worst setup slack of 4.313 ns and a worst hold slack of 0.193 ns,
-in about 80 s on one core. The setup figure is the 5 ns bound on the clear from en and
-rst_n, and the hold figure is sync[0] to sync[1] at the fast corner.
+### Model
 
-`make crossings` ran each block's shortest bench once at four crossings of transistor,
-passive, supply and temperature corners, on the extracted biquad; every row was met.
-`make tian` checked the stability bench's closed-loop ratio against Tian's double
-injection: the ratio reads 8.9 deg under it. Both are recorded with their runs in
-`doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
+The Python model in `model/` solves the biquad's nodal equations with three measured
+conveyors. The bench `model` builds it at each corner from runs of one resistor and
+one capacitor unit, of the extracted conveyor in each of its places and of its
+`.noise`, and from the extracted biquad's drawn capacitance, and compares its f0 with
+the extracted transistors' `biquad_ac` response in the same run. Its f0 is within 1.6%
+of the transistors' at every corner. Two long records run through the model outside
+CI: bit error rate against peak input (10^5 bits a point, `make ber`), which is zero
+from 1.03 to 1.04 uA up at the mean offset and from 1.22 to 1.23 uA up at mean +
+3 sigma, and the offset spread from 200 conveyor and slicer samples
+(`make offset-spread`), whose sigma of 0.070 uA agrees with the whole chain's 0.066 uA.
+Both are recorded in `doc/model.rst`.
+
+### Sequencer
 
 The sequencer's testbench (`benches/sequencer_tb.sv`, run by `benches/logic.py`)
 simulates the RTL in Icarus with the kit's model of the clock gate. It compares hold and
@@ -158,10 +170,24 @@ Then come 20,000 seeded random steps of en, rst_n and a clock that stops and sta
 fault (the synchroniser cleared by rst_n alone) applied to a copy, the same bench
 printed failures = 31,868.
 
-Every row of the specification that is not met, or whose part is not built yet, stands
-in `signoff/pending` with its figure and reason: the Python model, the sequencer's bench
-and reset test, the logic as kit cells, the datasheet and the faults still to come,
-the offset stretch, and the conveyor's headroom at one crossing.
+The sequencer goes through the stock OpenROAD flow on sky130hd with the kit's
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, a 2 MHz clock and a 5% derate. Run as the
+bench `flow` by `signoff sim signoff/hurdl.toml flow`, it reported no routing, antenna or
+KLayout DRC violation, a worst setup slack of 4.313 ns and a worst hold slack of 0.193 ns,
+in about 80 s on one core. The setup figure is the 5 ns bound on the clear from en and
+rst_n, and the hold figure is sync[0] to sync[1] at the fast corner.
+
+### Crossings
+
+`make crossings` ran each block's shortest bench once at four crossings of transistor,
+passive, supply and temperature corners, on the extracted biquad; every row was met.
+`make tian` checked the stability bench's closed-loop ratio against Tian's double
+injection: the ratio reads 8.9 deg under it. Both are recorded with their runs in
+`doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
+
+Every row of the specification that is not met stands in `signoff/pending` with its
+figure and reason: the offset stretch, whose three attempts are recorded, and the
+conveyor's headroom at one crossing.
 
 ## Use
 
@@ -179,9 +205,10 @@ figures:
     make chain
 
 Build everything from source (the sequencer's simulation image, its netlist of kit
-cells and the biquad's layout), run the unit tests, the block benches at every corner, `signoff run` on
-`signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and print
-`signoff/pending`. This is the test command that CI runs:
+cells and the biquad's layout), run the unit tests, the block benches at every corner,
+`signoff run` on `signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and
+print `signoff/pending`. This is the test command that CI runs, about 11 minutes on
+8 cores:
 
     make test
 
@@ -214,6 +241,14 @@ and worst slack:
 
     make flow
 
+Run the model's long records into `build/records/` (about 45 minutes on four cores):
+bit error rate against peak input at tt, ss and ff, and the offset spread from 200
+conveyor and slicer samples beside the whole chain's 30. Then draw the datasheet's
+plots into `doc/` from those records and from the runs of `make test`:
+
+    make records
+    make plots
+
 ## Layout
 
 The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's own
@@ -245,7 +280,11 @@ drawing.
   `run.py`, which runs the flow and reads its figures; `mk/flow.mk` holds `make flow`.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
   tables they write into figures, `probe_conveyor.py`, which writes the probe copy
-  for `make tian`, and the sequencer's testbench with `logic.py`, its command bench.
+  for `make tian`, the sequencer's testbench with `logic.py`, its command bench, and
+  the model's own decks of one conveyor and of one unit of each passive.
+- `model/`: the channel's model (`channel.py`), what it reads from the netlists
+  (`netlist.py`), the command bench `model` (`bench.py`) and the long records
+  (`records.py`); `mk/records.mk` holds `make records`.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `crossings/`: configurations run once outside CI, for the crossings and for Tian's
   check; `mk/crossings.mk` holds both targets.
@@ -254,6 +293,8 @@ drawing.
 - `tests/`: unit tests of `measure.py`, of `logic.py`, of the flow's figures, of the
   model and its records, of the kit blackboxes, of the probe copy and of the layout's
   tables, their cases, and the planted faults.
+- `doc/datasheet.rst`: the macro's datasheet, with plots drawn by `doc/plots.py`.
+- `doc/model.rst`: the model, its agreement with the transistors and its long records.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/matching.rst`: the offset budget against the mismatch runs.
