@@ -82,7 +82,7 @@ then, so the receiver must ignore data until dvalid is asserted.
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives the macro's pins, operating conditions and
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the macro's pins, operating conditions and
 characteristics over corners and mismatch, with plots. Every figure in the table below
 comes from one run of `make test` on 2026-12-25, whose `signoff run
 signoff/hurdl.toml` and `signoff run signoff/biquad.toml` both ended SIGNOFF PASS. The
