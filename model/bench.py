@@ -64,7 +64,7 @@ def run_deck(folder, name, template, parameters, env):
 
 
 def echoed(text, names):
-    """Values echoed as 'name = value'; every name must be there once."""
+    """Values printed as 'name = value'; every name must be there once, and finite."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -75,6 +75,9 @@ def echoed(text, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"not echoed: {', '.join(missing)}")
+    unfinite = [name for name, value in found.items() if not math.isfinite(value)]
+    if unfinite:
+        raise BenchError(f"not a finite value: {', '.join(unfinite)}")
     return found
 
 

@@ -192,9 +192,6 @@ class Biquad:
     def dc_gain(self):
         return abs(self.response([0.0])[0])
 
-    def phase_deg(self, frequency):
-        return math.degrees(np.angle(self.response([frequency])[0]))
-
     def pole_frequency(self, low=1e3, high=10e6):
         """Where the phase first falls through -90 deg, as the biquad_ac bench reads it."""
         grid = np.logspace(math.log10(low), math.log10(high), 400)

@@ -43,10 +43,6 @@ def subcircuit(text, name):
     raise NetlistError(f"no subcircuit {name}" if not found else f"subcircuit {name} never ends")
 
 
-def ports(cards):
-    return cards[0].split()[2:]
-
-
 def parameters(words):
     return {key.lower(): value for key, value in
             (word.split("=", 1) for word in words if "=" in word)}

@@ -2,21 +2,18 @@
 import argparse
 import csv
 import json
-import math
 import pathlib
-import re
 import sys
 
 import numpy as np
 from scipy import interpolate, signal
 
-from model import channel
+from model import bench, channel
 
 BIT_PERIOD_S = 10e-6
 SAMPLES_PER_BIT = 10          # Nyquist at 500 kHz, the top of the noise band
 THRESHOLD_A = 1e-6
 SETTLING_BITS = 20
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class RecordError(Exception):
@@ -85,15 +82,10 @@ def run_figures(folder, names):
     log = pathlib.Path(folder) / "post.log"
     if not log.is_file():
         raise RecordError(f"{log}: missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise RecordError(f"{log}: no {', '.join(missing)}")
-    return found
+    try:
+        return bench.echoed(log.read_text(), names)
+    except bench.BenchError as error:
+        raise RecordError(f"{log}: {error}") from None
 
 
 def run_ber(arguments):

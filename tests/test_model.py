@@ -138,6 +138,8 @@ def test_an_echoed_unit_must_be_there_once():
         bench.echoed(text + text, ["unit_resistance"])
     with pytest.raises(ValueError):
         bench.echoed("unit_resistance = lots\n", ["unit_resistance"])
+    with pytest.raises(bench.BenchError):
+        bench.echoed("unit_resistance = nan\n", ["unit_resistance"])
 
 
 def test_conveyor_runs_that_are_missing_or_garbled_fail(tmp_path):
