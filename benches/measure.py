@@ -533,6 +533,61 @@ def bench_slicer_dc(folder):
     print(f"delay_ns = {1e9 * (response - step):.4g}")
 
 
+# TRIM DAC
+
+TRIM_CODES = 128
+
+
+def pin_codes(bits, level):
+    """The code that the pins carry at each point of the sweep, bit 0 first in bits."""
+    return [sum(1 << index for index, column in enumerate(bits) if column[point] > level)
+            for point in range(len(bits[0]))]
+
+
+def code_levels(codes, values):
+    """values by code; the sweep must carry each code once, 0 to 127 in order."""
+    if codes != list(range(TRIM_CODES)):
+        raise MeasureError(f"the pins carried {codes[:4]}... ({len(codes)} points), not 0 to {TRIM_CODES - 1} once each")
+    return list(values)
+
+
+def dac_figures(levels):
+    """LSB from the end points, the current taken away at code 0 and added at code 127,
+    worst DNL and monotonicity. levels are the DAC's output currents, sourced positive."""
+    if len(levels) != TRIM_CODES:
+        raise MeasureError(f"{len(levels)} codes, not {TRIM_CODES}")
+    lsb = (levels[-1] - levels[0]) / (TRIM_CODES - 1)
+    if lsb <= 0:
+        raise MeasureError("the DAC's output falls from code 0 to code 127")
+    steps = [(after - before) / lsb - 1 for before, after in zip(levels, levels[1:])]
+    worst_step = max(steps, key=abs)
+    middle = levels[TRIM_CODES // 2]
+    return {
+        "lsb": lsb,
+        "removed": -levels[0],
+        "added": levels[-1],
+        "dnl": worst_step,
+        "dnl_code": 1 + steps.index(worst_step),
+        "monotonic": all(after > before for before, after in zip(levels, levels[1:])),
+        "at_64": middle,
+    }
+
+
+def bench_trim_dac(folder):
+    table = read_table(folder / "codes.txt")
+    bits = [column(table, f"bit{index}") for index in range(7)]
+    supply = max(max(bit) for bit in bits)
+    levels = code_levels(pin_codes(bits, supply / 2), column(table, "dac"))
+    figures = dac_figures(levels)
+    print(f"lsb_na = {1e9 * figures['lsb']:.5g}")
+    print(f"range_remove_ua = {1e6 * figures['removed']:.5g}")
+    print(f"range_add_ua = {1e6 * figures['added']:.5g}")
+    print(f"dnl_lsb = {figures['dnl']:.4g}")
+    print(f"dnl_code = {figures['dnl_code']}")
+    print(f"monotonic = {1 if figures['monotonic'] else 0}")
+    print(f"code64_na = {1e9 * figures['at_64']:.4g}")
+
+
 BENCHES = {
     "biquad_ac": bench_biquad_ac,
     "offset": bench_offset,
@@ -545,6 +600,7 @@ BENCHES = {
     "supply": bench_supply,
     "pattern": bench_pattern,
     "tian": bench_tian,
+    "trim_dac": bench_trim_dac,
 }
 
 

@@ -67,7 +67,18 @@ Cl_3 xl_3 vagnd {wiring_x3}
 Vz_3 z_3 slicer_in 0
 Hz_3 zsense_3 0 Vz_3 1
 Ithr vbench ithr 1u
-Xslicer vdd 0 en slicer_in ithr data vbn_3 vbp_3 slicer
+Vhold hold 0 0
+Xslicer vdd 0 en hold slicer_in ithr data vbn_3 vbp_3 slicer
+Xtrim vdd 0 en ithr slicer_in trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn_3 vbp_3 trim_dac
+* TRIM CODE 64, NO TRIM
+Vtrim_high trim_high 0 {vdd}
+Xtrim6_driver trim_high 0 0 vbench vbench trim6 sky130_fd_sc_hd__buf_2
+Xtrim5_driver 0 0 0 vbench vbench trim5 sky130_fd_sc_hd__buf_2
+Xtrim4_driver 0 0 0 vbench vbench trim4 sky130_fd_sc_hd__buf_2
+Xtrim3_driver 0 0 0 vbench vbench trim3 sky130_fd_sc_hd__buf_2
+Xtrim2_driver 0 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_2
+Xtrim1_driver 0 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
+Xtrim0_driver 0 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
 Cdata data 0 20f
 Xbias_next vdd 0 en vbn_next vbp_next bias
 Xnext vdd 0 vagnd en xl_3 x_next z_next vbn_next vbp_next iccii

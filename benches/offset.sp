@@ -19,12 +19,22 @@ Giin vagnd iin ramp_ua 0 1u
 Rsrc iin vagnd 1meg
 Csrc iin vagnd 2p
 
+* TRIM CODE 64, NO TRIM
+Vtrim_high trim_high 0 {vdd}
+Xtrim6_driver trim_high 0 0 vbench vbench trim6 sky130_fd_sc_hd__buf_2
+Xtrim5_driver 0 0 0 vbench vbench trim5 sky130_fd_sc_hd__buf_2
+Xtrim4_driver 0 0 0 vbench vbench trim4 sky130_fd_sc_hd__buf_2
+Xtrim3_driver 0 0 0 vbench vbench trim3 sky130_fd_sc_hd__buf_2
+Xtrim2_driver 0 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_2
+Xtrim1_driver 0 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
+Xtrim0_driver 0 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
+
 * THRESHOLD
 Ithr vbench ithr 1u
 
 * CHAIN
 .include ../cells/hurdl_afe.spice
-Xafe vdd 0 vagnd iin ithr en hold data hurdl_afe
+Xafe vdd 0 vagnd iin ithr en hold data trim6 trim5 trim4 trim3 trim2 trim1 trim0 hurdl_afe
 Cdata data 0 20f
 
 .control

@@ -5,6 +5,7 @@ Vsup vsup 0 {vdd}
 Vidd vsup vdd 0
 Vbench vbench 0 {vdd}
 Vthr thr_sup 0 {vdd}
+Vhold hold 0 0
 
 * BIAS STAND-IN
 * diodes as in the bias block, on their own supply, clamped like its outputs in power-down
@@ -32,7 +33,7 @@ Cz iin 0 50f
 Iprobe 0 xdut.tia dc 0 ac 0
 
 * DEVICE UNDER TEST
-Xdut vdd 0 en iin ithr data vbn vbp slicer
+Xdut vdd 0 en hold iin ithr data vbn vbp slicer
 Cload data 0 20f
 
 .control

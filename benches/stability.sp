@@ -17,13 +17,24 @@ Iin vagnd iin dc 1u
 Rsrc iin vagnd 1meg
 Csrc iin vagnd 2p
 
+* TRIM CODE 64, NO TRIM
+Vtrim_high trim_high 0 {vdd}
+Xtrim6_driver trim_high 0 0 vbench vbench trim6 sky130_fd_sc_hd__buf_2
+Xtrim5_driver 0 0 0 vbench vbench trim5 sky130_fd_sc_hd__buf_2
+Xtrim4_driver 0 0 0 vbench vbench trim4 sky130_fd_sc_hd__buf_2
+Xtrim3_driver 0 0 0 vbench vbench trim3 sky130_fd_sc_hd__buf_2
+Xtrim2_driver 0 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_2
+Xtrim1_driver 0 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
+Xtrim0_driver 0 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
+
 * THRESHOLD
 Ithr vbench ithr 1u
 
 * CHAIN
 Xbias vdd 0 en vbn vbp bias
 Xbiquad vdd 0 vagnd en iin iout hold vbn vbp biquad
-Xslicer vdd 0 en iout ithr data vbn vbp slicer
+Xslicer vdd 0 en hold iout ithr data vbn vbp slicer
+Xtrim vdd 0 en ithr iout trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp trim_dac
 Cdata data 0 20f
 
 * EXCITATION

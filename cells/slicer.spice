@@ -1,13 +1,21 @@
-.subckt slicer vdd vss en iin ithr data vbn vbp
+.subckt slicer vdd vss en hold iin ithr data vbn vbp
 
 * ENABLE INVERTER
 XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * THRESHOLD NMOS MIRROR
-* long narrow pair in strong inversion, sized for matching
-XMthr_d ithr ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMthr_n thr_n ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Four long narrow devices a side. A trim DAC unit of 0.42/20 on the same gate carries
+* 0.16 ithr, its 16 LSB. The plain ratio gives l=12.8, but the DAC's units sit with
+* their drains about 0.35 V under this diode's and carried 1.5% less, so l=13.
+XMthr_d1 ithr ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_d2 ithr ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_d3 ithr ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_d4 ithr ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_n1 thr_n ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_n2 thr_n ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_n3 thr_n ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_n4 thr_n ithr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the cut sits in the drain, so its drop does not touch the ratio
 XMthr_cut thr_g en thr_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -62,10 +70,13 @@ XMh_ns hys_dn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.4 ad=0.145 as=0.
 XMh_nsw hys dec hys_dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DECISION
-* NOR of hys and enb, high for a sink above the threshold and low in power-down
-XMd_pe dec_s enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd_ph dec hys dec_s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NOR of hys, enb and hold: high for a sink above the threshold, low in power-down and
+* while hold is high, which masks the summing node's charging after enable
+XMd_pe dec_s1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd_pk dec_s2 hold dec_s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd_ph dec hys dec_s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd_ne dec enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_nk dec hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd_nh dec hys vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT BUFFER
@@ -85,6 +96,7 @@ Cw_hys hys vss 2f
 Cw_dec dec vss 2f
 Cw_data data vss 3f
 Cw_en en vss 2f
+Cw_hold hold vss 2f
 Cw_enb enb vss 3f
 Cw_vbn vbn vss 5f
 Cw_vbp vbp vss 5f
