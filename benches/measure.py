@@ -340,6 +340,24 @@ def bench_wakeup(folder):
     print(f"wakeup_us = {1e6 * (raised - start):.4g}")
     print(f"settle_us = {1e6 * (settled - start):.4g}")
     print(f"settle_margin_us = {1e6 * (raised - settled):.4g}")
+    edges = edges_in_hold(times, enable, column(table, "hold"), column(table, "data"), supply / 2)
+    print(f"data_edges_in_hold = {edges}")
+
+
+def edges_in_hold(times, enable, hold, data, level):
+    """Data edges from each rise of en to the next fall of hold, over every wake.
+
+    A wake whose hold never falls counts to the end of the record."""
+    wakes = crossings(times, enable, level, "rise")
+    if not wakes:
+        raise MeasureError("en never rises")
+    releases = crossings(times, hold, level, "fall")
+    edges = crossings(times, data, level, "rise") + crossings(times, data, level, "fall")
+    total = 0
+    for wake in wakes:
+        release = first_after(releases, wake, times[-1])
+        total += sum(1 for edge in edges if wake <= edge <= release)
+    return total
 
 
 def window_averages(times, values, marker, levels):

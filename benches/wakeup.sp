@@ -46,15 +46,17 @@ Cdvalid dvalid 0 20f
 
 .control
 set num_threads=1
-save en dvalid vagnd xafe.xbiquad.x3
+save en dvalid hold data vagnd xafe.xbiquad.x3
 tran 5n 44u 0 20n
 
 * Z3's current equals X3's, which R4 sets from x3, so x3 stands for the output current.
 let output = v(xafe.xbiquad.x3) - v(vagnd)
 let en = v(en)
 let dvalid = v(dvalid)
+let hold = v(hold)
+let data = v(data)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt en dvalid output
+wrdata wakeup.txt en dvalid output hold data
 .endc
 .end

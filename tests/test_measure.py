@@ -349,20 +349,26 @@ def test_offset_bench_without_a_switch_fails(tmp_path, monkeypatch):
 
 # WAKE-UP BENCH
 
-def wake_record(dvalid_at, tau):
+WAKE_COLUMNS = ["time", "en", "dvalid", "output", "hold", "data"]
+
+
+def wake_record(dvalid_at, tau, pulses=()):
+    """Two wakes at 1 and 10 us, hold released 2 us after each, data high over pulses."""
     rows = []
     for index in range(4001):
         time = index * 10e-9
         en = 1.8 if 1e-6 <= time < 5e-6 or time >= 10e-6 else 0.0
         output = -0.13 * (1 - math.exp(-(time - 12e-6) / tau)) if time >= 12e-6 else 0.0
         dvalid = 1.8 if dvalid_at is not None and time >= 10e-6 + dvalid_at else 0.0
-        rows.append((time, en, dvalid, output))
+        hold = 0.0 if 3e-6 <= time < 5e-6 or time >= 12e-6 else 1.8
+        data = 1.8 if any(start <= time < stop for start, stop in pulses) else 0.0
+        rows.append((time, en, dvalid, output, hold, data))
     return rows
 
 
 @pytest.mark.parametrize("dvalid_at, tau", [(9e-6, 0.8e-6), (5e-6, 1.5e-6)])
 def test_wakeup_bench_times_the_second_wake(tmp_path, monkeypatch, capsys, dvalid_at, tau):
-    write_table(tmp_path / "wakeup.txt", ["time", "en", "dvalid", "output"], wake_record(dvalid_at, tau))
+    write_table(tmp_path / "wakeup.txt", WAKE_COLUMNS, wake_record(dvalid_at, tau))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["wakeup"]) == 0
     figures = printed_figures(capsys)
@@ -373,7 +379,7 @@ def test_wakeup_bench_times_the_second_wake(tmp_path, monkeypatch, capsys, dvali
 
 
 def test_wakeup_without_dvalid_fails_its_rows(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "wakeup.txt", ["time", "en", "dvalid", "output"], wake_record(None, 0.8e-6))
+    write_table(tmp_path / "wakeup.txt", WAKE_COLUMNS, wake_record(None, 0.8e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["wakeup"]) == 0
     figures = printed_figures(capsys)
@@ -382,10 +388,108 @@ def test_wakeup_without_dvalid_fails_its_rows(tmp_path, monkeypatch, capsys):
 
 
 def test_wakeup_needs_two_wakes(tmp_path, monkeypatch):
-    rows = [(index * 1e-6, 1.8 if index > 2 else 0.0, 0.0, 0.0) for index in range(10)]
-    write_table(tmp_path / "wakeup.txt", ["time", "en", "dvalid", "output"], rows)
+    rows = [(index * 1e-6, 1.8 if index > 2 else 0.0, 0.0, 0.0, 0.0, 0.0) for index in range(10)]
+    write_table(tmp_path / "wakeup.txt", WAKE_COLUMNS, rows)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["wakeup"]) == 1
+
+
+@pytest.mark.parametrize("pulses, edges", [
+    ((), 0),
+    (((1.2e-6, 1.3e-6),), 2),                     # the pulse after the first enable
+    (((10.2e-6, 10.3e-6), (11.0e-6, 11.1e-6)), 4),  # two inside the second wake's hold
+    (((3.5e-6, 3.6e-6), (13e-6, 14e-6)), 0),       # after hold falls, as iin at 2 uA makes it
+])
+def test_wakeup_counts_data_edges_inside_hold(tmp_path, monkeypatch, capsys, pulses, edges):
+    write_table(tmp_path / "wakeup.txt", WAKE_COLUMNS, wake_record(9e-6, 0.8e-6, pulses))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wakeup"]) == 0
+    assert printed_figures(capsys)["data_edges_in_hold"] == edges
+
+
+def test_wakeup_without_its_data_column_fails(tmp_path, monkeypatch):
+    rows = [row[:5] for row in wake_record(9e-6, 0.8e-6)]
+    write_table(tmp_path / "wakeup.txt", WAKE_COLUMNS[:5], rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["wakeup"]) == 1
+
+
+# TRIM DAC BENCH
+
+def dac_codes(step=10e-9, offset=0.0, bad_step=None, error=0.0):
+    """Output current for each code: code - 64 steps, one step off by error if asked."""
+    levels, level = [], -64 * step + offset
+    for code in range(128):
+        if code:
+            level += step + (error if code == bad_step else 0.0)
+        levels.append(level)
+    return levels
+
+
+def dac_table(path, levels, supply=1.8, order=None):
+    codes = order if order is not None else list(range(len(levels)))
+    rows = [(code, level) + tuple(supply if code >> bit & 1 else 0.0 for bit in range(7))
+            for code, level in zip(codes, levels)]
+    write_table(path, ["v-sweep", "dac"] + [f"bit{bit}" for bit in range(7)], rows)
+
+
+def test_dac_figures_of_an_ideal_dac():
+    figures = measure.dac_figures(dac_codes())
+    assert figures["lsb"] == pytest.approx(10e-9)
+    assert figures["removed"] == pytest.approx(0.64e-6)
+    assert figures["added"] == pytest.approx(0.63e-6)
+    assert figures["dnl"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["monotonic"]
+
+
+@pytest.mark.parametrize("bad_step, error, worst", [(64, -15e-9, -1.5), (32, 4e-9, 0.4), (5, -6e-9, -0.6)])
+def test_dac_figures_find_the_worst_step_with_its_sign(bad_step, error, worst):
+    levels = dac_codes(bad_step=bad_step, error=error)
+    figures = measure.dac_figures(levels)
+    lsb = (levels[-1] - levels[0]) / 127
+    assert figures["dnl_code"] == bad_step
+    assert figures["dnl"] == pytest.approx((10e-9 + error) / lsb - 1)
+    assert figures["dnl"] == pytest.approx(worst, abs=0.02)
+    assert figures["monotonic"] == (error > -10e-9)
+
+
+def test_dac_figures_keep_the_larger_of_two_errors_in_either_order():
+    first = dac_codes(bad_step=10, error=3e-9)
+    first[90:] = [level - 5e-9 for level in first[90:]]
+    second = dac_codes(bad_step=10, error=-8e-9)
+    second[90:] = [level + 5e-9 for level in second[90:]]
+    assert measure.dac_figures(first)["dnl_code"] == 90
+    assert measure.dac_figures(second)["dnl_code"] == 10
+
+
+def test_dac_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
+    dac_table(tmp_path / "codes.txt", dac_codes(step=9.8e-9, offset=2e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 0
+    figures = printed_figures(capsys)
+    assert figures["lsb_na"] == pytest.approx(9.8, abs=1e-3)
+    assert figures["range_remove_ua"] == pytest.approx(0.6252, abs=1e-4)
+    assert figures["range_add_ua"] == pytest.approx(0.6194, abs=1e-4)
+    assert figures["code64_na"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("order", [list(range(127)) + [63], [1, 0] + list(range(2, 128))])
+def test_dac_bench_refuses_codes_out_of_order(tmp_path, monkeypatch, order):
+    dac_table(tmp_path / "codes.txt", dac_codes(), order=order)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 1
+
+
+def test_dac_that_falls_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.dac_figures(list(reversed(dac_codes())))
+
+
+def test_dac_bench_with_too_few_codes_fails(tmp_path, monkeypatch):
+    dac_table(tmp_path / "codes.txt", dac_codes()[:100])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 1
 
 
 # SEQUENCER BENCH
