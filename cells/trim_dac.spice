@@ -30,32 +30,19 @@ XMg_p gate enb ithr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XMg_off gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS UNITS
-* Each unit is 0.42/20 against the threshold diode's four 0.42/13, so it carries about
-* 0.16 ithr, 16 LSB. Plain units with their sources on vss and cascoded drains match
-* one another exactly in the kit's model, where a series divider of the same devices
-* split its current 2 to 5% unevenly.
+* Each unit is 0.42/20 against the threshold diode's four 0.42/13, so it carries
+* 0.16 ithr, 16 LSB. Plain mirrors of equal units were chosen over a series divider of
+* the same devices, which split its current 2 to 5% unevenly in the kit's model.
 XMu_q ua gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feeds the coarse PMOS diode
 XMu_qc qg vcas ua vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMu_p ub gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feeds the fine PMOS diode
 XMu_pc pg vcas ub vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 64 LSB SINK
-* four units, the same as the coarse MSB's four copies, so code 64 adds nothing
-XMk1 kd gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMk2 kd gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMk3 kd gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMk4 kd gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMkc out vcas kd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the others for four units, so kd sits with ua
-
 * COARSE PMOS MIRROR
-* one diode unit, and a copy of 16 LSB for each unit of bits 6 to 4
+* one diode unit, and a copy of 16 LSB for each unit of bits 5 and 4
 XMq_d qa qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq_dc qg pc qa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMq_off qg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq6a q6 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq6b q6 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq6c q6 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq6d q6 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq5a q5 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq5b q5 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq4a q4 qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,11 +82,10 @@ XMp2d p2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58
 XMp1a p1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1b p1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp0a p0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpx lo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the sink's extra LSB, so that code 63 sinks one
 
 * STEERING
-* A bit at 1 sends its copies to the output line, a bit at 0 to the dump line.
-XMs6_o hi tb6 q6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs6_d lo trim6 q6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Bits 5 to 0 send their copies to the high line at 1 and to the low line at 0.
 XMs5_o hi tb5 q5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs5_d lo trim5 q5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs4_o hi tb4 q4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,9 +101,28 @@ XMs0_d lo trim0 p0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1
 
 * LINE CASCODES
 * Alike, so both lines sit at one level and the copies' drains do not move with the
-* code; the output line's cascode also holds the copies off the summing node.
-XMc_o out pc hi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMc_d vss pc lo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* code or the sign.
+XMc_h hc pc hi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc_l lc pc lo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SIGN
+* Sign and magnitude: with bit 6 at 1 the high line's code - 64 LSB is sourced into the
+* summing node, and with bit 6 at 0 the low line's 64 - code LSB, its extra LSB
+* included, is sunk from it through an NMOS mirror. The other line is dumped. At
+* code 64 both paths into the summing node carry nothing, so the DAC's mismatch
+* does not reach the untrimmed offset.
+XMsg_ho out tb6 hc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsg_hd vss trim6 hc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsg_lo nd trim6 lc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsg_ld vss tb6 lc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SINK MIRROR
+* cascoded on both sides, so both devices see one drain voltage
+XMnd na nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMndc nd vcas na vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMno nb nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnoc out vcas nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnoff nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIASES
 * vbn and vbp sit at the rails in power-down, so neither branch draws then.
@@ -134,6 +139,7 @@ Cw_pg pg vss 8f
 Cw_hi hi vss 10f
 Cw_lo lo vss 10f
 Cw_out out vss 3f
+Cw_nd nd vss 2f
 Cw_pc pc vss 3f
 Cw_vcas vcas vss 3f
 .ends trim_dac

@@ -188,3 +188,136 @@ model bring.
      - minor
      - Every dummy terminal is tied to one rail, and the dummies stand in the schematic.
      - LVS of the biquad
+
+Fourth review: the work beyond the specification
+------------------------------------------------
+
+The plan for the trimmed threshold and the second channel was reviewed against the
+landed cells. The trim's findings are covered now; the second channel's wait for the
+channel itself, which is not built yet, and each is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A band change treated as en falling and rising puts dvalid at 10.0 us when the
+       change comes at the latest clock phase.
+     - serious
+     - The change clears the counter, hold and dvalid at once from raw band against its
+       registered copy, while the synchroniser and the clock gate keep running.
+     - not yet covered: the second channel and band are not built (pending
+       ``band_switch``)
+   * - One trim code cannot null two channels, whose offsets come from different
+       conveyors, and a 6-bit range of 0.32 uA misses the wide channel's mean + 4 sigma.
+     - serious
+     - A 7-bit word per band, -0.64 to +0.63 uA at 10 nA; the logic selects the word of
+       the active band.
+     - the narrow word: trim_range_remove, trim_range_add and trimmed_offset rows. The
+       second word is not yet covered (pending ``trim_w``)
+   * - A smaller Miller capacitor does not make a faster conveyor, because conveyor 2's
+       X node pole stays near 3 MHz.
+     - serious
+     - iccii_wide gets its speed from stage current, with its copies grown for offset.
+     - not yet covered: iccii_wide is not built (pending ``wide_stability``,
+       ``wide_offset``)
+   * - A 27 kohm input switch takes the locked DC gain at ss under 0.97.
+     - serious
+     - An lvt transmission gate of at most 2 kohm at ss over vagnd +- 0.25 V, in every
+       chain bench and in the model's source branch.
+     - not yet covered: the input steering is not built (pending ``input_switch``)
+   * - The idle channel's conveyors draw about 11 uA each into their clamps while the
+       shared bias runs.
+     - serious
+     - Each biquad has its own bias lines, switched from the shared ones and clamped to
+       the rails while idle.
+     - not yet covered: pending ``idle_channel_current``
+   * - The trim's zero, its LSB range and its range were inconsistent in the plan.
+     - minor
+     - Code 64 is no trim; LSB 9.6 to 10.4 nA; range -0.64 to +0.63 uA.
+     - trim_lsb, trim_range_remove and trim_range_add at every corner
+
+Reading of the landed specification
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The extracted biquad reads -33 dB at 2 MHz at tt and flattens near -35 to
+       -42 dB from 3 to 10 MHz, short of a second-order response.
+     - minor
+     - STOPBAND_FIX
+     - ``biquad_ac`` prints atten_1mhz_db, atten_2mhz_db and atten_5mhz_db at every
+       corner; the datasheet gives them
+   * - data pulses high for about 70 ns after en rises, while the summing node charges.
+     - minor
+     - The slicer's decision is a NOR of hys, the inverted enable and hold, so data is
+       held low until hold falls.
+     - data_edges_in_hold row at every corner. With the mask removed in a scratch copy,
+       the wakeup bench counted 8 edges at tt over its two wakes; with it, 0.
+   * - Conveyor 2's X offset, the largest term of the offset, had not been split between
+       the input pairs, their tails and the load mirror.
+     - minor
+     - ``make offset-split`` divides it by sensitivity times each group's own spread.
+     - OFFSET_SPLIT
+   * - Q has two readings, -90 deg and a second-order fit to 600 kHz, which differ by
+       up to 5%.
+     - minor
+     - The rows use |H(f0)|/|H(0)| at the -90 deg crossing; ``biquad_ac`` prints the
+       fit as q_fit beside it, and the datasheet names both.
+     - ``biquad_ac`` at every corner
+   * - The layout script is 1,304 lines with a track finder of its own.
+     - minor
+     - Its drawing procedures move into one shared file.
+     - not yet covered: the drawn blocks are the next work (pending
+       ``layout_procedures``)
+
+Fifth review: the work items
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A row of data edges before dvalid reads at least 1 with the mask working, since
+       iin at 2 uA makes data rise after hold falls.
+     - serious
+     - The row counts data edges between the rise of en and the fall of hold.
+     - data_edges_in_hold row at every corner (0 with the mask, 8 without it at tt)
+   * - Drawing a block disarms its planted fault, because a patch of its schematic no
+       longer changes what the chain simulates.
+     - serious
+     - Each fault moves into its block's drawing script with the schematic as the same
+       slip.
+     - not yet covered: the bias and the DAC are not drawn yet, so startup_stuck and
+       trim_unit_in_next_bit still patch schematics that the chain simulates (pending
+       ``drawn_faults``)
+   * - The trim search can oscillate between two adjacent codes on a mismatched DAC,
+       neither within half an LSB.
+     - serious
+     - The search stops at a change of sign between adjacent codes and keeps the
+       smaller residual; a sample that has not stopped within a fixed count fails.
+     - the ``trim`` bench's step count, 30 samples at tt (``doc/trim.rst``)
+   * - slicer_dc's own row would rest on ideal 2 uA bias sources, while the bias block
+       gives 2.3 to 3.1 uA.
+     - serious
+     - slicer_dc takes the bias block.
+     - not yet covered: signoff/slicer.toml comes with the drawn slicer (pending
+       ``slicer_config``)
+   * - "At most -0.60 uA" cannot pass, since signoff fails a figure that meets a lone
+       max only by being negative.
+     - serious
+     - Two rows on magnitudes, each at least 0.60 uA.
+     - trim_range_remove and trim_range_add at every corner

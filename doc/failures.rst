@@ -222,3 +222,54 @@ Kit flip-flops miscounted in the supply bench
    or latch node swung. In the supply bench hold then falls at 3.10 us and dvalid rises
    at 9.60 us at tt, ss and ff, and both return as en falls at 46 us. A run takes 5.3 to 6.6 minutes a
    corner, against 1.1 minutes at tt before.
+
+Trim DAC
+--------
+
+Each failure met while designing ``cells/trim_dac.spice``, with its cause and fix.
+Figures are from ``signoff sim signoff/hurdl.toml trim_dac`` at the three corners, and
+from throw-away operating-point decks of the DAC and a few lone devices that were not
+kept.
+
+Divider unit with no model
+   The first divider's units were nfet_01v8_lvt w=1 l=31.25, for a plain ratio to the
+   slicer's 1/20 diode. The kit's combined models used by signoff stop at l=20.2 um, and
+   ngspice found no model. Fix: the ratio moved into the diode, which is now the shorter
+   device.
+
+Transient DAC bench read nA noise
+   A transient that stepped the code every 2 us read steps that scattered by 3 nA,
+   though each plateau had settled, while operating points of the same codes stepped
+   evenly. The transient's default tolerance on the microampere currents around the DAC
+   is about 1 nA. Fix: the bench sweeps the code as a DC source, which bench sources
+   split into the seven bits ahead of the kit buffers.
+
+Divider drains in triode
+   The divider's lines sat at 0.25 V behind cascodes whose gate was the threshold
+   diode's gate, while its last node sat at 0.24 V, so the smallest shunts ran in
+   triode. Code 2 to 3 stepped 13 nA and code 3 to 4 fell. Fix, for that design: a
+   separate cascode gate near 0.9 V.
+
+Series divider split unevenly in the kit's model
+   A series-parallel divider of equal devices on one gate (the usual MOS current
+   divider) gave each shunt 1 to 6% more than the rest of the divider below it, worst
+   for the deep nodes, which run in weak inversion. A lone test of one shunt against a
+   pair behind two parallel series devices read 3.6% at 0.6 V of gate, 1.2% at 0.78 V
+   and 0.16% at 0.9 V for nfet_01v8_lvt 1/20, and about 3% for pfet_01v8_lvt at any
+   gate. Code 63 to 64 stepped 1.4 to 2.3 LSB at the corners, and neither a shorter
+   terminator, narrower units, higher drains nor series devices of 19.6 um brought the
+   worst step under 0.5 LSB at all three corners. Fix: no divider. The DAC is 16 LSB
+   NMOS units with their sources on vss, mirrored once to PMOS for bits 6 to 4 and once
+   into a fine PMOS mirror of sixteen units for bits 3 to 0. Its worst step is 0.12 LSB.
+
+Mirror cascodes off their level
+   In the folded designs, a PMOS cascode gate from a weak lvt diode sat above the
+   mirror's gate at ff, 70 C, and the NMOS cascode gate left the mirror's output at
+   0.2 V against 0.57 V at its diode. The fold then had a gain error of about 10%,
+   which read as a 4 LSB step at code 64. Fix: a standard-Vt PMOS diode for the PMOS
+   cascode gate, and cascodes on both sides of every mirror.
+
+LSB 2% low
+   The units sit with their drains 0.3 to 0.4 V under the threshold diode's, and the
+   LSB read 9.70 to 9.93 nA at l=12.8. Fix: the diode's four devices are l=13, which
+   gives 9.92 to 10.13 nA.
