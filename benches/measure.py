@@ -236,6 +236,107 @@ def lowpass_figures(frequencies, magnitudes, phases_deg):
     return gain, f0, interpolate_log(frequencies, magnitudes, f0) / gain
 
 
+# Top of the band fitted for Q's second reading, and the attenuation points
+FIT_TOP_HZ = 600e3
+ATTENUATION_HZ = (1e6, 2e6, 5e6)
+
+
+def check_response(frequencies, magnitudes):
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies do not rise")
+    if frequencies[0] <= 0 or min(magnitudes) <= 0:
+        raise MeasureError("a frequency or magnitude is not positive")
+
+
+def attenuation_db(frequencies, magnitudes, frequency):
+    """dB below the lowest frequency's gain, interpolated in log magnitude and log frequency."""
+    check_response(frequencies, magnitudes)
+    level = interpolate_log(frequencies, [math.log10(m) for m in magnitudes], frequency)
+    return 20 * (math.log10(magnitudes[0]) - level)
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column_index in range(size):
+        pivot = max(range(column_index, size), key=lambda index: abs(rows[index][column_index]))
+        if rows[pivot][column_index] == 0:
+            raise MeasureError("singular fit")
+        rows[column_index], rows[pivot] = rows[pivot], rows[column_index]
+        for index in range(column_index + 1, size):
+            share = rows[index][column_index] / rows[column_index][column_index]
+            rows[index] = [a - share * b for a, b in zip(rows[index], rows[column_index])]
+    solution = [0.0] * size
+    for index in range(size - 1, -1, -1):
+        known = sum(rows[index][k] * solution[k] for k in range(index + 1, size))
+        solution[index] = (rows[index][size] - known) / rows[index][index]
+    return solution
+
+
+def least_squares(rows, targets):
+    """Real least-squares solution of rows . p = targets by the normal equations."""
+    count = len(rows[0])
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(count)] for i in range(count)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(count)]
+    return solve(normal, right)
+
+
+def second_order_fit(frequencies, responses, top=FIT_TOP_HZ):
+    """Gain, f0 and Q of K w0^2 / (s^2 + s w0 / Q + w0^2) fitted to the complex responses up to top.
+
+    Frequencies are scaled to top, so the model is b0 / (x^2 + a1 x + a0) with x = jf / top.
+    Levy's linear fit of H (x^2 + a1 x + a0) = b0 starts Gauss-Newton steps on the sum of
+    |H - model|^2, which is the fit's own criterion."""
+    check_response(frequencies, [abs(h) for h in responses])
+    if frequencies[-1] < top:
+        raise MeasureError(f"the response ends below {top:g} Hz")
+    band = [(1j * f / top, h) for f, h in zip(frequencies, responses) if f <= top]
+    if len(band) < 4:
+        raise MeasureError(f"{len(band)} points up to {top:g} Hz, too few to fit")
+
+    rows, targets = [], []
+    for x, h in band:
+        rows += [[1.0, -h.real, -(x * h).real], [0.0, -h.imag, -(x * h).imag]]
+        targets += [(x * x * h).real, (x * x * h).imag]
+    parameters = least_squares(rows, targets)
+
+    def cost(values):
+        b0, a0, a1 = values
+        return sum(abs(h - b0 / (x * x + a1 * x + a0)) ** 2 for x, h in band)
+
+    current = cost(parameters)
+    for _ in range(100):
+        b0, a0, a1 = parameters
+        rows, targets = [], []
+        for x, h in band:
+            denominator = x * x + a1 * x + a0
+            derivatives = [1 / denominator, -b0 / denominator ** 2, -b0 * x / denominator ** 2]
+            error = h - b0 / denominator
+            rows += [[d.real for d in derivatives], [d.imag for d in derivatives]]
+            targets += [error.real, error.imag]
+        step = least_squares(rows, targets)
+        scale = 1.0
+        while scale > 1e-6:
+            trial = [p + scale * d for p, d in zip(parameters, step)]
+            trial_cost = cost(trial)
+            if trial_cost <= current:
+                break
+            scale /= 2
+        else:
+            break
+        converged = all(abs(d * scale) <= 1e-12 * abs(p) for p, d in zip(parameters, step))
+        parameters, current = trial, trial_cost
+        if converged:
+            break
+
+    b0, a0, a1 = parameters
+    if a0 <= 0 or a1 <= 0 or b0 == 0:
+        raise MeasureError("no stable second-order low-pass fits the response")
+    natural = math.sqrt(a0)
+    return b0 / a0, natural * top, natural / a1
+
+
 # BIAS START-UP
 
 # A tenth of the load mirror's nominal 60 uA: below it the core never came up.
@@ -409,11 +510,19 @@ def ramp_trips(times, ramp, data, level):
 
 def bench_biquad_ac(folder):
     table = read_table(folder / "response.txt")
-    gain, f0, q = lowpass_figures(column(table, "frequency"), column(table, "magnitude"),
-                                  column(table, "phase"))
+    frequencies = column(table, "frequency")
+    magnitudes = column(table, "magnitude")
+    phases = column(table, "phase")
+    gain, f0, q = lowpass_figures(frequencies, magnitudes, phases)
+    responses = [m * cmath.exp(1j * math.radians(p)) for m, p in zip(magnitudes, phases)]
+    _, _, q_fit = second_order_fit(frequencies, responses)
+    attenuations = [attenuation_db(frequencies, magnitudes, f) for f in ATTENUATION_HZ]
     print(f"dc_gain = {gain:.5g}")
     print(f"q = {q:.5g}")
     print(f"f0_khz = {f0 / 1e3:.5g}")
+    print(f"q_fit = {q_fit:.5g}")
+    for frequency, attenuation in zip(ATTENUATION_HZ, attenuations):
+        print(f"atten_{frequency / 1e6:g}mhz_db = {attenuation:.4g}")
 
 
 def bench_offset(folder):
