@@ -161,12 +161,17 @@ set conveyor_nets {
     sz    {Mnz.s Rnz.t1}
     enb   {Menp.d Menn.d Mngoff.g Mntoff.g}
 }
-set conveyor_ports {vdd vss vagnd en y x z vbn vbp}
+
+# Quiet spines between y, x and z: with x beside y, conveyor 2's x (the input) coupled
+# 6.7 fF into x3 and so into the output above f0.
+set conveyor_ports {vdd vss y vagnd x en z vbn vbp}
 
 # ---------------------------------------------------------------------------
 # BIQUAD CONNECTIONS
 
-set biquad_ports {vdd vss vagnd en iin iout hold vbn vbp}
+# vagnd runs between iin and iout. Side by side, their spines and tracks coupled 20 fF
+# from the input straight to the output, which set a floor near -40 dB above 3 MHz.
+set biquad_ports {vdd en iin vagnd iout vss hold vbn vbp}
 set string_ports {iin x1 nb x3 vagnd vss}
 set conveyors {
     {XI1 {y na x x1 z nb}}
