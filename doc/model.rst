@@ -12,7 +12,8 @@ units) one zero w_z, so beta(s) = beta (1 + s/w_z) / (1 + s/w_p). The loop's gai
 from its open-loop pole w_a on, so the X resistance rises with frequency,
 r_x(s) = r_x (1 + s/w_a) / (1 + s/w_p). The rest of each conveyor is its port
 admittances: c_x at X (the Miller capacitor and the stage's own drains, whose current
-the X stage carries but Z does not copy), c_y at Y, and g_z, c_z at Z.
+the X stage supplies along with the load's, so that Z copies it too), c_y at Y, and
+g_z, c_z at Z.
 
 Nothing in the model is fitted to the biquad's transistors. Every figure comes from the
 ``model`` bench's own runs at the corner that signoff gives, on the same extracted
@@ -91,6 +92,56 @@ frequency faster than the single-pole form gives (1.34 kohm against 0.8 kohm at
 The planted fault ``tests/faults/r2_string_short.patch`` types R2's string short in the
 schematic only. The model then reads f0 7.6% from the transistors at tt, and signoff
 checks that model_f0 catches it at every corner.
+
+Above f0
+--------
+
+Above f0 the model attenuates more than the extracted biquad, by 3.5 to 5 dB at 1 MHz
+and 8 to 10 dB at 2 and 5 MHz. The model's figures below are ``Biquad.response`` at each
+corner, built from the ``model.json`` of ``signoff sim signoff/hurdl.toml model --corner
+CORNER -j 2`` on the current layout. The transistors' figures are the ``biquad_ac``
+bench's attenuations on the extracted biquad at the same corner. In these runs the
+model's f0 error was 1.53, 1.53 and 1.63% at tt, ss and ff.
+
+.. list-table:: Attenuation below the DC gain, model (extracted transistors)
+   :header-rows: 1
+
+   * - Frequency
+     - tt 1.80 V 27 C
+     - ss 1.71 V 0 C
+     - ff 1.89 V 70 C
+   * - 1 MHz
+     - 26.7 dB (22.4 dB)
+     - 31.4 dB (26.5 dB)
+     - 21.5 dB (18.0 dB)
+   * - 2 MHz
+     - 40.7 dB (32.1 dB)
+     - 44.3 dB (35.3 dB)
+     - 36.1 dB (28.3 dB)
+   * - 5 MHz
+     - 55.9 dB (47.4 dB)
+     - 57.6 dB (49.3 dB)
+     - 54.2 dB (44.6 dB)
+
+The conveyors' X loops fall through unity gain between 1.2 and 1.8 MHz (stability bench
+at tt and ff). Above that, X no longer holds conveyor 2's input node: at tt the
+extracted biquad's iin reads 23 kV per ampere of input at 2 MHz and 32 kV/A at 3 MHz,
+where the model gives 10 kV/A and 9 kV/A. The model's X resistance is the single-pole
+form, which levels off at r_x w_p / w_a, about 12 kohm, while the transistors' keeps
+rising up to about 3 MHz.
+
+Every X stage supplies the current of its own c_x as well as its load's, and Z copies
+both. The model has this term, and at x3 it gives the transistors' current gain,
+``|1 + j w c_x R4|`` = 1.56 at 2 MHz against 1.57 for conveyor 3 in place (a probe copy
+of the schematic ``biquad_ac`` run at tt). At iin, though, the model's low voltage
+understates what Z2 carries into na, so the model falls faster than a second-order
+response above 1 MHz, and the transistors slower. Fitting the X resistance at more than
+one frequency would give the model this path. It would need new sweeps in
+``benches/model_conveyor.sp`` and would move the passband figures that the records use,
+so we have left it out.
+
+The model has no node at iout, so it leaves out any coupling from iin to the output. The
+drawn biquad keeps vagnd between the two, and 0.1 fF is left between them.
 
 Long records
 ------------

@@ -22,8 +22,8 @@ class Conveyor:
     beta(s) = beta (1 + s / (2 pi zero_hz)) / (1 + s / (2 pi pole_hz)). The loop's gain
     falls from the open-loop pole (open_hz) on, so the X resistance rises with frequency:
     r_x(s) = r_x (1 + s / (2 pi open_hz)) / (1 + s / (2 pi pole_hz)). c_x is the
-    capacitance at X whose current the X stage does not carry into the Z copy, c_y the Y
-    input and g_z, c_z the Z output."""
+    capacitance at X whose current the X stage supplies along with the load's, so that
+    the Z copy carries it too, c_y the Y input and g_z, c_z the Z output."""
     beta: float
     pole_hz: float
     r_x: float
