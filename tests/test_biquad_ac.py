@@ -50,7 +50,8 @@ def test_both_readings_of_an_exact_biquad(tmp_path, capsys, gain, f0, q):
     assert figures["q"] == pytest.approx(q, rel=1e-2)
     assert figures["q_fit"] == pytest.approx(q, rel=1e-4)
     for megahertz in (1, 2, 5):
-        exact = -20 * math.log10(abs(second_order(megahertz * 1e6, gain, f0, q)) / abs(second_order(100, gain, f0, q)))
+        exact = 20 * math.log10(abs(second_order(100, gain, f0, q))
+                                / abs(second_order(megahertz * 1e6, gain, f0, q)))
         assert figures[f"atten_{megahertz}mhz_db"] == pytest.approx(exact, abs=0.02)
 
 
@@ -102,8 +103,9 @@ def test_damaged_response_fails(tmp_path, name):
 
 
 def test_response_without_phase_fails(tmp_path):
-    lines = [line.split()[:2] for line in (CASES / "biquad_response_short.txt").read_text().splitlines()]
-    (tmp_path / "response.txt").write_text("\n".join(" ".join(fields) for fields in lines) + "\n")
+    write_response(tmp_path, [second_order(f, 1.0, 250e3, 0.707) for f in FREQUENCIES])
+    path = tmp_path / "response.txt"
+    path.write_text("".join(" ".join(line.split()[:2]) + "\n" for line in path.read_text().splitlines()))
     with pytest.raises(measure.MeasureError):
         measure.bench_biquad_ac(tmp_path)
 
