@@ -15,7 +15,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
 
-.PHONY: all setup chain test unit blocks logic sequencer-cells signoff plots pending clean crossings tian layout
+.PHONY: all setup chain test unit blocks logic sequencer-cells signoff plots trim-plots pending clean crossings tian layout
 
 all: rtl
 
@@ -54,6 +54,10 @@ signoff: rtl layout sequencer-cells
 # The datasheet's plots, from the runs of make test and make records
 plots:
 	$(PYTHON) doc/plots.py
+
+# The trim section's plots alone, from the runs of make test
+trim-plots:
+	$(PYTHON) doc/plots.py trim_offset trim_dnl trim_drift
 
 pending:
 	@echo "signoff/pending:"

@@ -254,7 +254,14 @@ Reading of the landed specification
    * - The extracted biquad reads -33 dB at 2 MHz at tt and flattens near -35 to
        -42 dB from 3 to 10 MHz, short of a second-order response.
      - minor
-     - STOPBAND_FIX
+     - Two paths were found. From 3 to 10 MHz the drawn iin and iout ports ran side by
+       side (20 fF) and conveyor 2's x beside its y (6.7 fF): the port orders in
+       ``layout/biquad.tcl`` now put vagnd between iin and iout and quiet spines between
+       y, x and z, which leaves 0.1 and 0.2 fF, and the response falls to -59 to -62 dB
+       at 10 MHz. From 1 to 3 MHz each conveyor's X loop runs out of gain and Z copies
+       its stage's own Miller current. Shunt compensation removed that path on the
+       schematic (-48.9 dB at 2 MHz), but needs new strings, so it is left and the
+       model's note says what the model lacks.
      - ``biquad_ac`` prints atten_1mhz_db, atten_2mhz_db and atten_5mhz_db at every
        corner; the datasheet gives them
    * - data pulses high for about 70 ns after en rises, while the summing node charges.

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from model import records  # noqa: E402
+from model import bench, records  # noqa: E402
 
 CORNERS = {"tt_1v80_27c": "tt 1.80 V 27 C", "ss_1v71_0c": "ss 1.71 V 0 C",
            "ff_1v89_70c": "ff 1.89 V 70 C"}
@@ -136,12 +136,107 @@ def noise_spectrum():
     save(figure, "noise.png")
 
 
+# TRIM
+
+TRIM_FIGURES = ["untrimmed_offset_ua", "trimmed_offset_ua", "drift_cold_ua", "drift_hot_ua",
+                "drift_low_ua", "drift_high_ua"]
+
+
+def trim_samples():
+    """The trim bench's printed figures for each sample of the signoff run, in sample order."""
+    folders = sorted((SIGNOFF / "trim").glob("tt_1v80_27c_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise OSError(f"{SIGNOFF / 'trim'}: no sample runs")
+    samples = []
+    for folder in folders:
+        try:
+            samples.append(bench.echoed((folder / "command.log").read_text(), TRIM_FIGURES))
+        except bench.BenchError as error:
+            raise OSError(f"{folder}: {error}") from None
+    return samples
+
+
+def trim_offset():
+    samples = trim_samples()
+    figure, axis = plt.subplots(figsize=SIZE)
+    bins = np.linspace(-0.3, 0.3, 61)
+    for name, label in (("untrimmed_offset_ua", "untrimmed, code 64"),
+                        ("trimmed_offset_ua", "trimmed at tt")):
+        values = np.array([sample[name] for sample in samples])
+        axis.hist(values, bins=bins, alpha=0.6,
+                  label=f"{label}: mean {values.mean() * 1e3:+.1f} nA, sigma {values.std(ddof=1) * 1e3:.1f} nA")
+    axis.set_xlabel("input-referred offset (uA)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"Offset at tt, {len(samples)} fixed-seed samples, whole chain", fontsize=10)
+    axis.legend(fontsize=8)
+    save(figure, "trim_offset.png")
+
+
+def trim_dnl():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, label in CORNERS.items():
+        table = measure.read_table(SIGNOFF / f"trim_dac/{corner}/codes.txt")
+        bits = [measure.column(table, f"bit{index}") for index in range(7)]
+        supply = max(max(bit) for bit in bits)
+        levels = measure.code_levels(measure.pin_codes(bits, supply / 2), measure.column(table, "dac"))
+        lsb = measure.dac_figures(levels)["lsb"]
+        steps = np.diff(levels) / lsb - 1
+        axis.plot(np.arange(1, len(levels)), steps, linewidth=1, label=f"{label}, LSB {lsb * 1e9:.2f} nA")
+    for limit in (-0.5, 0.5):
+        axis.axhline(limit, color="k", linestyle=":")
+    axis.set_xlim(0, 128)
+    axis.set_ylim(-0.6, 0.6)
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title("Trim DAC into the slicer's summing node, schematic", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "trim_dnl.png")
+
+
+def trim_drift():
+    samples = trim_samples()
+    conditions = (("trimmed_offset_ua", "tt, 1.80 V, 27 C"), ("drift_cold_ua", "0 C"),
+                  ("drift_hot_ua", "70 C"), ("drift_low_ua", "1.71 V"), ("drift_high_ua", "1.89 V"))
+    figure, axis = plt.subplots(figsize=SIZE)
+    for place, (name, label) in enumerate(conditions):
+        values = np.array([sample[name] for sample in samples]) * 1e3
+        axis.plot(np.full(len(values), place) + np.linspace(-0.15, 0.15, len(values)), values, ".",
+                  markersize=4)
+        axis.errorbar(place + 0.3, values.mean(), yerr=3 * values.std(ddof=1), fmt="o", color="k",
+                      markersize=3, capsize=3)
+    for limit in (-100, 100):
+        axis.axhline(limit, color="k", linestyle=":")
+    axis.set_xticks(range(len(conditions)), [label for _, label in conditions], fontsize=8)
+    axis.set_ylabel("residual offset (nA)")
+    axis.set_title("Trimmed at tt, code kept: samples and mean +- 3 sigma", fontsize=10)
+    axis.grid(True, axis="y", alpha=0.3)
+    save(figure, "trim_drift.png")
+
+
+PLOTS = {
+    "ac_response": ac_response,
+    "pattern": pattern,
+    "offset_histogram": offset_histogram,
+    "ber": bit_error_rate,
+    "noise": noise_spectrum,
+    "trim_offset": trim_offset,
+    "trim_dnl": trim_dnl,
+    "trim_drift": trim_drift,
+}
+
+
 if __name__ == "__main__":
+    names = sys.argv[1:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        print(f"plots: no plot {', '.join(unknown)} (have {', '.join(PLOTS)})", file=sys.stderr)
+        sys.exit(2)
     try:
-        for plot in (ac_response, pattern, offset_histogram, bit_error_rate, noise_spectrum):
-            plot()
+        for name in names:
+            PLOTS[name]()
     except (OSError, KeyError, measure.MeasureError, records.RecordError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)
-    print("plots written to doc/: " + ", ".join(
-        ("ac_response.png", "pattern.png", "offset_histogram.png", "ber.png", "noise.png")))
+    print("plots written to doc/: " + ", ".join(f"{name}.png" for name in names))

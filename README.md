@@ -4,9 +4,9 @@ HURDL is the baseband channel filter and data slicer of a 100 kb/s on-off-keyed 
 receiver for a wearable patch monitor. It is a SKY130 analog macro for a 1.71 to 1.89 V
 supply and 0 to 70 C. The envelope detector's current enters a current-mode Butterworth
 low-pass (250 kHz, Q of 0.707, unity current gain) built from three identical ICCII+
-conveyors, a current slicer decides each bit against a 1 uA threshold, and a small
-sequencer powers the macro down to leakage and raises data-valid once the filter has
-settled.
+conveyors, a current slicer decides each bit against a 1 uA threshold, which a 7-bit
+DAC trims in 10 nA steps, and a small sequencer powers the macro down to leakage and
+raises data-valid once the filter has settled.
 
 ```
                  +------------------------- biquad ---------------------------+
@@ -17,7 +17,9 @@ settled.
                  +-----------------------------------|-------------------------+
                         hold (na, nb to vagnd)       v iout
  ithr (1 uA) ------------------------------------> slicer -------------> data
- en ----> bias (beta multiplier) --- vbn, vbp ---> conveyors, slicer
+                                                     ^ (summing node)
+ trim_n[6:0] ----------------------------------> trim DAC (code - 64) x 10 nA
+ en ----> bias (beta multiplier) --- vbn, vbp ---> conveyors, slicer, trim DAC
  en, clk, rst_n ----> sequencer ----> hold, dvalid
 ```
 
@@ -34,8 +36,9 @@ extracted biquad for about equal margins on f0 at ss and ff.
 | bias | `cells/bias.spice` | vdd vss en vbn vbp |
 | iccii | `cells/iccii.spice` | vdd vss vagnd en y x z vbn vbp |
 | biquad | `cells/biquad.spice` (written by `cells/gen_biquad.py`) | vdd vss vagnd en iin iout hold vbn vbp |
-| slicer | `cells/slicer.spice` | vdd vss en iin ithr data vbn vbp |
-| hurdl_afe | `cells/hurdl_afe.spice` | vdd vss vagnd iin ithr en hold data |
+| slicer | `cells/slicer.spice` | vdd vss en hold iin ithr data vbn vbp |
+| trim_dac | `cells/trim_dac.spice` | vdd vss en ithr out trim6 ... trim0 vbn vbp |
+| hurdl_afe | `cells/hurdl_afe.spice` | vdd vss vagnd iin ithr en hold data trim6 ... trim0 |
 | sequencer | `rtl/sequencer.sv` | clk rst_n en hold dvalid |
 
 | Pin | Direction | Range | Meaning |
@@ -44,10 +47,11 @@ extracted biquad for about equal margins on f0 at ss and ff.
 | vagnd | input | 0.9 V | analog ground, return of every filter passive |
 | iin | input | 0 to 2 uA, pushed in | envelope detector current |
 | ithr | input | 1 uA, pushed in | slicing threshold |
+| trim_n[6:0] | input | CMOS, static | threshold trim, offset binary: the threshold is ithr (1 + (code - 64)/100), so code 64 is no trim and a step is 10 nA at 1 uA |
 | en | input | CMOS | enable, asynchronous |
 | rst_n | input | CMOS | asynchronous reset, active low |
 | clk | input | 2 MHz | sequencer clock, runs in power-down too |
-| data | output | CMOS | high while the filtered input exceeds ithr, low in power-down |
+| data | output | CMOS | high while the filtered input exceeds the trimmed threshold, low in power-down and while hold is high |
 | dvalid | output | CMOS | high once the filter output has settled |
 
 In ngspice the sequencer runs in Icarus through `d_cosim` (`cells/sequencer_io.spice`),
@@ -76,9 +80,21 @@ The synthesised netlist has 23 cells:
 
 Its inner nets carry no estimated wire load, since the cells are not placed.
 
-Note that data can pulse high for about 70 ns just after en rises, while the slicer's
-summing node charges from 0 V (seen in `slicer_dc` at every corner). dvalid is low
-then, so the receiver must ignore data until dvalid is asserted.
+The slicer's decision is held low while hold is high. Without that mask, data pulsed
+high for about 70 ns after en rose, while the slicer's summing node charged from 0 V.
+data can still follow the input between the fall of hold and the rise of dvalid, so
+the receiver reads data only while dvalid is high.
+
+The trim DAC (`cells/trim_dac.spice`) is mirrored from the slicer's threshold diode, so
+its step is a ratio of ithr. It is built in sign and magnitude from 16 LSB NMOS units:
+bits 5 to 0 steer PMOS copies (16 LSB for bits 5 and 4, 1 LSB from a fine mirror of
+sixteen units for bits 3 to 0) onto a high and a low line, and bit 6 chooses whether
+the high line's current is sourced into the summing node or the low line's, with one
+more LSB, is sunk from it. At code 64 nothing reaches the summing node, so the DAC's own
+mismatch does not enter the untrimmed offset. In this build the macro's trim_n[6:0]
+pins reach the DAC's code pins trim6 to trim0 directly, and every bench without the
+sequencer drives them through kit buffers like en. Every row of the specification runs
+at code 64.
 
 ## Results
 
