@@ -149,3 +149,68 @@ of 2026-12-25, with both methods on the same run of the chain:
 The ratio reads 8.9 deg under Tian's method, on the safe side. The stability bench read
 conveyor 2 at 62.7 deg at ff_1v89_70c on the extracted biquad (``signoff sim
 signoff/hurdl.toml stability --corner ff_1v89_70c``, same day).
+
+Trim DAC and the slicer with its mask
+-------------------------------------
+
+The trim DAC is a new block, and the slicer's threshold diode and decision changed with
+it, so ``trim_dac``, ``slicer_dc`` and ``biquad_ac`` (which loads the biquad with the
+slicer and the DAC) ran once more at each crossing, by ``signoff sim
+crossings/hurdl_crossings.toml BENCH --corner CROSSING``, on 2026-12-25. The biquad was
+the extracted one with the port order of the stopband repair. The other benches were
+not run again: the bias, the conveyor and the sequencer did not change. Every row was
+met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss, RC low, 1.71 V, 0 C
+     - ff, RC high, 1.89 V, 70 C
+     - ff, RC low, 1.71 V, 70 C
+     - ss, RC high, 1.71 V, 70 C
+   * - Trim LSB (``trim_dac``, schematic)
+     - 9.6 to 10.4 nA
+     - 10.01 nA
+     - 10.09 nA
+     - 10.15 nA
+     - 10.03 nA
+   * - Taken away at code 0, added at code 127
+     - 0.60 uA min each
+     - 0.641, 0.631 uA
+     - 0.646, 0.636 uA
+     - 0.649, 0.639 uA
+     - 0.642, 0.632 uA
+   * - Worst DNL, monotonic
+     - +-0.5 LSB, yes
+     - +0.01 LSB, yes
+     - -0.12 LSB, yes
+     - -0.12 LSB, yes
+     - -0.04 LSB, yes
+   * - Slicer loop phase margin (``slicer_dc``, schematic)
+     - 45 deg min
+     - 70.0 deg
+     - 77.4 deg
+     - 70.8 deg
+     - 75.9 deg
+   * - DC current gain (``biquad_ac``, extracted)
+     - 0.97 to 1.03
+     - 1.005
+     - 0.988
+     - 0.995
+     - 0.985
+   * - Q (``biquad_ac``, extracted)
+     - 0.636 to 0.778
+     - 0.721
+     - 0.730
+     - 0.750
+     - 0.731
+   * - f0 (``biquad_ac``, extracted)
+     - 175 to 325 kHz
+     - 307.8 kHz
+     - 181.2 kHz
+     - 298.0 kHz
+     - 184.5 kHz
+
+``make crossings`` now runs ``trim_dac`` at every crossing as well.

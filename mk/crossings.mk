@@ -4,7 +4,7 @@ CROSSINGS_OUTER_GOAL := $(.DEFAULT_GOAL)
 # The configuration lives outside signoff/, where CI runs every configuration.
 CROSSINGS_CONFIG := crossings/hurdl_crossings.toml
 CROSSINGS_CORNERS := ss_rclow_1v71_0c ff_rchigh_1v89_70c ff_rclow_1v71_70c ss_rchigh_1v71_70c
-CROSSINGS_BENCHES := startup iccii_dc biquad_ac slicer_dc sequencer_tran pattern
+CROSSINGS_BENCHES := startup iccii_dc biquad_ac slicer_dc sequencer_tran pattern trim_dac
 
 # Every run goes ahead so that one report covers all the crossings, and the
 # target then fails if any bench could not run or missed a row. The biquad and
