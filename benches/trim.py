@@ -132,6 +132,7 @@ class Sample:
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.temperature = float(environment["SIGNOFF_TEMP"])
         self.supply = float(environment["SIGNOFF_VDD"])
+        self.seed = environment.get("SIGNOFF_SEED")
         self.runs = 0
 
     def deck(self, code, ramp, temperature, supply):
@@ -209,9 +210,12 @@ def trim(sample):
 
 def seed_check(sample):
     """Code 64, another code at 70 C, then code 64 again: one mismatch draw throughout."""
+    if sample.seed is None:
+        raise TrimError("SIGNOFF_SEED is not set, so there is no mismatch to check")
     first = sample.residual(NO_TRIM, WIDE_RAMP)
     other = sample.residual(SEED_CHECK_CODE, WIDE_RAMP, temperature=SEED_CHECK_TEMPERATURE)
     again = sample.residual(NO_TRIM, WIDE_RAMP)
+    print(f"seed = {sample.seed}")
     print(f"offset_code64_first_ua = {first:.6f}")
     print(f"offset_code{SEED_CHECK_CODE}_hot_ua = {other:.6f}")
     print(f"offset_code64_again_ua = {again:.6f}")
