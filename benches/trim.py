@@ -132,7 +132,7 @@ class Sample:
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.temperature = float(environment["SIGNOFF_TEMP"])
         self.supply = float(environment["SIGNOFF_VDD"])
-        self.seed = environment.get("SIGNOFF_SEED")
+        self.seed = environment.get("SIGNOFF_SEED") or None
         self.runs = 0
 
     def deck(self, code, ramp, temperature, supply):

@@ -212,3 +212,36 @@ def test_missing_environment_fails(tmp_path):
     del partial["SIGNOFF_HEADER"]
     with pytest.raises(trim.TrimError):
         trim.Sample(partial)
+
+
+# SEED CHECK
+
+class DriftingSample(FakeSample):
+    """A sample whose draw moves by moved_ua after its first run."""
+
+    def __init__(self, moved_ua):
+        super().__init__(0.05)
+        self.seed, self.moved_ua = "1", moved_ua
+
+    def residual(self, code, ramp, temperature=None, supply=None):
+        value = super().residual(code, ramp, temperature, supply)
+        return value if self.runs == 1 else value + self.moved_ua
+
+
+def test_seed_check_passes_on_one_draw(capsys):
+    trim.seed_check(DriftingSample(0.0005))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["seed_check_difference_na"]) == pytest.approx(0.5)
+    assert float(printed["offset_code48_hot_ua"]) == pytest.approx(0.05 - 0.16 + 0.0005)
+
+
+def test_seed_check_fails_when_the_draw_moves():
+    with pytest.raises(trim.TrimError):
+        trim.seed_check(DriftingSample(0.0015))
+
+
+def test_seed_check_without_a_seed_fails(tmp_path):
+    unseeded = environment(tmp_path)
+    unseeded["SIGNOFF_SEED"] = ""
+    with pytest.raises(trim.TrimError, match="SIGNOFF_SEED"):
+        trim.seed_check(trim.Sample(unseeded))
