@@ -299,4 +299,6 @@ drawing.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/matching.rst`: the offset budget against the mismatch runs.
 - `doc/crossings.rst`: the crossings and Tian's check, with their runs.
+- `doc/trim.rst`: the threshold trim search, its rule, its figures over 30 samples and
+  its seed check (`make trim-seed-check`).
 - `doc/attempts/`: attempts at rows still missed.
