@@ -5,7 +5,8 @@ HURDL is the baseband channel filter and data slicer of a 100 kb/s on-off-keyed 
 receiver, a SKY130 analog macro for 1.71 to 1.89 V and 0 to 70 C. The envelope
 detector's current enters a current-mode Butterworth low-pass of about 250 kHz, Q of
 0.707 and unity current gain, built from three identical ICCII+ conveyors. A current
-slicer compares the filtered current with a 1 uA threshold, and a small sequencer holds
+slicer compares the filtered current with a 1 uA threshold, which a 7-bit DAC trims in
+10 nA steps to null the channel's offset, and a small sequencer holds
 the filter in power-down and raises data-valid once the filter has settled after
 enable. In power-down the macro draws leakage only.
 
@@ -26,7 +27,9 @@ Block diagram
                     +-----------------------------------|-------------------------+
                            hold (na, nb to vagnd)       v iout
     ithr (1 uA) ------------------------------------> slicer -------------> data
-    en ----> bias (beta multiplier) --- vbn, vbp ---> conveyors, slicer
+                                                        ^ (summing node)
+    trim_n[6:0] ----------------------------------> trim DAC (code - 64) x 10 nA
+    en ----> bias (beta multiplier) --- vbn, vbp ---> conveyors, slicer, trim DAC
     en, clk, rst_n ----> sequencer ----> hold, dvalid
 
 Pins
@@ -53,6 +56,10 @@ Pins
    * - ithr
      - input
      - slicing threshold, 1 uA pushed in
+   * - trim_n[6:0]
+     - input
+     - threshold trim, static CMOS, offset binary: the threshold is
+       ithr (1 + (code - 64)/100), so code 64 is no trim
    * - en
      - input
      - enable, asynchronous, active high
@@ -64,7 +71,8 @@ Pins
      - 2 MHz sequencer clock, running in power-down too
    * - data
      - output
-     - high while the filtered input exceeds ithr, low in power-down
+     - high while the filtered input exceeds the trimmed threshold, low in power-down
+       and while the sequencer holds the filter
    * - dvalid
      - output
      - high once the filter has settled after enable
@@ -118,16 +126,17 @@ With en low, the bias is off, the integrator nodes are held at vagnd, data is lo
 the macro draws leakage. When en rises, the bias starts within 0.6 us, the sequencer
 synchronises en in two clock cycles, releases hold after three more and raises dvalid
 after 16 gated cycles, 9.0 us after en at 2 MHz. The filter has then settled to 1% for
-3 us or more. data can pulse high for about 70 ns just after en rises, while the
-slicer's summing node charges, so the receiver must ignore data until dvalid is high.
+2.2 us or more. data is held low while hold is high, which masks the slicer's summing
+node as it charges after enable; between the release of hold and dvalid it follows the
+input, so the receiver reads data only while dvalid is high.
 en falling clears the sequencer at once, even for a pulse shorter than a clock.
 
 Characteristics
 ---------------
 
 Each figure names its run and whether it comes from the extracted biquad (the drawn
-biquad with its three conveyors, extracted by Magic, in a chain whose bias, slicer and
-kit buffers are schematics), from schematics alone, or from the model. "signoff run" is
+biquad with its three conveyors, extracted by Magic, in a chain whose bias, slicer,
+trim DAC and kit buffers are schematics), from schematics alone, or from the model. "signoff run" is
 ``signoff run signoff/hurdl.toml`` as ``make test`` runs it; its corners are tt
 (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C,
 resistors and capacitors low). Min and max are over those corners unless a row says
@@ -153,23 +162,53 @@ otherwise.
      - ``biquad_ac``, signoff run, extracted
    * - Pole frequency f0
      - phase at -90 deg, untrimmed
-     - 188.7
-     - 235.1
-     - 298.2
+     - 188.5
+     - 234.9
+     - 297.9
      - kHz
      - ``biquad_ac``, signoff run, extracted
    * - Pole Q
-     -
-     - 0.715
-     - 0.715
-     - 0.722
+     - |H(f0)| / |H(0)| at the -90 deg crossing, the definition of the Q row
+     - 0.719
+     - 0.719
+     - 0.727
      -
      - ``biquad_ac``, signoff run, extracted
+   * - Pole Q, fitted
+     - least-squares fit of the complex response from 100 Hz to 600 kHz to
+       K w0^2 / (s^2 + s w0 / Q + w0^2)
+     - 0.688
+     - 0.688
+     - 0.695
+     -
+     - ``biquad_ac`` (q_fit), signoff run, extracted
+   * - Attenuation at 1 MHz
+     - below the DC gain
+     - 18.0
+     - 22.5
+     - 26.5
+     - dB
+     - ``biquad_ac``, signoff run, extracted
+   * - Attenuation at 2 MHz
+     - below the DC gain
+     - 28.4
+     - 32.1
+     - 35.4
+     - dB
+     - ``biquad_ac``, signoff run, extracted
+   * - Attenuation at 5 MHz
+     - below the DC gain
+     - 44.2
+     - 47.1
+     - 49.2
+     - dB
+     - ``biquad_ac``, signoff run, extracted
    * - Input-referred offset
-     - tt, mean - 3 sigma, mean, mean + 3 sigma of 30 fixed-seed samples
-     - -0.170
-     - +0.027
-     - +0.223
+     - untrimmed (code 64), tt, mean - 3 sigma, mean, mean + 3 sigma of 30 fixed-seed
+       samples
+     - -0.190
+     - +0.050
+     - +0.290
      - uA
      - ``offset``, signoff run, extracted
    * - Slicer hysteresis
@@ -181,16 +220,16 @@ otherwise.
      - ``slicer_dc``, make test, schematic
    * - Input-referred noise
      - 1 Hz to 500 kHz, estimate from .noise
-     - 4.13
-     - 4.64
-     - 5.52
+     - 4.12
+     - 4.63
+     - 5.51
      - nA rms
      - ``noise``, signoff run, extracted
    * - Input-referred noise, model
      - 1 Hz to 500 kHz, from the conveyor's .noise
-     - 4.07
-     - 4.66
-     - 5.75
+     - 4.06
+     - 4.64
+     - 5.74
      - nA rms
      - ``model``, signoff run, model
    * - Least error-free peak input
@@ -223,9 +262,9 @@ otherwise.
      - ``wakeup``, signoff run, extracted
    * - Settling before dvalid
      - dvalid less the output's last entry into 1%
-     - 3.00
-     - 3.00
-     - 4.53
+     - 2.25
+     - 2.95
+     - 3.84
      - us
      - ``wakeup``, signoff run, extracted
    * - Bias start-up
@@ -237,32 +276,39 @@ otherwise.
      - ``startup``, signoff run, schematic
    * - Active supply current
      - enabled and settled, iin at 0 or 2 uA, the larger
-     - 98.9
-     - 129.4
-     - 174.4
+     - 100.1
+     - 130.8
+     - 176.0
      - uA
      - ``supply``, signoff run (tt) and ``signoff sim`` of ``supply`` at the other corners, extracted, logic as kit cells
    * - Power-down current
      - vdd and vagnd, clock running, iin at 0
      - 0.072
      - 0.079
-     - 0.114
+     - 0.115
      - uA
      - ``supply``, signoff run (ff) and ``signoff sim`` of ``supply`` at the other corners, extracted, logic as kit cells
    * - Least loop phase margin
      - conveyor X loops in place and the slicer
-     - 62.7
-     - 69.6
-     - 76.3
+     - 61.2
+     - 68.3
+     - 75.2
      - deg
      - ``stability``, signoff run, extracted
    * - Model f0 against the transistors
      - same corner
-     - 1.46
-     - 1.46
-     - 1.55
+     - 1.52
+     - 1.52
+     - 1.60
      - %
      - ``model``, signoff run, model and extracted
+   * - Data edges while hold is high
+     - from the rise of en to the fall of hold, both wakes
+     -
+     - 0
+     - 0
+     -
+     - ``wakeup``, signoff run, extracted
    * - Sequencer bench failures
      - Icarus, seeded random and directed cases
      -
@@ -294,9 +340,111 @@ otherwise.
 
 Typical is tt. The offset is read at tt alone, as its row is. The active and power-down
 currents at ss and ff come from single ``signoff sim signoff/hurdl.toml supply`` runs
-of the same commit. The active current is 120.7 uA at tt with no input. The model's
-least error-free input sets the slicer at the offset that the row measures, with the
-hysteresis of ``slicer_dc`` at that corner and the model's own noise.
+of the same design. The active current is 122.1 uA at tt with no input. The model's
+least error-free input sets the slicer at the offset that the row measured before the
+trim DAC was added (mean +27 nA, mean +- 3 sigma -0.170 to +0.223 uA), with the
+hysteresis of ``slicer_dc`` at that corner and the model's own noise; ``make records``
+was not run again since.
+
+Q is defined by the -90 deg reading, as the specification's row is. The fit reads lower
+because the conveyors' lag above f0 tilts the phase, and the fit weighs the phase as
+much as the magnitude. Above f0 the attenuation falls short of a second-order response
+between 1 and 3 MHz, where each conveyor's X loop runs out of gain and its Z output
+copies the stage's own Miller current. From 3 MHz up it falls again, to about -60 dB at
+10 MHz; the model's note gives the model's own figures beside these.
+
+Threshold trim
+--------------
+
+The trim DAC adds (code - 64) x 10 nA at ithr = 1 uA to the slicer's threshold. It is
+mirrored from the slicer's threshold diode, so its step is a ratio of ithr. It is built
+in sign and magnitude: code 64 drives nothing into the summing node, so the untrimmed
+figures above carry none of the DAC's own mismatch. The trim search (``doc/trim.rst``)
+finds each part's code at tt with two or three short ramps. Figures come from the
+``trim_dac`` bench on the schematic at the three corners and from the ``trim`` bench
+over 30 fixed-seed samples at tt, both in the signoff run, with the extracted biquad in
+the trim bench's chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 8 8 6 24
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, netlist
+   * - Step (LSB)
+     - (code 127 - code 0) / 127, into the slicer's summing node
+     - 9.94
+     - 10.02
+     - 10.15
+     - nA
+     - ``trim_dac``, signoff run, schematic
+   * - Current taken away at code 0
+     - magnitude
+     - 0.636
+     - 0.642
+     - 0.650
+     - uA
+     - ``trim_dac``, signoff run, schematic
+   * - Current added at code 127
+     -
+     - 0.626
+     - 0.631
+     - 0.640
+     - uA
+     - ``trim_dac``, signoff run, schematic
+   * - Worst DNL
+     - over the 127 steps, every step rising
+     - -0.12
+     - -0.06
+     - +0.01
+     - LSB
+     - ``trim_dac``, signoff run, schematic
+   * - Output at code 64
+     -
+     -
+     - 0.008
+     -
+     - nA
+     - ``trim_dac``, signoff run, schematic
+   * - Trimmed offset
+     - tt, mean - 3 sigma, mean, mean + 3 sigma of 30 samples
+     - -0.008
+     - +0.000
+     - +0.009
+     - uA
+     - ``trim``, signoff run, extracted
+   * - Drift after trim
+     - the tt code at 0 and 70 C and at 1.71 and 1.89 V, the worst of the four,
+       mean - 3 sigma, mean, mean + 3 sigma
+     - -0.019
+     - +0.003
+     - +0.026
+     - uA
+     - ``trim``, signoff run, extracted
+
+The drift is largest at 70 C in most samples (mean +5.6 nA there). Without mismatch the
+DAC's worst steps are those where bits 3 to 0 hand over to a 16 LSB copy (codes 16, 32,
+48 and their mirrors above 64), at most 0.12 LSB at ff. Under mismatch its steps spread
+more, which the search allows for.
+
+.. figure:: trim_offset.png
+
+   Input-referred offset at tt over 30 fixed-seed samples, at code 64 and at the code
+   that the search keeps (``trim`` bench, signoff run, extracted biquad).
+
+.. figure:: trim_dnl.png
+
+   DNL against code at the three corners (``trim_dac`` bench, signoff run, schematic).
+
+.. figure:: trim_drift.png
+
+   Residual offset of the 30 samples at the tt code, at tt and at the ends of the
+   temperature and supply ranges, with mean +- 3 sigma (``trim`` bench, signoff run).
 
 Plots
 -----
@@ -307,7 +455,7 @@ The plots are written by ``doc/plots.py`` from the runs that ``make test`` and
 .. figure:: ac_response.png
 
    Current gain at the three corners, extracted biquad (``model`` bench's own
-   ``biquad_ac`` run) and model.
+   ``biquad_ac`` run, rerun after the stopband repair) and model.
 
 .. figure:: pattern.png
 
@@ -317,12 +465,13 @@ The plots are written by ``doc/plots.py`` from the runs that ``make test`` and
 .. figure:: offset_histogram.png
 
    Input-referred offset at tt: 100 channels of the model from 200 conveyor and slicer
-   samples, and 30 samples of the whole chain (``make offset-spread``).
+   samples, and 30 samples of the whole chain (``make offset-spread``, run before the
+   trim DAC was added and not run since).
 
 .. figure:: ber.png
 
    Bit error rate against peak input through the model, at the offset row's mean and
-   mean +- 3 sigma (``make ber``).
+   mean +- 3 sigma (``make ber``, run before the trim DAC was added and not run since).
 
 .. figure:: noise.png
 

@@ -273,3 +273,32 @@ LSB 2% low
    The units sit with their drains 0.3 to 0.4 V under the threshold diode's, and the
    LSB read 9.70 to 9.93 nA at l=12.8. Fix: the diode's four devices are l=13, which
    gives 9.92 to 10.13 nA.
+
+Trim search
+-----------
+
+Drift runs at the wrong temperature
+   The search's first deck set the run's temperature with ``option temp`` and then
+   changed vdd with ``alterparam`` and ``reset``. reset puts the temperature back to the
+   header's 27 C, so its 0 C and 70 C runs both ran at 27 C. Fix: the temperature is
+   set after the reset, and every ramp table carries the simulator's temperature
+   (a B source on ``temper``) and vdd, so that a run at any other condition than the one
+   asked for fails.
+
+Another mismatch draw than the deck benches
+   Runs started by the search without ``ngbehavior=hsa`` drew another mismatch from the
+   same seed than the deck benches do (seed 1 read 110.8 nA at code 64 against the
+   offset bench's 128.7 nA). Fix: each run folder gets a ``.spiceinit`` with that
+   setting, and the search's code-64 offsets then match the offset bench's samples
+   within 1.6 nA.
+
+Stopband
+--------
+
+Input coupled into the output above 3 MHz
+   The extracted biquad's response flattened near -35 to -42 dB from 3 to 10 MHz. The
+   drawn iin and iout port spines ran side by side (20 fF), and conveyor 2's x port
+   beside its y (6.7 fF), where iin's voltage is large above the X loops' crossing.
+   Fix: the port orders in ``layout/biquad.tcl`` put vagnd between iin and iout and quiet
+   spines between y, x and z, which leaves 0.1 and 0.2 fF. The response now reads -59
+   to -62 dB at 10 MHz (``biquad_ac``, extracted, the three corners).

@@ -77,10 +77,9 @@ and ``runs``. The decisions are small functions tested in ``tests/test_trim.py``
 Results
 -------
 
-The figures below come from one run on 2026-12-25 (commit 78e0f28), extracted biquad,
-with the bias, the slicer, the DAC and the kit buffers as schematics::
-
-   signoff sim signoff/hurdl.toml trim --corner tt_1v80_27c -j 2
+The figures below come from the ``signoff run signoff/hurdl.toml`` of ``make test`` on
+2026-12-25, extracted biquad, with the bias, the slicer, the DAC (in its sign and
+magnitude form) and the kit buffers as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -92,65 +91,70 @@ with the bias, the slicer, the DAC and the kit buffers as schematics::
      - Mean + 3 sigma
      - Limit
    * - ``trimmed_offset_ua``
-     - +0.19 nA
-     - 3.32 nA
-     - -9.8 nA
-     - +10.2 nA
+     - +0.04 nA
+     - 2.82 nA
+     - -8.4 nA
+     - +8.5 nA
      - +-20 nA, met
    * - ``drift_ua``
-     - +3.8 nA
-     - 9.6 nA
-     - -25.0 nA
-     - +32.6 nA
+     - +3.5 nA
+     - 7.5 nA
+     - -19.1 nA
+     - +26.0 nA
      - +-100 nA, met
    * - ``drift_cold_ua`` (0 C)
-     - -2.9 nA
-     - 4.6 nA
-     - -16.6 nA
-     - +10.9 nA
+     - -2.2 nA
+     - 4.9 nA
+     - -17.0 nA
+     - +12.5 nA
      -
    * - ``drift_hot_ua`` (70 C)
-     - +7.0 nA
-     - 6.6 nA
-     - -12.9 nA
-     - +26.9 nA
+     - +5.6 nA
+     - 5.2 nA
+     - -9.9 nA
+     - +21.2 nA
      -
    * - ``drift_low_ua`` (1.71 V)
-     - -1.5 nA
-     - 3.3 nA
-     - -11.4 nA
-     - +8.4 nA
+     - -1.4 nA
+     - 3.1 nA
+     - -10.6 nA
+     - +7.8 nA
      -
    * - ``drift_high_ua`` (1.89 V)
      - +2.8 nA
-     - 3.6 nA
-     - -8.0 nA
-     - +13.6 nA
+     - 2.9 nA
+     - -5.8 nA
+     - +11.4 nA
      -
    * - ``untrimmed_offset_ua``
-     - +46.8 nA
-     - 82.3 nA
-     - -200.0 nA
-     - +293.6 nA
+     - +50.2 nA
+     - 80.1 nA
+     - -190.0 nA
+     - +290.3 nA
      -
 
-The kept codes run from 39 to 75. The search stopped after one step in 16 samples, two
-in 12 and three in 2, so a sample took 6 to 8 runs. The residuals at the kept code lie
-from -5.06 to +5.31 nA. Three samples stopped on the change of sign, each keeping a
-residual just over half an LSB. The worst drift figure was at 70 C in 16 samples, at 0 C in 8,
-at 1.71 V in 4 and at 1.89 V in 2.
+The kept codes run from 40 to 74. Three samples were already within half an LSB at
+code 64, the search stopped after one step in 20 samples, two in 6 and three in 1, so a
+sample took 5 to 8 runs. Every kept residual lies within half an LSB, from -4.55 to
++4.76 nA, and no sample stopped on the change of sign. The worst drift figure was at
+70 C in 19 samples, at 0 C in 5, at 1.71 V in 3 and at 1.89 V in 3.
 
-The code-64 offsets agree with the offset bench's own 30 samples, run on the same day
-from the same tree (``signoff sim signoff/hurdl.toml offset --corner tt_1v80_27c``): the
-difference per sample has a mean of -0.07 nA and a sigma of 0.67 nA, at most 1.6 nA.
+A first run of the search, on an earlier form of the DAC whose code 64 balanced a
+64 LSB source against a 64 LSB sink, read +0.19 +- 3 x 3.32 nA trimmed and
++3.8 +- 3 x 9.6 nA of drift. Its code-64 offsets agreed with the offset bench's own 30
+samples from the same tree within 1.6 nA per sample (mean -0.07 nA, sigma 0.67 nA).
+That DAC's step from code 64 to 63 spread under mismatch (16.2, 4.0, -3.9 and -7.8 nA
+in the four samples that ran both codes), which the sign and magnitude form removes:
+code 63 there is one LSB through the sink mirror, and code 64 drives nothing.
 
 Time
 ----
 
-The 30 samples took 9 min 41 s on two cores, on a machine shared with other jobs. One
-sample took 31.7 to 47.6 s on one core, 37.7 s on average. About 2.5 s of each run is
-the netlist's parse (a scratch run of 2 us took 2.6 s). That is 19 core-minutes for the bench, about 3 minutes
-of CI on 8 cores in four waves of samples. The bench was not timed on 8 cores.
+The first run's 30 samples took 9 min 41 s on two cores, on a machine shared with other
+jobs. One sample took 31.7 to 47.6 s on one core, 37.7 s on average. About 2.5 s of each
+run is the netlist's parse (a scratch run of 2 us took 2.6 s). That is 19 core-minutes
+for the bench, about 3 minutes of CI on 8 cores in four waves of samples. In ``make test`` the whole spec group, this
+bench included, took 586 s on 8 cores; the bench alone was not timed there.
 
 Seed check
 ----------
@@ -185,15 +189,12 @@ with and without the ``alterparam`` and ``reset`` lines.
 Observations
 ------------
 
-- The DAC's step from code 64 to 63, where every bit changes, spreads under mismatch.
-  In the four samples that ran both codes it lowered the threshold by 16.2, 4.0, -3.9 and
-  -7.8 nA against 10 nA, so two of them were not monotonic there. The step from 64 to 65 read 9.6 to
-  11.0 nA in four other samples. The search still kept a residual within 5.3 nA in each
-  case. The ``trim_dac`` bench runs without mismatch, so it does not see this.
-- With the DAC at code 64 in the chain, the untrimmed offset's sigma is 82 nA (offset
-  bench, 30 samples, mean - 3 sigma -0.200 and mean + 3 sigma +0.293 uA). The offset row
-  is still met, and the stretch row is missed by 0.093 uA, against the 0.023 uA recorded
-  before the DAC was in the chain.
+- With the DAC at code 64 in the chain, the untrimmed offset over the signoff run's 30
+  samples reads mean +50 nA and sigma 80 nA (mean - 3 sigma -0.190, mean + 3 sigma
+  +0.290 uA). The DAC itself adds nothing at code 64. The slicer's threshold pair,
+  changed to four narrow devices a side for the DAC's ratio, spreads more than before,
+  and the 90 devices added to the netlist move every later device's mismatch draw; both
+  are set out in ``doc/matching.rst``.
 
 Not run
 -------

@@ -103,52 +103,87 @@ characteristics over corners and mismatch, with plots. Every figure in the table
 comes from one run of `make test` on 2026-12-25, whose `signoff run
 signoff/hurdl.toml` and `signoff run signoff/biquad.toml` both ended SIGNOFF PASS. The
 rows judge the **extracted** biquad with its three conveyors (drawn by
-`layout/biquad.tcl`, extracted by Magic); the bias, the slicer and the kit buffers are
-schematics, since they are not drawn. signoff's report labels these rows "met on the
-schematic", while each run's `cells.spice` under `build/signoff/hurdl/spec/` opens with
-"biquad, extracted by Magic" and its notes name only the bias, the slicer and the kit
-cells as simulated from SPICE. The wake-up and pattern benches run the whole chain with
-the sequencer in Icarus, and the supply bench with the sequencer as kit cells.
+`layout/biquad.tcl`, extracted by Magic); the bias, the slicer, the trim DAC and the kit
+buffers are **schematics**, since they are not drawn yet. signoff's report labels every
+row "met on the schematic", while each run's `cells.spice` under
+`build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic". The trim DAC's own
+rows (`trim_dac` bench) simulate no biquad and are schematic figures. The wake-up and
+pattern benches run the whole chain with the sequencer in Icarus, and the supply bench
+with the sequencer as kit cells. Every row of the specification runs with the trim at
+code 64, which is no trim.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
 |---|---|---|---|---|
 | DC current gain | 0.97 to 1.03 | 0.998 | 0.994 | 1.000 |
-| Q | 0.636 to 0.778 | 0.715 | 0.719 | 0.722 |
-| f0 | 175 to 325 kHz | 235.1 kHz | 188.7 kHz | 298.2 kHz |
-| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.170 to +0.223 uA | | |
-| Offset, stretch | +-0.2 uA | -0.170 to +0.223 uA (missed) | | |
+| Q (-90 deg reading) | 0.636 to 0.778 | 0.719 | 0.723 | 0.727 |
+| f0 | 175 to 325 kHz | 234.9 kHz | 188.5 kHz | 297.9 kHz |
+| Offset, untrimmed, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.190 to +0.290 uA | | |
+| Offset, stretch | +-0.2 uA | -0.190 to +0.290 uA (missed) | | |
 | Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us |
-| dvalid after settling to 1% | 0 us min | 3.00 us | 3.42 us | 4.53 us |
-| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 129.4 uA | | |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.114 uA |
+| dvalid after settling to 1% | 0 us min | 2.95 us | 2.25 us | 3.84 us |
+| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 130.8 uA | | |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.115 uA |
 | Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 |
-| Least loop phase margin | 45 deg min | 69.6 deg | 76.3 deg | 62.7 deg |
-| Bias start-up | 2 us max | 0.56 us | 0.59 us | 0.56 us |
+| Least loop phase margin | 45 deg min | 68.3 deg | 75.2 deg | 61.2 deg |
+| Bias start-up (schematic bias) | 2 us max | 0.56 us | 0.59 us | 0.56 us |
 | Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA |
-| Model f0 against the extracted transistors | 5% max | 1.46% | 1.46% | 1.55% |
+| Model f0 against the extracted transistors | 5% max | 1.52% | 1.52% | 1.60% |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Sequencer flow: violations, worst setup and hold slack | 0, 0 ns min | 0, 4.313 ns, 0.193 ns | | |
 
-At tt the active supply current is 120.7 uA with iin at zero and 129.4 uA at 2 uA.
-With the sequencer in Icarus the same bench read 129.2 uA at tt and 0.034 uA in
-power-down at ff; the kit cells add about 0.2 uA active and 0.08 uA in power-down,
-where the clock still runs the synchroniser and the clock gate. The least phase margin
-is conveyor 2's at every corner. f0 has 7.8% of margin at ss and 8.2% at ff; on the
-schematic the same strings give higher f0, because the drawn parasitics at na and nb
-lower it. The offset stretch is missed by 0.023 uA; three attempts are recorded in
-`doc/attempts/offset_stretch.rst`. The noise stretch row is an estimate from `.noise`,
-since ngspice's devices are silent in transient; the model's own estimate from the
-conveyor's `.noise` spectra agrees within 5% (`doc/model.rst`).
+The project's own rows beyond the specification, in the same run:
+
+| Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
+|---|---|---|---|---|
+| Data edges from the rise of en to the fall of hold (extracted biquad) | 0 | 0 | 0 | 0 |
+| Trim step, LSB (schematic) | 9.6 to 10.4 nA | 10.02 nA | 9.94 nA | 10.15 nA |
+| Trim range, taken away at code 0 (schematic) | 0.60 uA min | 0.642 uA | 0.636 uA | 0.650 uA |
+| Trim range, added at code 127 (schematic) | 0.60 uA min | 0.631 uA | 0.626 uA | 0.640 uA |
+| Trim worst DNL (schematic), monotonic | +-0.5 LSB, yes | -0.06 LSB, yes | +0.01 LSB, yes | -0.12 LSB, yes |
+| Trimmed offset, mean +- 3 sigma of 30 samples (extracted biquad) | +-0.02 uA | -0.008 to +0.009 uA | | |
+| Drift of the tt code at 0 and 70 C, 1.71 and 1.89 V, mean +- 3 sigma (extracted biquad) | +-0.1 uA | -0.019 to +0.026 uA | | |
+
+`biquad_ac` also prints Q from a second-order fit up to 600 kHz (0.688, 0.695 and 0.688
+at tt, ss and ff) and the attenuation at 1, 2 and 5 MHz (22.5, 32.1 and 47.1 dB at tt;
+the datasheet gives every corner). The drawn iin and iout ports no longer run side by
+side, so the response falls to about -60 dB at 10 MHz; between 1 and 3 MHz it still
+falls short of a second-order response, because each conveyor's X loop runs out of gain
+there (`doc/model.rst`).
+
+At tt the active supply current is 122.1 uA with iin at zero and 130.8 uA at 2 uA, 1.4 uA
+more than before the trim DAC was added. The least phase margin is conveyor 2's at every
+corner; the slicer's loop reads 73.0 deg at tt with the DAC on its summing node, against
+73.4 deg with the DAC left out of a scratch copy of the stability bench. f0 has 7.7% of
+margin at ss and 8.3% at ff. The untrimmed offset's spread rose with the trim (sigma
+80 nA over the 30 samples, against 66 nA before): the DAC itself drives nothing at
+code 64, but the slicer's threshold pair changed for the DAC's ratio, and the added
+devices move every later device's mismatch draw (`doc/matching.rst`). The offset stretch
+stays missed, with four attempts recorded in `doc/attempts/offset_stretch.rst`. The
+noise stretch row is an estimate from `.noise`, since ngspice's devices are silent in
+transient; the model's own estimate from the conveyor's `.noise` spectra agrees within
+5% (`doc/model.rst`).
 
 The planted faults are caught in the same run: the start-up injector's drain moved to
 vbn (startup row), R2's string typed short in the schematic only (model_f0 row), the
-sequencer's synchroniser cleared by rst_n alone (logic_bench row), and one unit of R4
-wired into R1's string in the layout (LVS, in `signoff/biquad.toml`).
+sequencer's synchroniser cleared by rst_n alone (logic_bench row), one 16 LSB unit of
+the trim DAC's bit 5 wired into bit 4 (trim_dnl row), and one unit of R4 wired into R1's
+string in the layout (LVS, in `signoff/biquad.toml`).
 
 `signoff run signoff/biquad.toml` judges the drawn biquad on its own: zero DRC errors in
 Magic's and KLayout's rules, an LVS match of the biquad and of the conveyor, its f0 row
-extracted (188.7, 235.1 and 298.2 kHz at ss, tt and ff), and the planted layout fault
+extracted (188.5, 234.9 and 297.9 kHz at ss, tt and ff), and the planted layout fault
 caught by LVS.
+
+### Trim
+
+The trim search (`benches/trim.py`, the command bench `trim`) finds each sample's code at
+tt with short up-and-down ramps through the trip points, steps the code by the measured
+offset until the residual is within half an LSB or changes sign between adjacent codes,
+and then keeps that code at 0 and 70 C and at 1.71 and 1.89 V. Every run of a sample
+includes the same header, so its mismatch draw is the same throughout; `make
+trim-seed-check` shows it (two code-64 offsets of one seed, with a run at another code
+and 70 C between them, agree to 0.0 nA). The search and its figures are in
+`doc/trim.rst`.
 
 ### Model
 
@@ -156,13 +191,14 @@ The Python model in `model/` solves the biquad's nodal equations with three meas
 conveyors. The bench `model` builds it at each corner from runs of one resistor and
 one capacitor unit, of the extracted conveyor in each of its places and of its
 `.noise`, and from the extracted biquad's drawn capacitance, and compares its f0 with
-the extracted transistors' `biquad_ac` response in the same run. Its f0 is within 1.6%
+the extracted transistors' `biquad_ac` response in the same run. Its f0 is within 1.7%
 of the transistors' at every corner. Two long records run through the model outside
 CI: bit error rate against peak input (10^5 bits a point, `make ber`), which is zero
 from 1.03 to 1.04 uA up at the mean offset and from 1.22 to 1.23 uA up at mean +
 3 sigma, and the offset spread from 200 conveyor and slicer samples
 (`make offset-spread`), whose sigma of 0.070 uA agrees with the whole chain's 0.066 uA.
-Both are recorded in `doc/model.rst`.
+Both are recorded in `doc/model.rst`; both ran before the trim DAC was added and have not
+been run since.
 
 ### Sequencer
 
@@ -223,7 +259,7 @@ figures:
 Build everything from source (the sequencer's simulation image, its netlist of kit
 cells and the biquad's layout), run the unit tests, the block benches at every corner,
 `signoff run` on `signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and
-print `signoff/pending`. This is the test command that CI runs, about 11 minutes on
+print `signoff/pending`. This is the test command that CI runs, about 13 minutes on
 8 cores:
 
     make test
@@ -265,6 +301,13 @@ plots into `doc/` from those records and from the runs of `make test`:
     make records
     make plots
 
+Draw the trim section's three plots alone, from the runs of `make test`, and run the
+trim search's seed check (two samples, each code 64, another code at 70 C, then code 64
+again):
+
+    make trim-plots
+    make trim-seed-check
+
 ## Layout
 
 The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's own
@@ -296,8 +339,9 @@ drawing.
   `run.py`, which runs the flow and reads its figures; `mk/flow.mk` holds `make flow`.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
   tables they write into figures, `probe_conveyor.py`, which writes the probe copy
-  for `make tian`, the sequencer's testbench with `logic.py`, its command bench, and
-  the model's own decks of one conveyor and of one unit of each passive.
+  for `make tian`, the sequencer's testbench with `logic.py`, its command bench, the
+  trim search `trim.py` with its deck `trim.sp` (`mk/trim.mk` holds its seed check),
+  and the model's own decks of one conveyor and of one unit of each passive.
 - `model/`: the channel's model (`channel.py`), what it reads from the netlists
   (`netlist.py`), the command bench `model` (`bench.py`) and the long records
   (`records.py`); `mk/records.mk` holds `make records`.
@@ -306,9 +350,9 @@ drawing.
   check; `mk/crossings.mk` holds both targets.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
-- `tests/`: unit tests of `measure.py`, of `logic.py`, of the flow's figures, of the
-  model and its records, of the kit blackboxes, of the probe copy and of the layout's
-  tables, their cases, and the planted faults.
+- `tests/`: unit tests of `measure.py`, of the trim search's decisions, of `logic.py`,
+  of the flow's figures, of the model and its records, of the kit blackboxes, of the
+  probe copy and of the layout's tables, their cases, and the planted faults.
 - `doc/datasheet.rst`: the macro's datasheet, with plots drawn by `doc/plots.py`.
 - `doc/model.rst`: the model, its agreement with the transistors and its long records.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
