@@ -14,6 +14,7 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
+include mk/offset.mk
 
 .PHONY: all setup chain test unit blocks logic sequencer-cells signoff plots pending clean crossings tian layout
 
