@@ -8,13 +8,12 @@ MIM_UNITS = 8
 
 # String lengths in units, set on the extracted biquad (biquad_ac bench, three corners).
 # R1 || 1 Mohm source = R4 sets K = 1; R1' R2 sets f0; R3 sets Q with the source's 2 pF.
-# R2 and R3 sit below their ideal values on purpose: the conveyors' lag and the drawn
-# parasitics at na and nb pull f0 down and Q up, and these lengths put f0 about midway
-# between the ss and ff limits with Q at 0.715 to 0.722.
+# The conveyors' lag and the drawn parasitics at na and nb pull f0 down and Q up, and
+# these lengths put f0 about midway between the ss and ff limits with Q at 0.69 to 0.72.
 STRINGS = [
     ("r1", "iin", 46, "R1 || 1 Mohm source gives 61.6 kohm against R4's 61.4 kohm, so K = 1"),
-    ("r2", "x1", 28, "with R1' sets f0 for about equal margins at ss and ff on the extracted biquad"),
-    ("r3", "nb", 18, "Q of 0.707 to 0.72 with the source's 2 pF and the conveyors' lag"),
+    ("r2", "x1", 48, "with R1' sets f0 for about equal margins at ss and ff on the extracted biquad"),
+    ("r3", "nb", 34, "Q of 0.69 to 0.72 with the source's 2 pF and the conveyors' lag"),
     ("r4", "x3", 43, None),
 ]
 

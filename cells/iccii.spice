@@ -20,14 +20,16 @@ XMbp1 vbpc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMbp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, keeps the load mirror 160 mV out of triode at ss
 
 * Y PAIR
-* Each pair has split tails with four units between its sources, 3 uA a side: the
-* resistors carry no current at balance, and the pair stays linear over +-0.25 V.
+* Each pair has split tails with four half units between its sources, 3 uA a side: the
+* resistors carry no current at balance. Two units' worth, not four, so that the tails'
+* and the load mirror's errors reach v_os through a larger gm; this took v_os from
+* 2.86 to 1.85 mV sigma (iccii_dc, 30 samples).
 XM1a a y s1a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 for Vt matching, l=4 for the first stage's gain
 XM1b b vagnd s1b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRd1a s1a d1a vss sky130_fd_pr__res_high_po_1p41 l=120
-XRd1b d1a d1b vss sky130_fd_pr__res_high_po_1p41 l=120
-XRd1c d1b d1c vss sky130_fd_pr__res_high_po_1p41 l=120
-XRd1d d1c s1b vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd1a s1a d1a vss sky130_fd_pr__res_high_po_1p41 l=60
+XRd1b d1a d1b vss sky130_fd_pr__res_high_po_1p41 l=60
+XRd1c d1b d1c vss sky130_fd_pr__res_high_po_1p41 l=60
+XRd1d d1c s1b vss sky130_fd_pr__res_high_po_1p41 l=60
 XMt1a s1a nt t1a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so one unit and saturation fit under y at 0.7 V
 XRt1a t1a vss vss sky130_fd_pr__res_high_po_1p41 l=120
 XMt1b s1b nt t1b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -36,10 +38,10 @@ XRt1b t1b vss vss sky130_fd_pr__res_high_po_1p41 l=120
 * X PAIR
 XM2a a x s2a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2b b vagnd s2b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRd2a s2a d2a vss sky130_fd_pr__res_high_po_1p41 l=120
-XRd2b d2a d2b vss sky130_fd_pr__res_high_po_1p41 l=120
-XRd2c d2b d2c vss sky130_fd_pr__res_high_po_1p41 l=120
-XRd2d d2c s2b vss sky130_fd_pr__res_high_po_1p41 l=120
+XRd2a s2a d2a vss sky130_fd_pr__res_high_po_1p41 l=60
+XRd2b d2a d2b vss sky130_fd_pr__res_high_po_1p41 l=60
+XRd2c d2b d2c vss sky130_fd_pr__res_high_po_1p41 l=60
+XRd2d d2c s2b vss sky130_fd_pr__res_high_po_1p41 l=60
 XMt2a s2a nt t2a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRt2a t2a vss vss sky130_fd_pr__res_high_po_1p41 l=120
 XMt2b s2b nt t2b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -76,11 +78,12 @@ XRnz sz vss vss sky130_fd_pr__res_high_po_1p41 l=120
 * absorb, so Cc is kept no larger than conveyor 2's margin needs.
 XRc1 bm cc1 vss sky130_fd_pr__res_high_po_1p41 l=120
 XRc2 cc1 cc vss sky130_fd_pr__res_high_po_1p41 l=120
-XCc cc x sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Two units in series with Cc put a zero near 2 MHz: conveyor 2's X loop keeps 60 deg at
-* ff 70 C in the stability bench, 71 deg by injection at the x pair's gate with 2.2 pF
-* on X. They also keep X light above 10 MHz; without them, the bench's in-place estimate
-* of conveyor 2's loop creeps back through unity near 40 MHz.
+XCc cc x sky130_fd_pr__cap_mim_m3_1 w=28 l=30
+* Two units in series with Cc put a zero near 1.7 MHz: the X loop keeps 55 deg at ff 70 C
+* in the stability bench, extracted. They also keep X light above 10 MHz; without them,
+* the bench's in-place estimate of conveyor 2's loop creeps back through unity near 40 MHz.
+* Cc is 28 x 30 um because a 30 um wide plate widens its row, and the router then puts
+* two metal1 tracks 0.14 um apart.
 
 * POWER-DOWN
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,8 +99,8 @@ XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.
 XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRdum1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
-XRdum2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
+XRdum1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=15
+XRdum2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=15
 XRdum3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
 XRdum4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30
 XRdum5 vss vss vss sky130_fd_pr__res_high_po_1p41 l=30

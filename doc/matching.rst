@@ -26,49 +26,182 @@ resistor (one 1p41 unit of l = 120 um, 28 kohm, about 0.2 V at rest):
 - X and Z sinks, nfet_01v8_lvt 16/8 with NMOS cascodes, whose gate comes from a local
   degenerated diode fed from vbp. The diode's error is common to both sinks.
 - The load mirror, pfet_01v8_lvt 20/5, degenerated and cascoded.
-- The input pairs, nfet_01v8_lvt 20/4 (80 um2 each), with four units between the split
-  sources and each tail a degenerated 16/8 fed from a local replica.
+- The input pairs, nfet_01v8_lvt 20/4 (80 um2 each), with two units' worth of
+  res_high_po between the split sources (four resistors of l = 60 um) and each tail a
+  degenerated 16/8 fed from a local replica. Until attempt 4 of the stretch row there were
+  four units; the split below shows why two are better.
 
 Budget against measurement
 --------------------------
 
-Sigmas are from 30 fixed-seed mismatch samples at tt_1v80_27c on the schematic. The
-conveyor's figures come from ``signoff sim signoff/hurdl.toml iccii_dc --samples 30``,
-the slicer's from ``signoff sim signoff/hurdl.toml slicer_dc --samples 30`` (with the
-bench's bias stand-in), and the channel's from the ``offset`` bench with 30 samples.
+Sigmas are from 30 fixed-seed mismatch samples at tt_1v80_27c. The conveyor's figures come
+from ``signoff sim signoff/hurdl.toml iccii_dc --schematic --samples 30`` (run by
+``make offset-split``), the slicer's from ``signoff sim signoff/hurdl.toml slicer_dc
+--samples 30`` (with the bench's bias stand-in, run before attempt 4 and not since, as the
+slicer did not change), and the channel's from the ``offset`` bench with 30 samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Contribution
      - Budget (sigma)
-     - Measured (sigma)
+     - Before attempt 4
+     - Now
    * - e2, conveyor 2's copy error
      - 50 nA
+     - 34.8 nA
      - 34.8 nA
    * - e3, conveyor 3's copy error
      - 50 nA
      - 34.8 nA
-   * - v2 / R4, conveyor 2's X offset over 62.8 kohm
-     - 50 nA (3.3 mV)
-     - 45.5 nA (2.86 mV)
+     - 34.8 nA
+   * - v2 / R4, conveyor 2's X offset over 61.4 kohm
+     - 50 nA (3.1 mV)
+     - 46.6 nA (2.86 mV)
+     - 30.1 nA (1.85 mV)
    * - threshold mirrors and slicer
      - 30 nA
      - 12.7 nA
+     - 12.7 nA
    * - root sum of squares
      - 92 nA
-     - 68.2 nA
-   * - whole channel, ``offset`` bench
+     - 68.9 nA
+     - 59.1 nA
+   * - whole channel, schematic
      -
      - 69.6 nA, mean +21 nA
+     - 45.9 nA, mean +13 nA
+   * - whole channel, extracted biquad
+     -
+     - 66 nA, mean +27 nA
+     - 51.7 nA, mean +27 nA
 
-The channel's 30 samples span -0.188 to +0.230 uA at mean +- 3 sigma on the schematic,
-and -0.170 to +0.223 uA with the extracted biquad (``signoff run signoff/hurdl.toml``,
-2026-12-25), against the specification's 0.4 uA. The stretch goal of 0.2 uA is missed by
-0.023 uA. It needs a total sigma near 60 nA, and v2 is now the largest term. Three
-attempts at it are recorded in ``doc/attempts/offset_stretch.rst``: larger copies meet
-it on the schematic, but their gate capacitance slows the X follower, and Q and f0 then
-leave their rows on the extracted biquad.
+Before attempt 4 the sum agreed with the whole channel within 2%. Now the channel's 30
+samples read 13% (extracted) and 23% (schematic) under the sum. The conveyor's own
+figures are paired draws (the same seeds on the same devices), but the biquad's strings
+changed length, which moves every later device in the netlist to other draws, so the
+channel's 30 samples are a new set. The spread of a 30-sample sigma is about 13%, so we
+read the gap as the luck of this set and budget on 59 nA.
 
-The sum agrees with the whole channel within 2%, so the terms that the budget leaves out
-(the tails, conveyor 1, the bias) are small.
+The channel's 30 samples now span -0.128 to +0.182 uA at mean +- 3 sigma with the
+extracted biquad (``signoff sim signoff/hurdl.toml offset --samples 30``) and -0.125 to
++0.151 uA on the schematic, against the specification's 0.4 uA and the stretch goal's
+0.2 uA. Before attempt 4 they spanned -0.170 to +0.223 uA extracted and -0.188 to
++0.230 uA on the schematic. The attempts are recorded in
+``doc/attempts/offset_stretch.rst``.
+
+Split of conveyor 2's X offset
+------------------------------
+
+``make offset-split`` divides v's spread between the conveyor's device groups on the
+schematic at tt. ``benches/offset_split.py`` derives a copy of the conveyor in which every
+probed MOSFET has a voltage source in series with its gate and every probed resistor a
+small series resistor, and places one loaded copy (as in ``iccii_dc``) for each device and
+step, so one operating point gives every slope. Each MOSFET's step is +-1 mV of gate
+shift and each resistor's +50 ohm. The device's own spread comes from 100 copies of it
+alone, diode-connected at the current it carries in the conveyor, at two mismatch seeds
+(``offset_lone``, 200 draws a device). A MOSFET's spread is the sigma of its gate-source
+voltage and a resistor's the sigma of its resistance. The kit's continuous models put the
+mismatch of these devices in delvto and in the sheet resistance alone, so a gate shift
+stands exactly for the model's own variable. Each device's share is its slope times its
+spread, and a group's sigma the root sum of squares of its shares.
+
+.. list-table:: Split of sigma(v), schematic, tt (``make offset-split``)
+   :header-rows: 1
+
+   * - Group
+     - Before attempt 4
+     - Now
+   * - input pairs, M1a M1b M2a M2b and their degeneration
+     - 1.22 mV
+     - 1.22 mV
+   * - tails, Mt1a to Mt2b with Rt1a to Rt2b, the replica Mtd, Rtd and its feed Mft
+     - 1.16 mV
+     - 0.59 mV
+   * - load mirror, Mla Mlb, their cascodes, Rla Rlb
+     - 1.86 mV
+     - 1.13 mV
+   * - root sum of squares
+     - 2.51 mV
+     - 1.77 mV
+   * - every other device of the conveyor
+     - 0.09 mV
+     - 0.08 mV
+   * - measured, ``iccii_dc``, 30 samples
+     - 2.86 mV
+     - 1.85 mV
+
+The figures before attempt 4 come from the same script and decks, run by hand on the
+conveyor as it stood. The lone spreads were 0.60 to 0.63 mV for the pairs' 20/4, 0.44 to
+0.49 mV for the tails' 16/8, 0.80 to 0.85 mV for the mirror's 20/5 and 41 to 50 ohm for a
+28 kohm unit. The NMOS figures and the resistors' agree with the kit's coefficients
+(5.456 mV um / sqrt(WL) and 2.06% um / sqrt(WL)); the PMOS gate-source spread is about
+0.77 of its delvto coefficient (1.09 mV for 20/5), which we have not looked into further.
+
+Each pair device refers to v at 0.99 V/V, as a pair should. Before attempt 4 a tail's
+shift referred at 1.16 V/V and a mirror device's at 1.48 V/V: both reach v as a current,
+which the pair's degenerated transconductance (its own 1/gm plus half of four units,
+about 74 kohm a side) turns back into a voltage. With two units the same currents refer
+at 0.59 V/V and 0.90 V/V, while the pairs' own share stays. The cascodes, the
+degeneration strings (no current at balance), the X and Z stages and the local biases
+add under 0.1 mV together.
+
+The root sum of squares fell 12% under the measured sigma before the change and 5% under
+it after. The sum leaves out the bias block's spread, and 30 samples give the measured
+sigma to about 13%.
+
+The mean
+--------
+
+The mean of the channel's 30 samples (+27 nA, extracted, before attempt 4) is half
+systematic and half the draw. We ran the chain without mismatch at tt, with the extracted
+biquad and its conveyors and with the bias, the slicer and the kit cells as schematics,
+and split the nominal offset with scratch decks under ``build/mean/`` (not committed):
+``chain_dc``, the chain of ``biquad_ac`` held at DC with iin swept from 0.95 to 1.05 uA
+and the biquad's output current read through a probe at the slicer's input, and
+``chain_tran``, the ``offset`` bench with the bias, biquad and slicer placed one by one
+so that the same probe reads the output current at each trip.
+
+.. list-table:: Nominal offset at tt, before attempt 4
+   :header-rows: 1
+
+   * - Part
+     - Offset
+     - Run
+   * - whole channel
+     - +13.3 nA
+     - ``offset --samples 0``, trips at 1.0402 and 0.9864 uA
+   * - conveyor 2's X offset, v2 = -0.49 mV, over R4
+     - +8.0 nA
+     - ``chain_dc``
+   * - DC gain of 0.9984
+     - +1.6 nA
+     - ``chain_dc``
+   * - copy errors, e2 - e3, with Z3 at the slicer's 0.676 V
+     - +2.0 nA
+     - ``chain_dc``, the rest of its +11.6 nA
+   * - slicer, own trip midpoint in the chain
+     - +2.0 nA
+     - ``chain_tran``, output current 1.0169 and 0.9870 uA at the trips
+   * - sum
+     - +13.6 nA
+     - ``chain_tran`` read +13.8 nA whole
+
+The other +14 nA of the 30-sample mean is the mean of this set of draws, one standard
+error (66 nA / sqrt(30) = 12 nA) from zero. The same seeds in ``iccii_dc`` put the
+conveyor's mean copy error at -9.8 nA, against +0.03 nA nominal.
+
+The slicer does not trip early in the chain. ``slicer_dc`` reads its trip midpoint at
+-31.7, -38.0 and -24.0 nA at tt, ss and ff, and a scratch copy of that bench with the
+bias block in place of its 2 uA stand-ins reads -31.9, -37.5 and -24.9 nA, so the bias
+block is not the cause. The bench's own 20 Mohm (Rz, from iin to ground, which carries the
+small-signal analyses' DC path) sinks V(iin) / 20 Mohm from the summing node, 34 nA at
+the node's 0.676 V at tt, and the ramp counts it as part of the sink. The same scratch
+copy with Rz raised to 20 Gohm reads +1.9, -2.9 and +8.0 nA, and in the chain, where
+nothing loads the summing node, the slicer trips at +2 nA. Any use of ``slicer_dc``'s
+mid_ua as the slicer's own offset carries this error of about -34 nA. Returning Rz to a
+source at the summing node's level, or raising it to gigaohms for the transient, would
+remove it.
+
+After attempt 4 the nominal channel reads +11.5 nA (extracted, ``offset --samples 0``,
+trips at 1.0376 and 0.9854 uA) and the 30-sample mean +26.7 nA.

@@ -7,8 +7,8 @@
 # name, head net, units of the unit resistor; every string ends on vagnd
 set strings {
     {R1 iin 46}
-    {R2 x1  28}
-    {R3 nb  18}
+    {R2 x1  48}
+    {R3 nb  34}
     {R4 x3  43}
 }
 set resistor_unit {sky130_fd_pr__res_high_po_1p41 l 5}
@@ -68,13 +68,13 @@ set conveyor_devices {
     {Mngoff  3 6  nfet_01v8 {w 0.42 l 0.5}}
     {Mntoff  3 7  nfet_01v8 {w 0.42 l 0.5}}
 
-    {Rpair   4 0  res_high_po_1p41 {l 120 interleave {Rd1a Rd1b Rd1c Rd1d Rd2a Rd2b Rd2c Rd2d}
+    {Rpair   4 0  res_high_po_1p41 {l 60 interleave {Rd1a Rd1b Rd1c Rd1d Rd2a Rd2b Rd2c Rd2d}
                                     segments 4 dummies {Rdum1 Rdum2}}}
 
     {Rtail   5 0  res_high_po_1p41 {l 120 interleave {Rt1a Rt1b Rtd Rt2b Rt2a}
                                     segments 4 dummies {Rdum3 Rdum4}}}
     {Rc      5 1  res_high_po_1p41 {l 120 interleave {Rc1 Rc2} segments 4}}
-    {Cc      5 2  cap_mim_m3_1 {w 25 l 25}}
+    {Cc      5 2  cap_mim_m3_1 {w 28 l 30}}
 
     {Rcopy   6 0  res_high_po_1p41 {l 120 interleave {Rpx Rpz Rla Rlb Rnd1 Rnd2 Rnz Rnx}
                                     segments 4 dummies {Rdum5 Rdum6}}}

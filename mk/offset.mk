@@ -2,6 +2,7 @@
 OFFSET_OUTER_GOAL := $(.DEFAULT_GOAL)
 
 SPLIT_CONFIG := crossings/hurdl_split.toml
+# The decks include their derived netlists from this folder by name.
 SPLIT := build/offset_split
 SPLIT_RUN = $(SPLIT)/$(1)/spec/$(2)/tt_1v80_27c
 

@@ -14,4 +14,4 @@ def test_committed_biquad_matches_its_generator():
 def test_biquad_strings_have_their_unit_counts():
     text = (CELLS / "biquad.spice").read_text()
     counts = {name: text.count(f"\nX{name}_") for name in ("R1", "R2", "R3", "R4")}
-    assert counts == {"R1": 46, "R2": 28, "R3": 18, "R4": 43}
+    assert counts == {"R1": 46, "R2": 48, "R3": 34, "R4": 43}

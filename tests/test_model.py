@@ -187,7 +187,7 @@ def test_a_branching_or_mixed_string_fails():
 
 def test_the_schematic_gives_the_drawn_unit_counts():
     units, capacitors, sizes = bench.design()
-    assert units == {"iin": 46, "x1": 28, "nb": 18, "x3": 43}
+    assert units == {"iin": 46, "x1": 48, "nb": 34, "x3": 43}
     assert capacitors == {"na": 8, "nb": 8}
     assert sizes == {"resistor_l": 5.0, "capacitor_w": 24.8, "capacitor_l": 24.8}
 

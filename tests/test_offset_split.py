@@ -22,7 +22,8 @@ def test_every_probed_device_gets_its_shift():
     assert "XM1a m1a__sense m1a__gate s1a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4" in text
     assert "Rshift_rla rla__sense rla__shift {1e-3 + shift_rla}" in text
     assert "XRla rla__shift la vss sky130_fd_pr__res_high_po_1p41 l=120" in text
-    assert "XCc cc x sky130_fd_pr__cap_mim_m3_1 w=25 l=25" in text
+    assert [line for line in text.splitlines() if line.startswith("XCc ")] == [
+        line for line in CONVEYOR.splitlines() if line.startswith("XCc ")]
     calls = [line.split()[0] for line in text.splitlines() if line.startswith("XM1a ")]
     assert calls == ["XM1a"]
     assert len(wanted) == len(set(wanted))

@@ -2,14 +2,16 @@ Offset stretch row
 ==================
 
 The stretch row bounds the channel's untrimmed offset at 0.2 uA, mean +- 3 sigma of 30
-fixed-seed samples at tt_1v80_27c. The binding row (0.4 uA) is met. The best figure is
-that of the design as it stands: -0.170 to +0.223 uA on the extracted biquad
-(``signoff run signoff/hurdl.toml``, 2026-12-25), -0.188 to +0.230 uA on the schematic.
-The stretch is missed by 0.023 uA. The row is printed by every run and gates nothing.
+fixed-seed samples at tt_1v80_27c. The binding row (0.4 uA) is met. Attempt 4 meets the
+stretch row too: -0.128 to +0.182 uA on the extracted biquad (``signoff sim
+signoff/hurdl.toml offset --samples 30``), -0.125 to +0.151 uA on the schematic. The
+design before it read -0.170 to +0.223 uA extracted and -0.188 to +0.230 uA on the
+schematic. The row is printed by every run and gates nothing.
 
-By the budget in ``doc/matching.rst`` the channel's sigma is about 68 nA: the copy
-errors of conveyors 2 and 3, 34.8 nA each, conveyor 2's X offset over R4, 45.5 nA
-(2.86 mV), and the slicer, 12.7 nA. The stretch needs about 60 nA.
+By the budget in ``doc/matching.rst`` the channel's sigma was about 69 nA before attempt
+4: the copy errors of conveyors 2 and 3, 34.8 nA each, conveyor 2's X offset over R4,
+46.6 nA (2.86 mV), and the slicer, 12.7 nA. The stretch needs about 60 nA with the mean
+of +27 nA.
 
 Attempt 1: a larger load mirror
 -------------------------------
@@ -92,11 +94,134 @@ sets f0 and Q as much as the strings do, and every picofarad added at b moves bo
 setting of the strings held Q and f0 inside their rows at all three corners, and the
 attempt was dropped.
 
+Attempt 4: half the pairs' degeneration, a larger Cc and the strings reset
+---------------------------------------------------------------------------
+
+``make offset-split`` showed that the load mirror (1.86 mV) and the tails (1.16 mV) gave
+more of v's 2.86 mV than the pairs themselves (1.22 mV): their errors are currents, which
+the pairs' degenerated transconductance, about 1 / 74 kohm a side with four units between
+the sources, turns into a large voltage. None of them loads b. We halved the degeneration
+(the four resistors between each pair's sources from l = 120 to l = 60 um), which raises
+the pairs' gm by about 1.6 and cuts the tails' and the mirror's share by that much. The
+pairs' own share stays.
+
+The X loop's gain rose with gm, which cost phase margin and took away most of the lag that
+the strings had been set around. We enlarged Cc and set R2 and R3 again.
+
+.. list-table:: Trials on the schematic, ``biquad_ac`` and ``stability`` at ss, tt and ff
+   :header-rows: 1
+
+   * - Change
+     - Q
+     - f0
+     - Least margin
+   * - as it stood (pairs 4 units, Cc 25 x 25, R2 28, R3 18)
+     - 0.708 to 0.715
+     - 201.8 to 322.8 kHz
+     - 61.1 deg
+   * - pairs 3 units
+     - 0.623 to 0.629
+     - 218.0 to 351.1 kHz
+     - 53.7 deg
+   * - pairs 2 units
+     - 0.537 to 0.549
+     - 238.6 to 388.9 kHz
+     - 43.3 deg
+   * - pairs 2 units, Cc 30 x 30
+     - 0.564 to 0.577
+     - 234.9 to 386.0 kHz
+     - 54.6 deg
+   * - as above, R2 52, R3 34
+     - 0.653 to 0.679
+     - 195.2 to 320.4 kHz
+     -
+   * - as above, R2 48, R3 36
+     - 0.731 to 0.762
+     - 200.3 to 327.9 kHz
+     -
+   * - pairs 2 units, Cc 28 x 30, R2 48, R3 34 (kept)
+     - 0.688 to 0.716
+     - 200.0 to 327.3 kHz
+     - 52.5 deg
+
+The least margin is conveyor 2's at ff 70 C in every trial. Other string trials (R2 and
+R3 of 38 and 26, 40 and 28, 48 and 38, 50 and 38, 60 and 36, 70 and 40 units) bracketed
+these. R2 and R3 now sit near their ideal values (244 kHz and Q 0.75 by the textbook
+formulas with 1.43 kohm units and 10 pF), where before they sat well under them to make
+up for the follower's lag.
+
+Cc is 28 x 30 um (1.68 pF, from 1.25 pF), not 30 x 30: a 30 um wide plate widened its
+row of the conveyor's layout, and the router then drew two metal1 tracks 0.14 um apart
+(Magic and KLayout both flagged met1.2 at one place in each conveyor). The pairs'
+resistors are drawn as four 15 um segments each, so the array's two dummies (Rdum1,
+Rdum2) are 15 um long in the schematic too. The drawn biquad measures 303.5 x 351.9 um.
+The fault ``tests/faults/r2_string_short.patch`` now types R2 as 38 units against the
+drawn 48, and the tests of the generated strings read 48 and 34.
+
+.. list-table:: Rows of the kept change, extracted biquad
+   :header-rows: 1
+
+   * - Row
+     - tt 1.80 V 27 C
+     - ss 1.71 V 0 C
+     - ff 1.89 V 70 C
+   * - dc_gain (0.97 to 1.03)
+     - 1.0011
+     - 0.9959
+     - 1.0045
+   * - q (0.6363 to 0.7777)
+     - 0.700
+     - 0.718
+     - 0.689
+   * - f0 (175 to 325 kHz)
+     - 236.5 kHz
+     - 188.1 kHz
+     - 303.9 kHz
+   * - stability, least margin (45 deg)
+     - 56.6 deg
+     - 62.6 deg
+     - 54.9 deg
+   * - pattern, bit errors (0)
+     - 0
+     - 0
+     - 0
+   * - wakeup (10 us)
+     - 9.0 us
+     - 9.0 us
+     - 9.0 us
+   * - wakeup_settled (0 us)
+     - 2.07 us
+     - 1.07 us
+     - 3.03 us
+   * - offset, 30 samples (stretch +-0.2 uA)
+     - -0.128 to +0.182 uA
+     -
+     -
+
+The rows come from ``signoff sim signoff/hurdl.toml biquad_ac stability pattern wakeup
+--corner tt_1v80_27c,ss_1v71_0c,ff_1v89_70c`` and ``signoff sim signoff/hurdl.toml offset
+--samples 30 --corner tt_1v80_27c``, both on the drawn biquad, and ``signoff run
+signoff/biquad.toml`` ended SIGNOFF PASS (DRC clean in Magic and KLayout, LVS match of
+the biquad and the conveyor, f0 188.1 to 303.9 kHz, the planted layout fault caught).
+``signoff run signoff/hurdl.toml -j 2`` then ended SIGNOFF PASS with every row met, its
+three planted faults caught (the R2 fault above included), the model's f0 within 2.1 to
+2.5% of the transistors', 124.9 uA of active current at tt and 3.3 to 4.5 nA of noise.
+
+The channel's sigma fell from 66 to 51.7 nA (extracted) and the mean stayed at +27 nA.
+``iccii_dc`` (30 samples, schematic) reads sigma(v) of 1.85 mV against 2.86 mV and the same
+34.8 nA of copy error, and the split reads 1.22, 0.59 and 1.13 mV for the pairs, tails and
+mirror. The costs are a settling margin at ss down from 3.42 to 1.07 us, f0 margins of
+7.5% at ss and 6.5% at ff (7.8% and 8.2% before), and a least phase margin of 54.9 deg
+(conveyor 3 at ff) against 62.7 deg.
+
+The row is met with 18 nA to spare, but by the budget (59 nA of sigma with the same
++27 nA mean) mean + 3 sigma would sit at about 0.205 uA. This set of 30 draws reads low
+(see ``doc/matching.rst``), so the margin rests partly on the draw.
+
 Where this leaves the row
 -------------------------
 
-The stretch needs larger X and Z copies, or a larger mirror, without slowing the X
-follower: a conveyor with more loop gain at f0 (more stage current, or a compensation
-that does not rest on b) and then a new set of strings. That is a redesign of the
-conveyor and of its layout, not done in this issue. The row stays in
-``signoff/pending`` with its best figure.
+The stretch row is met on the extracted biquad after attempt 4. The copy errors of
+conveyors 2 and 3 (34.8 nA each) are now the largest terms. Their PMOS copies' gates sit
+at b, where attempts 2 and 3 found that larger devices slow the X follower, but attempt 4
+left the follower with more loop gain, so a modest growth of the copies may now fit.
