@@ -78,10 +78,11 @@ slicer did not change), and the channel's from the ``offset`` bench with 30 samp
 
 Before attempt 4 the sum agreed with the whole channel within 2%. Now the channel's 30
 samples read 13% (extracted) and 23% (schematic) under the sum. The conveyor's own
-figures are paired draws (the same seeds on the same devices), but the biquad's strings
-changed length, which moves every later device in the netlist to other draws, so the
-channel's 30 samples are a new set. The spread of a 30-sample sigma is about 13%, so we
-read the gap as the luck of this set and budget on 59 nA.
+figures are paired draws (the same seeds on the same devices, and the copy error came out
+the same, 34.8 nA). The biquad's strings changed their unit counts, so the chain's
+netlist changed and its devices need not take the same draws as before; we have not
+checked which they take. The spread of a 30-sample sigma is about 13%, so we read the
+gap as the luck of this set and budget on 59 nA.
 
 The channel's 30 samples now span -0.128 to +0.182 uA at mean +- 3 sigma with the
 extracted biquad (``signoff sim signoff/hurdl.toml offset --samples 30``) and -0.125 to

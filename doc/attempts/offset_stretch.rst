@@ -10,8 +10,8 @@ schematic. The row is printed by every run and gates nothing.
 
 By the budget in ``doc/matching.rst`` the channel's sigma was about 69 nA before attempt
 4: the copy errors of conveyors 2 and 3, 34.8 nA each, conveyor 2's X offset over R4,
-46.6 nA (2.86 mV), and the slicer, 12.7 nA. The stretch needs about 60 nA with the mean
-of +27 nA.
+46.6 nA (2.86 mV), and the slicer, 12.7 nA. With the mean of +27 nA the stretch needs
+under 58 nA.
 
 Attempt 1: a larger load mirror
 -------------------------------
@@ -97,12 +97,14 @@ attempt was dropped.
 Attempt 4: half the pairs' degeneration, a larger Cc and the strings reset
 ---------------------------------------------------------------------------
 
-``make offset-split`` showed that the load mirror (1.86 mV) and the tails (1.16 mV) gave
-more of v's 2.86 mV than the pairs themselves (1.22 mV): their errors are currents, which
-the pairs' degenerated transconductance, about 1 / 74 kohm a side with four units between
-the sources, turns into a large voltage. None of them loads b. We halved the degeneration
-(the four resistors between each pair's sources from l = 120 to l = 60 um), which raises
-the pairs' gm by about 1.6 and cuts the tails' and the mirror's share by that much. The
+The attempt aimed at the largest term, v2, and through v2's systematic part (-0.49 mV,
+8 nA of the nominal +13 nA) at the mean. ``make offset-split`` showed that the load
+mirror (1.86 mV) and the tails (1.16 mV) gave more of v's 2.86 mV than the pairs
+themselves (1.22 mV). Their errors are currents, which the pairs' degenerated
+transconductance, about 1 / 74 kohm a side with four units between the sources, turns
+into a large voltage, and none of them loads b. We halved the degeneration (the four
+resistors between each pair's sources from l = 120 to l = 60 um), which raises the
+pairs' gm by about 1.6 and cuts the tails' and the mirror's share by that much. The
 pairs' own share stays.
 
 The X loop's gain rose with gm, which cost phase margin and took away most of the lag that
@@ -207,7 +209,9 @@ the biquad and the conveyor, f0 188.1 to 303.9 kHz, the planted layout fault cau
 three planted faults caught (the R2 fault above included), the model's f0 within 2.1 to
 2.5% of the transistors', 124.9 uA of active current at tt and 3.3 to 4.5 nA of noise.
 
-The channel's sigma fell from 66 to 51.7 nA (extracted) and the mean stayed at +27 nA.
+The channel's sigma fell from 66 to 51.7 nA (extracted). The mean stayed at +27 nA: its
+nominal part fell only from +13.3 to +11.5 nA (``offset --samples 0``), and the rest is
+the draw (``doc/matching.rst``).
 ``iccii_dc`` (30 samples, schematic) reads sigma(v) of 1.85 mV against 2.86 mV and the same
 34.8 nA of copy error, and the split reads 1.22, 0.59 and 1.13 mV for the pairs, tails and
 mirror. The costs are a settling margin at ss down from 3.42 to 1.07 us, f0 margins of
@@ -224,4 +228,5 @@ Where this leaves the row
 The stretch row is met on the extracted biquad after attempt 4. The copy errors of
 conveyors 2 and 3 (34.8 nA each) are now the largest terms. Their PMOS copies' gates sit
 at b, where attempts 2 and 3 found that larger devices slow the X follower, but attempt 4
-left the follower with more loop gain, so a modest growth of the copies may now fit.
+left the follower with more loop gain, so a modest growth of the copies may now fit. That
+has not been tried.

@@ -83,9 +83,10 @@ then, so the receiver must ignore data until dvalid is asserted.
 ## Results
 
 The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the macro's pins, operating conditions and
-characteristics over corners and mismatch, with plots. Every figure in the table below
-comes from one run of `make test` on 2026-12-25, whose `signoff run
-signoff/hurdl.toml` and `signoff run signoff/biquad.toml` both ended SIGNOFF PASS. The
+characteristics over corners and mismatch, with plots; its figures and plots predate
+attempt 4 of the offset stretch. Every figure in the table below comes from one run of
+`signoff run signoff/hurdl.toml -j 2` and one of `signoff run signoff/biquad.toml` on
+2026-12-25, after attempt 4, which both ended SIGNOFF PASS. The
 rows judge the **extracted** biquad with its three conveyors (drawn by
 `layout/biquad.tcl`, extracted by Magic); the bias, the slicer and the kit buffers are
 schematics, since they are not drawn. signoff's report labels these rows "met on the
@@ -96,31 +97,32 @@ the sequencer in Icarus, and the supply bench with the sequencer as kit cells.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
 |---|---|---|---|---|
-| DC current gain | 0.97 to 1.03 | 0.998 | 0.994 | 1.000 |
-| Q | 0.636 to 0.778 | 0.715 | 0.719 | 0.722 |
-| f0 | 175 to 325 kHz | 235.1 kHz | 188.7 kHz | 298.2 kHz |
-| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.170 to +0.223 uA | | |
-| Offset, stretch | +-0.2 uA | -0.170 to +0.223 uA (missed) | | |
+| DC current gain | 0.97 to 1.03 | 1.001 | 0.996 | 1.005 |
+| Q | 0.636 to 0.778 | 0.700 | 0.718 | 0.689 |
+| f0 | 175 to 325 kHz | 236.5 kHz | 188.1 kHz | 303.9 kHz |
+| Offset, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.128 to +0.182 uA | | |
+| Offset, stretch | +-0.2 uA | -0.128 to +0.182 uA | | |
 | Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us |
-| dvalid after settling to 1% | 0 us min | 3.00 us | 3.42 us | 4.53 us |
-| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 129.4 uA | | |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.114 uA |
+| dvalid after settling to 1% | 0 us min | 2.07 us | 1.07 us | 3.03 us |
+| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 124.9 uA | | |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.113 uA |
 | Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 |
-| Least loop phase margin | 45 deg min | 69.6 deg | 76.3 deg | 62.7 deg |
+| Least loop phase margin | 45 deg min | 56.6 deg | 62.6 deg | 54.9 deg |
 | Bias start-up | 2 us max | 0.56 us | 0.59 us | 0.56 us |
-| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA |
-| Model f0 against the extracted transistors | 5% max | 1.46% | 1.46% | 1.55% |
+| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 3.8 nA | 4.5 nA | 3.3 nA |
+| Model f0 against the extracted transistors | 5% max | 2.23% | 2.53% | 2.10% |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Sequencer flow: violations, worst setup and hold slack | 0, 0 ns min | 0, 4.313 ns, 0.193 ns | | |
 
-At tt the active supply current is 120.7 uA with iin at zero and 129.4 uA at 2 uA.
-With the sequencer in Icarus the same bench read 129.2 uA at tt and 0.034 uA in
-power-down at ff; the kit cells add about 0.2 uA active and 0.08 uA in power-down,
-where the clock still runs the synchroniser and the clock gate. The least phase margin
-is conveyor 2's at every corner. f0 has 7.8% of margin at ss and 8.2% at ff; on the
-schematic the same strings give higher f0, because the drawn parasitics at na and nb
-lower it. The offset stretch is missed by 0.023 uA; three attempts are recorded in
-`doc/attempts/offset_stretch.rst`. The noise stretch row is an estimate from `.noise`,
+At tt the active supply current is 120.7 uA with iin at zero and 124.9 uA at 2 uA.
+Before attempt 4, the same bench with the sequencer in Icarus showed that the kit cells
+add about 0.2 uA active and 0.08 uA in power-down, where the clock still runs the
+synchroniser and the clock gate. The least phase margin is conveyor 3's at every
+corner. f0 has 7.5% of margin at ss and 6.5% at ff; on the schematic the same strings
+give higher f0, because the drawn parasitics at na and nb lower it. The offset stretch
+is met with 0.018 uA to spare since attempt 4, which halved the input pairs'
+degeneration; the four attempts are recorded in `doc/attempts/offset_stretch.rst`, and
+the offset's split and its mean in `doc/matching.rst`. The noise stretch row is an estimate from `.noise`,
 since ngspice's devices are silent in transient; the model's own estimate from the
 conveyor's `.noise` spectra agrees within 5% (`doc/model.rst`).
 
@@ -131,7 +133,7 @@ wired into R1's string in the layout (LVS, in `signoff/biquad.toml`).
 
 `signoff run signoff/biquad.toml` judges the drawn biquad on its own: zero DRC errors in
 Magic's and KLayout's rules, an LVS match of the biquad and of the conveyor, its f0 row
-extracted (188.7, 235.1 and 298.2 kHz at ss, tt and ff), and the planted layout fault
+extracted (188.1, 236.5 and 303.9 kHz at ss, tt and ff), and the planted layout fault
 caught by LVS.
 
 ### Model
@@ -186,8 +188,7 @@ injection: the ratio reads 8.9 deg under it. Both are recorded with their runs i
 `doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
 
 Every row of the specification that is not met stands in `signoff/pending` with its
-figure and reason: the offset stretch, whose three attempts are recorded, and the
-conveyor's headroom at one crossing.
+figure and reason: the conveyor's headroom at one crossing.
 
 ## Use
 
@@ -256,7 +257,7 @@ devices through Magic's device generators and paints every wire and via. The con
 is drawn once from a table of its devices and a table of its nets, and placed three
 times; the resistor strings are one interdigitated array, the capacitors a 4 x 4
 common-centroid MIM array of 1.25 pF units. The script stops on any warning from a
-generator. The drawn biquad measures 291.8 x 365.9 um, against the plan's 200 x 200 um:
+generator. The drawn biquad measures 303.5 x 351.9 um, against the plan's 200 x 200 um:
 the conveyors' long copies and their source resistors set its width.
 
     make layout                          # build/layout/biquad.gds and iccii.gds
