@@ -11,9 +11,10 @@ once at each crossing, outside CI, with
    make crossings
 
 which reads ``crossings/hurdl_crossings.toml`` (kept outside ``signoff/``, where CI runs
-every configuration) and ran on 2026-12-25 in 13 minutes on one core. The biquad and its
-conveyors were the extracted ones (``make layout``, the biquad as drawn by
-``layout/biquad.tcl`` with the strings R1 46, R2 28, R3 18 and R4 43 units); the bias,
+every configuration). The figures below are from 2026-12-25, after attempt 4 of the offset
+stretch, from the target's own ``signoff sim`` commands run bench by bench with ``-j 2``.
+The biquad and its conveyors were the extracted ones (``make layout``, the biquad as drawn
+by ``layout/biquad.tcl`` with the strings R1 46, R2 48, R3 34 and R4 43 units); the bias,
 the slicer and the kit buffers were schematics. ``iccii_dc`` probes its transistors by
 instance name and ran on the schematic conveyor. Every bench ran and every row of the
 configuration was met at every crossing.
@@ -32,22 +33,22 @@ Rows
      - ss, RC high, 1.71 V, 70 C
    * - DC current gain (``biquad_ac``, extracted)
      - 0.97 to 1.03
-     - 1.005
-     - 0.988
-     - 0.995
-     - 0.985
+     - 1.009
+     - 0.991
+     - 0.999
+     - 0.989
    * - Q (``biquad_ac``, extracted)
      - 0.636 to 0.778
-     - 0.716
-     - 0.725
-     - 0.745
-     - 0.727
+     - 0.690
+     - 0.714
+     - 0.704
+     - 0.714
    * - f0 (``biquad_ac``, extracted)
      - 175 to 325 kHz
-     - 308.1 kHz
-     - 181.4 kHz
-     - 298.3 kHz
-     - 184.7 kHz
+     - 314.4 kHz
+     - 182.0 kHz
+     - 305.4 kHz
+     - 185.4 kHz
    * - Bit errors in the 16-bit pattern at 2 uA (``pattern``, extracted biquad)
      - 0
      - 0
@@ -73,8 +74,9 @@ Rows
      - 8.90, 8.55 us
      - 8.90, 8.55 us
 
-f0 at fast transistors with high passives, 181.4 kHz, is 3.6% above its limit; the
-least margin at the specification's corners is 7.8% (188.7 kHz at ss, same strings).
+f0 at fast transistors with high passives, 182.0 kHz, is 4.0% above its limit, and at
+slow transistors with low passives, 314.4 kHz, 3.3% under it; the least margin at the
+specification's corners is 6.5% (303.9 kHz at ff, same strings).
 
 The conveyor alone
 ------------------
@@ -90,20 +92,20 @@ The conveyor alone
      - ff, RC low, 1.71 V, 70 C
      - ss, RC high, 1.71 V, 70 C
    * - Voltage transfer error over +-0.25 V of y
-     - 4.1%
-     - 1.5%
-     - 3.9%
-     - 2.9%
+     - 4.4%
+     - 2.1%
+     - 2.5%
+     - 3.0%
    * - Current transfer error over +-0.25 V of y
-     - 5.5%
+     - 4.3%
      - 1.6%
-     - 28.8%
-     - 10.5%
+     - 24.9%
+     - 8.9%
    * - X PMOS copy, V_DS - V_DSAT, 2.7 uA out of X at vagnd + 0.2 V
-     - 118 mV
-     - 198 mV
-     - -25 mV
-     - 39 mV
+     - 123 mV
+     - 199 mV
+     - -21 mV
+     - 42 mV
    * - X NMOS sink, V_DS - V_DSAT, same case
      - 125 mV
      - 24 mV
@@ -117,8 +119,8 @@ The conveyor alone
 
 At fast transistors with low passives, 1.71 V and 70 C, the constant-gm bias runs the
 stages hotter, their source resistors drop more, and the X and Z PMOS copies leave
-saturation by 25 mV in the peak-current case that the design budgets at ss. The sweep's
-current error, 28.8%, is taken at its ends, where X carries 4 uA, more than the biquad
+saturation by 21 mV in the peak-current case that the design budgets at ss. The sweep's
+current error, 24.9%, is taken at its ends, where X carries 4 uA, more than the biquad
 asks of it. At that crossing the biquad still meets its rows and the chain decodes the
 pattern, so the finding is listed in ``signoff/pending`` (``crossing_headroom``) rather
 than mended in this issue: mending it means a smaller copy resistor, which costs offset,
@@ -131,7 +133,7 @@ The stability row reads each conveyor's loop from the biquad's closed-loop ratio
 place. ``make tian`` checked that once on conveyor 2 at ff_1v89_70c on the schematic,
 against Tian's double injection with a probe in the X feedback wire of a copy of the
 conveyor that ``benches/probe_conveyor.py`` derives from ``cells/iccii.spice``. The run
-of 2026-12-25, with both methods on the same run of the chain:
+of 2026-12-25 after attempt 4, with both methods on the same run of the chain:
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +142,14 @@ of 2026-12-25, with both methods on the same run of the chain:
      - Unity gain
      - Phase margin
    * - Tian's double injection
-     - 1.70 MHz
-     - 70.0 deg
+     - 3.05 MHz
+     - 51.3 deg
    * - Closed-loop ratio, excitation at nb (the stability bench's method)
-     - 1.78 MHz
-     - 61.1 deg
+     - 2.65 MHz
+     - 52.5 deg
 
-The ratio reads 8.9 deg under Tian's method, on the safe side. The stability bench read
-conveyor 2 at 62.7 deg at ff_1v89_70c on the extracted biquad (``signoff sim
-signoff/hurdl.toml stability --corner ff_1v89_70c``, same day).
+The ratio now reads 1.2 deg over Tian's method, on the unsafe side. Before attempt 4 it
+read 8.9 deg under it (61.1 against 70.0 deg, unity near 1.7 MHz). The stability bench
+read conveyor 2 at 55.2 deg at ff_1v89_70c on the extracted biquad (``signoff run
+signoff/hurdl.toml``, same day), so by Tian's method we expect about 54 deg there; that
+estimate was not run on the extracted biquad.

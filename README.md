@@ -184,7 +184,8 @@ rst_n, and the hold figure is sync[0] to sync[1] at the fast corner.
 `make crossings` ran each block's shortest bench once at four crossings of transistor,
 passive, supply and temperature corners, on the extracted biquad; every row was met.
 `make tian` checked the stability bench's closed-loop ratio against Tian's double
-injection: the ratio reads 8.9 deg under it. Both are recorded with their runs in
+injection: since attempt 4 the ratio reads 1.2 deg over it (51.3 deg by Tian's method on
+the schematic at ff), where before it read 8.9 deg under it. Both are recorded with their runs in
 `doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
 
 Every row of the specification that is not met stands in `signoff/pending` with its
