@@ -188,6 +188,11 @@ so that the same probe reads the output current at each trip.
      - +13.6 nA
      - ``chain_tran`` read +13.8 nA whole
 
+``iccii_dc`` without mismatch reads v = -0.375 mV and e = +0.03 nA, with Y at analog
+ground and no current in X. In the chain conveyor 2's Y sits 58 mV under analog ground
+and v2 reads -0.49 mV at every level of the ramp's slow part, so v2's systematic part is
+a fixed offset of the conveyor rather than a gain error.
+
 The other +14 nA of the 30-sample mean is the mean of this set of draws, one standard
 error (66 nA / sqrt(30) = 12 nA) from zero. The same seeds in ``iccii_dc`` put the
 conveyor's mean copy error at -9.8 nA, against +0.03 nA nominal.
@@ -205,4 +210,11 @@ source at the summing node's level, or raising it to gigaohms for the transient,
 remove it.
 
 After attempt 4 the nominal channel reads +11.5 nA (extracted, ``offset --samples 0``,
-trips at 1.0376 and 0.9854 uA) and the 30-sample mean +26.7 nA.
+trips at 1.0376 and 0.9854 uA) and the 30-sample mean +26.7 nA. ``iccii_dc`` without
+mismatch reads v = -0.370 mV, so halving the pairs' degeneration left v's systematic part
+where it was. Our reading, not yet checked by a run, is that it is the level b must take
+to balance the X stage (0.835 V nominal, against 0.872 V at a) divided by the first
+stage's gain of about 100. That gain is gm times the pairs' degenerated output
+resistance, which does not depend on the degeneration. Matching b's rest level to a's
+(the copies' source drop and current density against the mirror's) would attack the
+8 nA of the mean that v2 gives.
