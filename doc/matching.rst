@@ -213,7 +213,8 @@ After attempt 4 the nominal channel reads +11.5 nA (extracted, ``offset --sample
 trips at 1.0376 and 0.9854 uA) and the 30-sample mean +26.7 nA. ``iccii_dc`` without
 mismatch reads v = -0.370 mV, so halving the pairs' degeneration left v's systematic part
 where it was. Our reading, not yet checked by a run, is that it is the level b must take
-to balance the X stage (0.835 V nominal, against 0.872 V at a) divided by the first
+to balance the X stage (0.835 V, against 0.872 V at a, in the nominal copy of
+``offset_sensitivity`` before attempt 4) divided by the first
 stage's gain of about 100. That gain is gm times the pairs' degenerated output
 resistance, which does not depend on the degeneration. Matching b's rest level to a's
 (the copies' source drop and current density against the mirror's) would attack the
