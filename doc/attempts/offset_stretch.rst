@@ -216,7 +216,10 @@ the draw (``doc/matching.rst``).
 34.8 nA of copy error, and the split reads 1.22, 0.59 and 1.13 mV for the pairs, tails and
 mirror. The costs are a settling margin at ss down from 3.42 to 1.07 us, f0 margins of
 7.5% at ss and 6.5% at ff (7.8% and 8.2% before), and a least phase margin of 54.9 deg
-(conveyor 3 at ff) against 62.7 deg.
+(conveyor 3 at ff) against 62.7 deg. The crossings still meet every row (f0 182.0 to
+314.4 kHz), and Tian's double injection on conveyor 2 at ff reads 51.3 deg on the
+schematic, 1.2 deg under the stability bench's ratio, which before read 8.9 deg under
+Tian's (``doc/crossings.rst``).
 
 The row is met with 18 nA to spare, but by the budget (59 nA of sigma with the same
 +27 nA mean) mean + 3 sigma would sit at about 0.205 uA. This set of 30 draws reads low
