@@ -238,6 +238,12 @@ current cells into `build/tian/`:
 
     make tian
 
+Split conveyor 2's X offset between its input pairs, their tails and the load mirror on
+the schematic at tt, each group's sigma beside the measured one of `iccii_dc`'s 30
+samples (about 4 minutes on two cores, into `build/offset_split/`):
+
+    make offset-split
+
 Run the sequencer through the OpenROAD flow into `build/flow/` and print its violations
 and worst slack:
 
@@ -282,18 +288,20 @@ drawing.
   `run.py`, which runs the flow and reads its figures; `mk/flow.mk` holds `make flow`.
 - `benches/`: plain ngspice decks, one a figure group, `measure.py`, which turns the
   tables they write into figures, `probe_conveyor.py`, which writes the probe copy
-  for `make tian`, the sequencer's testbench with `logic.py`, its command bench, and
-  the model's own decks of one conveyor and of one unit of each passive.
+  for `make tian`, `offset_split.py`, which derives the conveyor's copies for the offset
+  split and reads its runs, the sequencer's testbench with `logic.py`, its command
+  bench, and the model's own decks of one conveyor and of one unit of each passive.
 - `model/`: the channel's model (`channel.py`), what it reads from the netlists
   (`netlist.py`), the command bench `model` (`bench.py`) and the long records
   (`records.py`); `mk/records.mk` holds `make records`.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
-- `crossings/`: configurations run once outside CI, for the crossings and for Tian's
-  check; `mk/crossings.mk` holds both targets.
+- `crossings/`: configurations run once outside CI, for the crossings, for Tian's
+  check and for the offset split; `mk/crossings.mk` holds the first two targets and
+  `mk/offset.mk` the split.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
 - `tests/`: unit tests of `measure.py`, of `logic.py`, of the flow's figures, of the
-  model and its records, of the kit blackboxes, of the probe copy and of the layout's
+  model and its records, of the kit blackboxes, of the probe copy, of the offset split and of the layout's
   tables, their cases, and the planted faults.
 - `doc/datasheet.rst`: the macro's datasheet, with plots drawn by `doc/plots.py`.
 - `doc/model.rst`: the model, its agreement with the transistors and its long records.
