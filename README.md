@@ -301,8 +301,8 @@ drawing.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
 - `tests/`: unit tests of `measure.py`, of `logic.py`, of the flow's figures, of the
-  model and its records, of the kit blackboxes, of the probe copy, of the offset split and of the layout's
-  tables, their cases, and the planted faults.
+  model and its records, of the kit blackboxes, of the probe copy, of the offset split
+  and of the layout's tables, their cases, and the planted faults.
 - `doc/datasheet.rst`: the macro's datasheet, with plots drawn by `doc/plots.py`.
 - `doc/model.rst`: the model, its agreement with the transistors and its long records.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
