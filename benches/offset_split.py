@@ -166,11 +166,11 @@ def read_raw(path):
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
+        names = [bare(line.split()[1]) for line in lines[start:start + count]]
     except (StopIteration, ValueError, IndexError):
         raise SplitError(f"{path}: not an ascii raw file") from None
     if points != 1:
         raise SplitError(f"{path}: {points} points, not one operating point")
-    names = [bare(line.split()[1]) for line in lines[start:start + count]]
     fields = " ".join(lines[values_at:]).split()
     if len(fields) != count + 1:
         raise SplitError(f"{path}: {len(fields) - 1} values for {count} vectors")
