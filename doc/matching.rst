@@ -76,19 +76,40 @@ slicer did not change), and the channel's from the ``offset`` bench with 30 samp
      - 66 nA, mean +27 nA
      - 51.7 nA, mean +27 nA
 
-Before attempt 4 the sum agreed with the whole channel within 2%. Now the channel's 30
-samples read 13% (extracted) and 23% (schematic) under the sum. The conveyor's own
-figures are paired draws (the same seeds on the same devices, and the copy error came out
-the same, 34.8 nA). The biquad's strings changed their unit counts, so the chain's
-netlist changed and its devices need not take the same draws as before; we have not
-checked which they take. The spread of a 30-sample sigma is about 13%, so we read the
-gap as the luck of this set and budget on 59 nA.
+Before attempt 4 the sum agreed with the whole channel within 2%. After it, the row's
+30 samples read 13% (extracted) and 23% (schematic) under the sum, so we ran the extracted
+chain on further draws of the same bench (``signoff sim signoff/hurdl.toml offset
+--seed N --samples M --corner tt_1v80_27c``), before and after attempt 4:
 
-The channel's 30 samples now span -0.128 to +0.182 uA at mean +- 3 sigma with the
-extracted biquad (``signoff sim signoff/hurdl.toml offset --samples 30``) and -0.125 to
-+0.151 uA on the schematic, against the specification's 0.4 uA and the stretch goal's
-0.2 uA. Before attempt 4 they spanned -0.170 to +0.223 uA extracted and -0.188 to
-+0.230 uA on the schematic. The attempts are recorded in
+.. list-table:: Whole channel, extracted biquad, tt
+   :header-rows: 1
+
+   * - Draw
+     - Before attempt 4
+     - After attempt 4
+   * - seeds 1 to 30 (the row's)
+     - 66 nA, -0.170 to +0.223 uA
+     - 51.7 nA, -0.128 to +0.182 uA
+   * - ``--seed 2``, 30 samples
+     - 75.0 nA, -0.205 to +0.244 uA
+     - 86.9 nA, -0.257 to +0.265 uA
+   * - ``--seed 3``, 100 samples
+     - 67.6 nA, -0.188 to +0.218 uA
+     - 65.4 nA, -0.177 to +0.215 uA
+
+The 100-sample runs give the channel's sigma to about 7%. Before attempt 4 they agree with
+the budget (67.6 against 68.9 nA). After it the channel stays at 65.4 nA against a budget
+of 59.1 nA, although the conveyor's v fell from 2.86 to 1.85 mV on paired draws (the
+same seeds on the same devices in ``iccii_dc``, where the copy error stayed at 34.8 nA).
+About 28 nA, in quadrature, is missing from the budget after the change. We have not
+found it. One candidate, not checked by a run, is a gain error of conveyors 2 and 3 from
+the mismatch of their two pairs' transconductance, which the lighter degeneration no
+longer swamps, and which the channel sees at about 1 uA of signal.
+
+With the row's own draw, the channel now spans -0.128 to +0.182 uA at mean +- 3 sigma
+with the extracted biquad and -0.125 to +0.151 uA on the schematic, against the
+specification's 0.4 uA and the stretch goal's 0.2 uA, so both rows read met. On 100
+other draws neither design meets the stretch goal. The attempts are recorded in
 ``doc/attempts/offset_stretch.rst``.
 
 Split of conveyor 2's X offset

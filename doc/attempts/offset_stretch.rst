@@ -2,11 +2,12 @@ Offset stretch row
 ==================
 
 The stretch row bounds the channel's untrimmed offset at 0.2 uA, mean +- 3 sigma of 30
-fixed-seed samples at tt_1v80_27c. The binding row (0.4 uA) is met. Attempt 4 meets the
-stretch row too: -0.128 to +0.182 uA on the extracted biquad (``signoff sim
+fixed-seed samples at tt_1v80_27c. The binding row (0.4 uA) is met. After attempt 4 the
+stretch row reads met too: -0.128 to +0.182 uA on the extracted biquad (``signoff sim
 signoff/hurdl.toml offset --samples 30``), -0.125 to +0.151 uA on the schematic. The
 design before it read -0.170 to +0.223 uA extracted and -0.188 to +0.230 uA on the
-schematic. The row is printed by every run and gates nothing.
+schematic. On other draws the change gains little, so the pass rests on the row's own
+seeds (see attempt 4). The row is printed by every run and gates nothing.
 
 By the budget in ``doc/matching.rst`` the channel's sigma was about 69 nA before attempt
 4: the copy errors of conveyors 2 and 3, 34.8 nA each, conveyor 2's X offset over R4,
@@ -221,15 +222,22 @@ mirror. The costs are a settling margin at ss down from 3.42 to 1.07 us, f0 marg
 schematic, 1.2 deg under the stability bench's ratio, which before read 8.9 deg under
 Tian's (``doc/crossings.rst``).
 
-The row is met with 18 nA to spare, but by the budget (59 nA of sigma with the same
-+27 nA mean) mean + 3 sigma would sit at about 0.205 uA. This set of 30 draws reads low
-(see ``doc/matching.rst``), so the margin rests partly on the draw.
+The row is met with 18 nA to spare on its own 30 draws, but the gain does not hold on
+other draws. With ``--seed 2`` (30 samples, extracted) the channel reads 86.9 nA,
+-0.257 to +0.265 uA, against 75.0 nA, -0.205 to +0.244 uA before the change, and with
+``--seed 3`` (100 samples) 65.4 nA, -0.177 to +0.215 uA, against 67.6 nA, -0.188 to
++0.218 uA before. The conveyor's v fell by a third on paired draws, but the channel's
+sigma moved by 3%, inside the 7% to which 100 samples give it, and a term of about 28 nA
+that the budget does not hold appeared (``doc/matching.rst``). The change is kept because
+every row, the locked offset rows included, holds at its fixed seeds, but its margin on
+the stretch row is the draw's, not the design's.
 
 Where this leaves the row
 -------------------------
 
-The stretch row is met on the extracted biquad after attempt 4. The copy errors of
-conveyors 2 and 3 (34.8 nA each) are now the largest terms. Their PMOS copies' gates sit
-at b, where attempts 2 and 3 found that larger devices slow the X follower, but attempt 4
-left the follower with more loop gain, so a modest growth of the copies may now fit. That
-has not been tried.
+The stretch row reads met on the extracted biquad after attempt 4, on the row's own 30
+draws only: on 100 other draws mean + 3 sigma is 0.215 uA, as it was before the change
+(0.218 uA). The copy errors of conveyors 2 and 3 (34.8 nA each) are now the largest known
+terms, and about 28 nA is not yet placed. The next step is to find that term, then to
+grow the PMOS copies, whose gates sit at b; attempt 4 left the X follower with more loop
+gain, so a modest growth may now fit. Neither has been tried.

@@ -120,9 +120,11 @@ add about 0.2 uA active and 0.08 uA in power-down, where the clock still runs th
 synchroniser and the clock gate. The least phase margin is conveyor 3's at every
 corner. f0 has 7.5% of margin at ss and 6.5% at ff; on the schematic the same strings
 give higher f0, because the drawn parasitics at na and nb lower it. The offset stretch
-is met with 0.018 uA to spare since attempt 4, which halved the input pairs'
-degeneration; the four attempts are recorded in `doc/attempts/offset_stretch.rst`, and
-the offset's split and its mean in `doc/matching.rst`. The noise stretch row is an estimate from `.noise`,
+reads met with 0.018 uA to spare since attempt 4, which halved the input pairs'
+degeneration, but only on the row's own 30 draws: on 100 other draws mean + 3 sigma is
+0.215 uA, against 0.218 uA before the change. The four attempts are recorded in
+`doc/attempts/offset_stretch.rst`, and the offset's split, these draws and its mean in
+`doc/matching.rst`. The noise stretch row is an estimate from `.noise`,
 since ngspice's devices are silent in transient; the model's own estimate from the
 conveyor's `.noise` spectra agrees within 5% (`doc/model.rst`).
 
