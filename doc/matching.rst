@@ -215,7 +215,9 @@ and v2 reads -0.49 mV at every level of the ramp's slow part, so v2's systematic
 a fixed offset of the conveyor rather than a gain error.
 
 The other +14 nA of the 30-sample mean is the mean of this set of draws, one standard
-error (66 nA / sqrt(30) = 12 nA) from zero. The same seeds in ``iccii_dc`` put the
+error (66 nA / sqrt(30) = 12 nA) from zero. The 100-sample runs above read means of
++15.2 nA before attempt 4 and +19.1 nA after it, each within about one standard error
+(6.7 nA) of its nominal offset. The same seeds in ``iccii_dc`` put the
 conveyor's mean copy error at -9.8 nA, against +0.03 nA nominal.
 
 The slicer does not trip early in the chain. ``slicer_dc`` reads its trip midpoint at
