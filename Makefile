@@ -15,6 +15,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/records.mk
 include mk/trim.mk
+include mk/offset.mk
 
 .PHONY: all setup chain test unit blocks logic sequencer-cells signoff plots trim-plots pending clean crossings tian layout
 

@@ -43,7 +43,8 @@ tran 5n 470u
 let data = v(data)
 let vdd = v(vsup)
 let en = v(en)
-let sink_ua = v(sink_ua)
+* Rz draws about 34 nA from the summing node as well, so it counts in the sink.
+let sink_ua = v(sink_ua) + 1e6*v(iin)/20e6
 let idd = i(Vidd)
 set wr_singlescale
 set wr_vecnames

@@ -274,7 +274,11 @@ Reading of the landed specification
        the input pairs, their tails and the load mirror.
      - minor
      - ``make offset-split`` divides it by sensitivity times each group's own spread.
-     - OFFSET_SPLIT
+     - ``make offset-split`` on the schematic at tt: pairs 1.22 mV, tails 1.16 mV, load
+       mirror 1.86 mV, 2.51 mV together against 2.86 mV measured (``doc/matching.rst``).
+       The mean's nominal +13 nA is mostly v2's fixed part (+8 nA); the slicer's apparent
+       early trip was the bench's own 20 Mohm, which ``slicer_dc`` now counts. Attempt 4
+       at the stretch, aimed at the tails and the mirror, was recorded and not kept.
    * - Q has two readings, -90 deg and a second-order fit to 600 kHz, which differ by
        up to 5%.
      - minor

@@ -217,9 +217,11 @@ Offset spread
         - -0.170 uA
         - +0.223 uA
 
-   The spreads agree within 7%. The means differ by 0.064 uA: ``slicer_dc`` runs the
-   slicer from a stand-in for the bias and reads its trip midpoint at -0.047 uA, while
-   in the chain the real bias sets it, and the model's nominal offset adds -0.009 uA.
+   The spreads agree within 7%. The means differ by 0.064 uA. Most of it was the slicer
+   bench's own error: its 20 Mohm from the summing node to ground sank about 34 nA that
+   the ramp did not count, so its trip midpoint read -0.047 uA where the slicer trips
+   near +0.002 uA in the chain (``doc/matching.rst``, The mean). The bench now counts that
+   current; this record was not run again. The model's nominal offset adds -0.009 uA.
    Both put the span from mean - 3 sigma to mean + 3 sigma near 0.4 uA (model 0.42,
    transistors 0.39), the whole width that the stretch goal of +-0.2 uA allows, so the
    stretch goal is out of reach without a smaller spread

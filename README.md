@@ -308,6 +308,13 @@ again):
     make trim-plots
     make trim-seed-check
 
+Split conveyor 2's X offset between its input pairs, their tails and its load mirror
+(each device's slope from a derived copy of the conveyor, times its own spread from lone
+copies, beside `iccii_dc`'s 30 samples; about 4 minutes, files in `build/offset_split/`,
+configuration `crossings/hurdl_split.toml`):
+
+    make offset-split
+
 ## Layout
 
 The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's own
@@ -341,6 +348,7 @@ drawing.
   tables they write into figures, `probe_conveyor.py`, which writes the probe copy
   for `make tian`, the sequencer's testbench with `logic.py`, its command bench, the
   trim search `trim.py` with its deck `trim.sp` (`mk/trim.mk` holds its seed check),
+  the offset split `offset_split.py` with its two decks (`mk/offset.mk`),
   and the model's own decks of one conveyor and of one unit of each passive.
 - `model/`: the channel's model (`channel.py`), what it reads from the netlists
   (`netlist.py`), the command bench `model` (`bench.py`) and the long records
@@ -350,14 +358,16 @@ drawing.
   check; `mk/crossings.mk` holds both targets.
 - `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
   GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
-- `tests/`: unit tests of `measure.py`, of the trim search's decisions, of `logic.py`,
+- `tests/`: unit tests of `measure.py`, of the trim search's decisions, of the offset
+  split's arithmetic, of `logic.py`,
   of the flow's figures, of the model and its records, of the kit blackboxes, of the
   probe copy and of the layout's tables, their cases, and the planted faults.
 - `doc/datasheet.rst`: the macro's datasheet, with plots drawn by `doc/plots.py`.
 - `doc/model.rst`: the model, its agreement with the transistors and its long records.
 - `doc/design_review.rst`: the review of the plan and the runs that cover it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
-- `doc/matching.rst`: the offset budget against the mismatch runs.
+- `doc/matching.rst`: the offset budget against the mismatch runs, the split of conveyor
+  2's X offset, the source of the mean, and what the trim DAC changed.
 - `doc/crossings.rst`: the crossings and Tian's check, with their runs.
 - `doc/trim.rst`: the threshold trim search, its rule, its figures over 30 samples and
   its seed check (`make trim-seed-check`).
