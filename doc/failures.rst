@@ -259,8 +259,16 @@ Series divider split unevenly in the kit's model
    gate. Code 63 to 64 stepped 1.4 to 2.3 LSB at the corners, and neither a shorter
    terminator, narrower units, higher drains nor series devices of 19.6 um brought the
    worst step under 0.5 LSB at all three corners. Fix: no divider. The DAC is 16 LSB
-   NMOS units with their sources on vss, mirrored once to PMOS for bits 6 to 4 and once
-   into a fine PMOS mirror of sixteen units for bits 3 to 0. Its worst step is 0.12 LSB.
+   NMOS units with their sources on vss, mirrored once to PMOS copies for bits 5 and 4
+   and once into a fine PMOS mirror of sixteen units for bits 3 to 0, with bit 6 as the
+   sign. Its worst step is 0.12 LSB.
+
+DAC mismatch at code 64
+   The first mirror form sourced bit 6 from four 16 LSB PMOS copies and took 64 LSB back
+   with four NMOS units, so at code 64 two large currents cancelled. Their mismatch put
+   about 20 nA of sigma (estimated from the units' lone spreads) into the untrimmed
+   offset, which every row of the specification reads at code 64. Fix: sign and
+   magnitude, in which code 64 drives nothing into the summing node (0.008 nA at tt).
 
 Mirror cascodes off their level
    In the folded designs, a PMOS cascode gate from a weak lvt diode sat above the
