@@ -154,8 +154,8 @@ Trim DAC and the slicer with its mask
 -------------------------------------
 
 The trim DAC is a new block, and the slicer's threshold diode and decision changed with
-it, so ``trim_dac``, ``slicer_dc`` and ``biquad_ac`` (which loads the biquad with the
-slicer and the DAC) ran once more at each crossing, by ``signoff sim
+it, so ``trim_dac``, ``slicer_dc``, ``biquad_ac`` (which loads the biquad with the
+slicer and the DAC) and ``pattern`` (the whole chain) ran once more at each crossing, by ``signoff sim
 crossings/hurdl_crossings.toml BENCH --corner CROSSING``, on 2026-12-25. The biquad was
 the extracted one with the port order of the stopband repair. The other benches were
 not run again: the bias, the conveyor and the sequencer did not change. Every row was
@@ -170,6 +170,12 @@ met.
      - ff, RC high, 1.89 V, 70 C
      - ff, RC low, 1.71 V, 70 C
      - ss, RC high, 1.71 V, 70 C
+   * - Bit errors in the 16-bit pattern at 2 uA (``pattern``, extracted biquad)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Trim LSB (``trim_dac``, schematic)
      - 9.6 to 10.4 nA
      - 10.01 nA
