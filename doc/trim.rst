@@ -162,7 +162,7 @@ Seed check
 ``make trim-seed-check`` runs the bench ``trim_seed`` (``benches/trim.py seed-check``),
 which no row reads, for seeds 1 and 2. Each sample runs code 64, then code 48 at 70 C,
 then code 64 again at tt, all with the wide ramp, and fails if the two code-64 offsets
-differ by more than 1 nA. It printed on 2026-12-25 at 07:22 UTC:
+differ by more than 1 nA. On the DAC as it stands it printed, on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +173,19 @@ differ by more than 1 nA. It printed on 2026-12-25 at 07:22 UTC:
      - Code 64 again
      - Difference
    * - 1
-     - 0.128709 uA
-     - -0.048943 uA
-     - 0.128709 uA
+     - 0.096001 uA
+     - -0.069119 uA
+     - 0.096001 uA
      - 0.0000 nA
    * - 2
-     - 0.050634 uA
-     - -0.101375 uA
-     - 0.050634 uA
+     - 0.064918 uA
+     - -0.092999 uA
+     - 0.064918 uA
      - 0.0000 nA
+
+The first run of the check, on the earlier form of the DAC, read 0.128709 and
+0.050634 uA at code 64 for seeds 1 and 2, again with no difference between the two
+code-64 runs.
 
 In two scratch runs without ``ngbehavior=hsa``, seed 1 at code 64 read 110.821 nA both
 with and without the ``alterparam`` and ``reset`` lines.
