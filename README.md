@@ -259,7 +259,7 @@ figures:
 Build everything from source (the sequencer's simulation image, its netlist of kit
 cells and the biquad's layout), run the unit tests, the block benches at every corner,
 `signoff run` on `signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and
-print `signoff/pending`. This is the test command that CI runs, about 13 minutes on
+print `signoff/pending`. This is the test command that CI runs, about 10 minutes on
 8 cores:
 
     make test
