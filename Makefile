@@ -1,7 +1,8 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/hurdl.toml
-CONFIGS := signoff/hurdl.toml signoff/biquad.toml
+# Every configuration in signoff/; the locked limits files are included by them
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNERS := tt_1v80_27c ss_1v71_0c ff_1v89_70c
 
 # The flag for a bench named in a recipe's shell variable bench: the conveyor's DC
@@ -51,7 +52,7 @@ logic:
 
 # Every configuration in signoff/, each run whole
 signoff: rtl layout sequencer-cells
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # The datasheet's plots, from the runs of make test and make records
 plots:

@@ -7,14 +7,9 @@ Vbench vbench 0 {vdd}
 Vthr thr_sup 0 {vdd}
 Vhold hold 0 0
 
-* BIAS STAND-IN
-* diodes as in the bias block, on their own supply, clamped like its outputs in power-down
-Ibn vbench vbn 2u
-XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbn_off vbn enb_bench 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibp vbp 0 2u
-XMbp vbp vbp vbench vbench sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbp_off vbp en vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BIAS
+* on the bench's supply, so that its current stays out of the slicer's reading
+Xbias vbench 0 en vbn vbp bias
 
 * STIMULUS
 * power-down to 10 us, a step of the sink at 40 us, then a ramp up and down through the threshold
@@ -22,7 +17,6 @@ XMbp_off vbp en vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * source sets the operating point of the small-signal analyses.
 Ven en_source 0 dc {vdd} pwl(0 0 10u 0 10.002u {vdd})
 Xen_driver en_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
-Venb enb_bench 0 dc 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 Ithr thr_sup ithr 1u
 * The sink follows sink_ua in uA; its DC value puts the operating point at the threshold.
 Vsink sink_ua 0 dc 1 pwl(0 0 10u 0 10.01u 0.5 40u 0.5 40.01u 1.5 60u 1.5 60.01u 0 70u 0 270u 2 470u 0)
