@@ -1,4 +1,4 @@
-# BIQUAD LAYOUT
+# LAYOUT
 LAYOUT_OUTER_GOAL := $(.DEFAULT_GOAL)
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
@@ -7,21 +7,29 @@ PYTHON_EXE ?= python3
 LAYOUT_BUILD := build/layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Each block is drawn by layout/BLOCK.tcl, on layout/draw.tcl's procedures, in
+# a Magic run of its own (one gds write each; see run_layout). Adding a block
+# is adding its name here.
+LAYOUT_BLOCKS := biquad
+
 .PHONY: layout layout-picture
-layout: $(LAYOUT_BUILD)/biquad.gds $(LAYOUT_BUILD)/iccii.gds
+layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds) $(LAYOUT_BUILD)/iccii.gds
 
-$(LAYOUT_BUILD)/biquad.gds: layout/biquad.tcl mk/layout.mk
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl mk/layout.mk
 	@mkdir -p $(@D)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/biquad.tcl </dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 \
-	  || { tail -n 20 $(LAYOUT_BUILD)/magic.log; exit 1; }
-	@grep '^biquad ' $(LAYOUT_BUILD)/magic.log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > $(LAYOUT_BUILD)/$*.log 2>&1 \
+	  || { tail -n 20 $(LAYOUT_BUILD)/$*.log; exit 1; }
+	@grep '^$* ' $(LAYOUT_BUILD)/$*.log
 
+# The conveyor, drawn inside the biquad, gets its GDS cut from the biquad's
 $(LAYOUT_BUILD)/iccii.gds: $(LAYOUT_BUILD)/biquad.gds layout/cell_gds.py
 	$(PYTHON_EXE) layout/cell_gds.py $< iccii $@
 
-# The picture is committed: remake it whenever the drawing changes
-layout-picture: $(LAYOUT_BUILD)/biquad.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/biquad_layout.png
+# The pictures are committed: remake them whenever the drawing changes
+layout-picture: $(LAYOUT_BLOCKS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@ --cell $*
 
 # Included ahead of the top Makefile's own rules, this fragment must not take
 # over its default goal.
