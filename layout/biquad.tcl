@@ -1,7 +1,3 @@
-# HURDL biquad core in Magic: its tables, and the placement of its resistor
-# strings, capacitor array, hold switches and three conveyors. The drawing
-# procedures are layout/draw.tcl's.
-
 source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------------------

@@ -1,8 +1,3 @@
-# HURDL layout procedures in Magic, shared by every block's script: the kit's
-# device generators place every device, and every wire and via is painted at
-# coordinates computed here. A block's script sources this file, sets its
-# tables and calls run_layout with the body that draws it.
-
 # ---------------------------------------------------------------------------
 # DRAWING RULES
 
@@ -856,18 +851,10 @@ proc cell_bbox {} {
 # The project's root, as the scripts are in its layout folder
 set project [file dirname [file dirname [file normalize [info script]]]]
 
-# Draws one block in this Magic run and writes build/layout/BLOCK.gds, whose
-# top cell is the cell named BLOCK that body draws. body runs at global level
-# in a scratch folder of the block's own (build/layout/generated/BLOCK, so
-# that make -j can build two blocks at once), where the generated cells' views
-# are written; it is emptied first, so that no generator reads a stale view of
-# a cell of the same name. Any error stops Magic with exit status 1; else it
-# exits 0, and never returns.
-#
-# A second gds write in one session drops the resistor implant marker (RPM)
-# of every cell already written, so each block is one Magic run with one gds
-# write, and a cell inside a block gets its own GDS cut from the block's by
-# layout/cell_gds.py (mk/layout.mk).
+# Each block is one Magic run with one gds write, in a scratch folder of its own
+# that is emptied first. A second gds write in one session drops the resistor
+# implant marker (RPM) of every cell already written, so a cell inside a block
+# gets its own GDS cut from the block's by layout/cell_gds.py.
 proc run_layout {block body} {
     global project generated_count
     set output [file join $project build layout]
