@@ -133,8 +133,8 @@ Generated cell placed on its own copy
 
 Stale device views
    A generator whose parameters hash to a cell name already on disk reads that view
-   instead of drawing one. Fix: the script works in ``build/layout/generated``, emptied
-   at every run.
+   instead of drawing one. Fix: each block's script works in a folder of its own,
+   ``build/layout/generated/BLOCK``, emptied at every run.
 
 Ideal wire loads in the schematics
    LVS refuses the ``Cw_`` capacitors of the schematics' wire-load sections, which
