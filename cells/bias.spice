@@ -47,12 +47,11 @@ XMI vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 XMCN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds leakage only
 XMCP vbp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, holds leakage only
 
-* WIRE LOADS
-Cw_vbn vbn vss 5f
-Cw_vbp vbp vss 5f
-Cw_ns ns vss 3f
-Cw_nr nr vss 3f
-Cw_enb enb vss 3f
-Cw_sense sense vss 2f
-Cw_kick kick vss 2f
+* DUMMIES
+XMDN1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDN2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDUM1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=35
+XRDUM2 vss vss vss sky130_fd_pr__res_high_po_0p35 l=35
 .ends bias
