@@ -7,17 +7,17 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = (ROOT / "layout" / "biquad.tcl").read_text()
 
 
-def tcl_block(name):
-    """Body of `set NAME { ... }` in the layout script, braces balanced."""
-    start = SCRIPT.index(f"set {name} {{") + len(f"set {name} {{")
+def tcl_block(name, block="biquad"):
+    """Body of `set NAME { ... }` in a block's layout script, braces balanced."""
+    script = (ROOT / "layout" / f"{block}.tcl").read_text()
+    start = script.index(f"set {name} {{") + len(f"set {name} {{")
     depth = 1
-    for index in range(start, len(SCRIPT)):
-        depth += {"{": 1, "}": -1}.get(SCRIPT[index], 0)
+    for index in range(start, len(script)):
+        depth += {"{": 1, "}": -1}.get(script[index], 0)
         if depth == 0:
-            return SCRIPT[start:index]
+            return script[start:index]
     raise ValueError(name)
 
 
@@ -50,9 +50,10 @@ def test_strings_match_the_biquad_generator():
     assert drawn == wanted
 
 
-def test_conveyor_table_draws_every_schematic_device():
+def drawn_devices(table):
+    """Schematic device names that a draw_cell table draws: parts NAME_N count as NAME."""
     drawn = set()
-    for entry in tcl_entries(tcl_block("conveyor_devices")):
+    for entry in tcl_entries(table):
         units = re.search(r"units \{([^}]*)\}", entry)
         interleaved = re.search(r"interleave \{([^}]*)\}", entry)
         dummies = re.search(r"dummies \{([^}]*)\}", entry)
@@ -63,7 +64,15 @@ def test_conveyor_table_draws_every_schematic_device():
             drawn.update(dummies.group(1).split() if dummies else [])
         else:
             drawn.add(re.sub(r"_[0-9]+$", "", entry.split()[0]))
-    assert drawn == schematic_devices(ROOT / "cells" / "iccii.spice")
+    return drawn
+
+
+@pytest.mark.parametrize("block, table, cell", [
+    ("biquad", "conveyor_devices", "iccii"),
+    ("bias", "bias_devices", "bias"),
+])
+def test_device_table_draws_every_schematic_device(block, table, cell):
+    assert drawn_devices(tcl_block(table, block)) == schematic_devices(ROOT / "cells" / f"{cell}.spice")
 
 
 @pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
