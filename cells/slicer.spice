@@ -86,18 +86,15 @@ XMb1_n decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XMb2_p data decb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2_n data decb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRE LOADS
-Cw_iin iin vss 5f
-Cw_ithr ithr vss 3f
-Cw_thr_g thr_g vss 3f
-Cw_thr_c thr_c vss 2f
-Cw_tia tia vss 3f
-Cw_hys hys vss 2f
-Cw_dec dec vss 2f
-Cw_data data vss 3f
-Cw_en en vss 2f
-Cw_hold hold vss 2f
-Cw_enb enb vss 3f
-Cw_vbn vbn vss 5f
-Cw_vbp vbp vss 5f
+* DUMMIES
+XMthr_da vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_db vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_pda vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMthr_pdb vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMthr_pca vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMthr_pcb vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMstage_da vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMstage_db vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRf_da vss vss vss sky130_fd_pr__res_high_po_0p35 l=70
+XRf_db vss vss vss sky130_fd_pr__res_high_po_0p35 l=70
 .ends slicer
