@@ -537,7 +537,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
         lassign [lindex $verticals $i] net_a xa ya0 ya1
         for {set j [expr {$i + 1}]} {$j < [llength $verticals]} {incr j} {
             lassign [lindex $verticals $j] net_b xb yb0 yb1
-            if {$net_a eq $net_b && $ya1 == $yb1 && abs($xa - $xb) > 0.005 && abs($xa - $xb) < 0.45} {
+            if {$net_a eq $net_b && $ya1 == $yb1 && abs($xa - $xb) > 0.005 && abs($xa - $xb) < 0.46} {
                 error "vias of $net_a too close near x = $xa"
             }
             if {$net_a eq $net_b || abs($xa - $xb) >= 0.38} continue
@@ -658,16 +658,49 @@ proc pins_of {name nets} {
     return $pins
 }
 
+# Under l = 0.5 um the gate contact sits too close to the source and drain
+# strips for three metal2 risers side by side, so a short device takes its
+# gate from the contact on the far side, into the other channel. Its source
+# and drain vias get the narrow metal1 enclosure, and the unused gate pad is
+# lengthened to the metal1 minimum area.
 proc mos_item {name device parameters facing nets} {
     set item [generated_item $name $device $parameters]
     set pins [pins_of $name $nets]
-    dict for {terminal points} [mos_points $item [expr {$facing eq "up" ? "top" : "bottom"}]] {
+    set near [expr {$facing eq "up" ? "top" : "bottom"}]
+    set short [expr {[dict get $parameters l] < 0.5}]
+    dict for {terminal points} [mos_points $item $near] {
         foreach point $points {
             lassign $point x y kind
+            if {$short && $kind eq "gate"} {
+                dict lappend item draw_extra [list pad_extension $x $y [expr {$near eq "top" ? 1 : -1}]]
+                continue
+            }
+            if {$short && $kind eq "m1"} {
+                set kind m2
+                dict lappend item draw_extra [list narrow_via $x $y]
+            }
             add_term item [dict get $pins $terminal] $x $y $kind $facing
         }
     }
+    if {$short} {
+        set far [expr {$near eq "top" ? "bottom" : "top"}]
+        set away [expr {$facing eq "up" ? "down" : "up"}]
+        foreach point [dict get [mos_points $item $far] g] {
+            lassign $point x y kind
+            add_term item [dict get $pins g] $x $y $kind $away
+        }
+    }
     return $item
+}
+
+proc narrow_via {x y item_x item_y} {
+    via1 [expr {$item_x + $x}] [expr {$item_y + $y}] 0.13 0.16
+}
+
+proc pad_extension {x y sign item_x item_y} {
+    set x [expr {$item_x + $x}]
+    set y [expr {$item_y + $y}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - $sign * 0.115}] [expr {$x + 0.145}] [expr {$y + $sign * 0.4}]
 }
 
 # One row of resistor units. Each unit belongs to the resistor named in

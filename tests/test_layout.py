@@ -70,6 +70,7 @@ def drawn_devices(table):
 @pytest.mark.parametrize("block, table, cell", [
     ("biquad", "conveyor_devices", "iccii"),
     ("bias", "bias_devices", "bias"),
+    ("slicer", "slicer_devices", "slicer"),
 ])
 def test_device_table_draws_every_schematic_device(block, table, cell):
     assert drawn_devices(tcl_block(table, block)) == schematic_devices(ROOT / "cells" / f"{cell}.spice")
