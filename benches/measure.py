@@ -526,6 +526,20 @@ def ramp_trips(times, ramp, data, level):
     return interpolate_time(times, ramp, rises[-1]), interpolate_time(times, ramp, falls[0])
 
 
+def ramp_repeats(times, ramp, data, level):
+    """Switchings of data beyond one rise on the way up and one fall on the way down;
+    the way up starts where the ramp first leaves its starting value."""
+    peak = times[max(range(len(ramp)), key=ramp.__getitem__)]
+    start = next((t for t, value in zip(times, ramp) if value > ramp[0]), None)
+    if start is None or start >= peak:
+        raise MeasureError("the ramp never rises")
+    rises = [t for t in crossings(times, data, level, "rise") if start <= t < peak]
+    falls = [t for t in crossings(times, data, level, "fall") if t > peak]
+    if not rises or not falls:
+        raise MeasureError("data did not switch both ways around the ramp's peak")
+    return len(rises) - 1 + len(falls) - 1
+
+
 def bench_biquad_ac(folder):
     table = read_table(folder / "response.txt")
     frequencies = column(table, "frequency")
@@ -554,6 +568,7 @@ def bench_offset(folder):
     print(f"trip_fall_ua = {fall_ua:.5g}")
     print(f"offset_ua = {(rise_ua + fall_ua) / 2 - 1:.5g}")
     print(f"hysteresis_na = {1e3 * (rise_ua - fall_ua):.4g}")
+    print(f"trip_repeats = {ramp_repeats(times, ramp, data, supply / 2)}")
 
 
 def bench_startup(folder):

@@ -340,6 +340,36 @@ def test_offset_bench_reads_both_trip_points(tmp_path, monkeypatch, capsys, rise
     assert figures["hysteresis_na"] == pytest.approx(1e3 * (rise - fall), abs=10)
 
 
+def ramp_record(rise, fall, chatter_up=0, chatter_down=0, pulse=True):
+    """Ramp up over 1 ms and down over 1 ms, data trips at rise and fall, then drops back
+    for a moment chatter times on each way, and pulses once at enable before the ramp."""
+    rows = []
+    for index in range(2101):
+        time = index * 1e-6
+        ramp = -1.5 if time < 100e-6 else (-1.5 + 5 * (time - 100e-6) / 1000e-6 if time <= 1100e-6
+                                           else 3.5 - 5 * (time - 1100e-6) / 1000e-6)
+        high = ramp > rise if time <= 1100e-6 else ramp > fall
+        past = (ramp - rise) if time <= 1100e-6 else (fall - ramp)
+        chatter = chatter_up if time <= 1100e-6 else chatter_down
+        if 0 < past < 0.01 * 2 * chatter and int(past / 0.01) % 2 == 1:
+            high = not high
+        if pulse and 10e-6 <= time < 20e-6:
+            high = True
+        rows.append((time, ramp, 1.8 if high else 0.0, 1.8))
+    return rows
+
+
+@pytest.mark.parametrize("up, down, repeats", [(0, 0, 0), (3, 0, 3), (0, 2, 2), (1, 4, 5)])
+def test_offset_bench_counts_repeated_trips(tmp_path, monkeypatch, capsys, up, down, repeats):
+    write_table(tmp_path / "ramp.txt", ["time", "ramp_ua", "data", "vdd"],
+                ramp_record(1.05, 0.99, up, down))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 0
+    figures = printed_figures(capsys)
+    assert figures["trip_repeats"] == repeats
+    assert figures["trip_fall_ua"] == pytest.approx(0.99, abs=0.01)
+
+
 def test_offset_bench_without_a_switch_fails(tmp_path, monkeypatch):
     rows = [(index * 1e-6, index * 0.01, 0.0, 1.8) for index in range(100)]
     write_table(tmp_path / "ramp.txt", ["time", "ramp_ua", "data", "vdd"], rows)
