@@ -700,12 +700,47 @@ def dac_figures(levels):
     }
 
 
+def settled_from(times, values, final, band):
+    """Time after which values stay within final +- band (an absolute band)."""
+    if band <= 0:
+        raise MeasureError("the settling band is not positive")
+    if abs(values[-1] - final) > band:
+        raise MeasureError(f"the signal ends {values[-1] - final:+.3g} from its final value, outside +-{band:.3g}")
+    for index in range(len(values) - 1, -1, -1):
+        if abs(values[index] - final) > band:
+            return times[index + 1]
+    return times[0]
+
+
+def dac_settling(table, final, band):
+    """Time from the rise of en until the DAC's current stays within band of final."""
+    times = column(table, "time")
+    enable = column(table, "enable")
+    rise = first_crossing(times, enable, max(enable) / 2, "rise")
+    return settled_from(*from_moment(times, column(table, "dac"), rise), final, band) - rise
+
+
+def powerdown_before_enable(table):
+    """The DAC's supply current averaged over the microsecond before en rises."""
+    times = column(table, "time")
+    enable = column(table, "enable")
+    rise = first_crossing(times, enable, max(enable) / 2, "rise")
+    return average(times, column(table, "idd"), rise - 1e-6, rise - 0.05e-6)
+
+
 def bench_trim_dac(folder):
     table = read_table(folder / "codes.txt")
     bits = [column(table, f"bit{index}") for index in range(7)]
     supply = max(max(bit) for bit in bits)
     levels = code_levels(pin_codes(bits, supply / 2), column(table, "dac"))
     figures = dac_figures(levels)
+    band = figures["lsb"] / 2
+    settling, powerdown = [], []
+    for code in (0, TRIM_CODES - 1):
+        record = read_table(folder / f"settle_{code}.txt")
+        settling.append(dac_settling(record, levels[code], band))
+        powerdown.append(powerdown_before_enable(record))
+    supply_current = max(column(table, "idd"))
     print(f"lsb_na = {1e9 * figures['lsb']:.5g}")
     print(f"range_remove_ua = {1e6 * figures['removed']:.5g}")
     print(f"range_add_ua = {1e6 * figures['added']:.5g}")
@@ -713,6 +748,9 @@ def bench_trim_dac(folder):
     print(f"dnl_code = {figures['dnl_code']}")
     print(f"monotonic = {1 if figures['monotonic'] else 0}")
     print(f"code64_na = {1e9 * figures['at_64']:.4g}")
+    print(f"settle_us = {1e6 * max(settling):.4g}")
+    print(f"idd_ua = {1e6 * supply_current:.4g}")
+    print(f"idd_pd_na = {1e9 * max(powerdown):.4g}")
 
 
 BENCHES = {

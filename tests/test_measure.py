@@ -426,11 +426,31 @@ def dac_codes(step=10e-9, offset=0.0, bad_step=None, error=0.0):
     return levels
 
 
-def dac_table(path, levels, supply=1.8, order=None):
+def dac_table(path, levels, supply=1.8, order=None, idd=None):
     codes = order if order is not None else list(range(len(levels)))
-    rows = [(code, level) + tuple(supply if code >> bit & 1 else 0.0 for bit in range(7))
-            for code, level in zip(codes, levels)]
-    write_table(path, ["v-sweep", "dac"] + [f"bit{bit}" for bit in range(7)], rows)
+    idd = idd if idd is not None else [1.5e-6] * len(levels)
+    rows = [(code, level, current) + tuple(supply if code >> bit & 1 else 0.0 for bit in range(7))
+            for code, level, current in zip(codes, levels, idd)]
+    write_table(path, ["v-sweep", "dac", "idd"] + [f"bit{bit}" for bit in range(7)], rows)
+
+
+def settle_table(path, final, tau, start=2e-6, supply=1.8, idd_pd=0.2e-9, idd_on=1.5e-6, falling=False):
+    """A power-down record: en rises at start and the current settles exponentially."""
+    rows = []
+    for index in range(2001):
+        time = index * 10e-9
+        high = time >= start + 1e-9
+        enable = supply if high != falling else 0.0
+        current = final * (1 - math.exp(-(time - start) / tau)) if high else 0.0
+        rows.append((time, current, idd_on if high else idd_pd, enable))
+    write_table(path, ["time", "dac", "idd", "enable"], rows)
+
+
+def dac_folder(folder, levels=None, tau_0=1e-6, tau_127=1e-6, idd=None, idd_pd=(0.2e-9, 0.2e-9)):
+    levels = levels if levels is not None else dac_codes()
+    dac_table(folder / "codes.txt", levels, idd=idd)
+    settle_table(folder / "settle_0.txt", levels[0], tau_0, idd_pd=idd_pd[0])
+    settle_table(folder / "settle_127.txt", levels[127], tau_127, idd_pd=idd_pd[1])
 
 
 def test_dac_figures_of_an_ideal_dac():
@@ -463,7 +483,7 @@ def test_dac_figures_keep_the_larger_of_two_errors_in_either_order():
 
 
 def test_dac_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
-    dac_table(tmp_path / "codes.txt", dac_codes(step=9.8e-9, offset=2e-9))
+    dac_folder(tmp_path, levels=dac_codes(step=9.8e-9, offset=2e-9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["trim_dac"]) == 0
     figures = printed_figures(capsys)
@@ -476,6 +496,7 @@ def test_dac_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("order", [list(range(127)) + [63], [1, 0] + list(range(2, 128))])
 def test_dac_bench_refuses_codes_out_of_order(tmp_path, monkeypatch, order):
+    dac_folder(tmp_path)
     dac_table(tmp_path / "codes.txt", dac_codes(), order=order)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["trim_dac"]) == 1
@@ -487,7 +508,113 @@ def test_dac_that_falls_fails():
 
 
 def test_dac_bench_with_too_few_codes_fails(tmp_path, monkeypatch):
+    dac_folder(tmp_path)
     dac_table(tmp_path / "codes.txt", dac_codes()[:100])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 1
+
+
+# TRIM DAC SETTLING AND SUPPLY
+
+@pytest.mark.parametrize("final, tau", [(-0.64e-6, 1e-6), (0.63e-6, 0.5e-6), (0.63e-6, 2e-6)])
+def test_dac_settling_of_an_exponential(tmp_path, final, tau):
+    settle_table(tmp_path / "settle.txt", final, tau)
+    band = 5e-9
+    settled = measure.dac_settling(measure.read_table(tmp_path / "settle.txt"), final, band)
+    assert settled == pytest.approx(tau * math.log(abs(final) / band), abs=20e-9)
+
+
+def test_dac_settling_counts_from_the_rise_of_en(tmp_path):
+    settle_table(tmp_path / "early.txt", 0.63e-6, 1e-6, start=2e-6)
+    settle_table(tmp_path / "late.txt", 0.63e-6, 1e-6, start=5e-6)
+    early = measure.dac_settling(measure.read_table(tmp_path / "early.txt"), 0.63e-6, 5e-9)
+    late = measure.dac_settling(measure.read_table(tmp_path / "late.txt"), 0.63e-6, 5e-9)
+    assert early == pytest.approx(late, abs=20e-9)
+    assert early == pytest.approx(4.836e-6, abs=20e-9)
+
+
+def test_dac_settling_without_a_rise_of_en_fails(tmp_path):
+    settle_table(tmp_path / "settle.txt", 0.63e-6, 1e-6, falling=True)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_settling(measure.read_table(tmp_path / "settle.txt"), 0.63e-6, 5e-9)
+
+
+@pytest.mark.parametrize("final", [-0.63e-6, 0.6e-6, 0.0])
+def test_dac_ending_outside_its_band_fails(tmp_path, final):
+    settle_table(tmp_path / "settle.txt", 0.63e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_settling(measure.read_table(tmp_path / "settle.txt"), final, 5e-9)
+
+
+def test_dac_settling_needs_a_positive_band(tmp_path):
+    settle_table(tmp_path / "settle.txt", 0.63e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_settling(measure.read_table(tmp_path / "settle.txt"), 0.63e-6, 0.0)
+
+
+def test_dac_settling_sees_a_late_excursion():
+    times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6]
+    values = [0.0, 0.0, 1.0, 1.0, 1.2, 1.0, 1.0]
+    table = {"time": times, "dac": values, "enable": [0.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8]}
+    assert measure.dac_settling(table, 1.0, 0.01) == pytest.approx(4.5e-6)
+
+
+@pytest.mark.parametrize("tau_0, tau_127", [(0.6e-6, 1.2e-6), (1.2e-6, 0.6e-6)])
+def test_dac_bench_prints_the_slower_settling(tmp_path, monkeypatch, capsys, tau_0, tau_127):
+    dac_folder(tmp_path, tau_0=tau_0, tau_127=tau_127)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 0
+    slower = 1.2 * math.log(0.64e-6 / 5e-9) if tau_0 > tau_127 else 1.2 * math.log(0.63e-6 / 5e-9)
+    assert printed_figures(capsys)["settle_us"] == pytest.approx(slower, abs=0.02)
+
+
+@pytest.mark.parametrize("peak_code", [3, 120])
+def test_dac_bench_prints_the_largest_supply_current(tmp_path, monkeypatch, capsys, peak_code):
+    idd = [1.5e-6 + 0.1e-6 * (code == peak_code) - 0.2e-6 * (code == 127 - peak_code) for code in range(128)]
+    dac_folder(tmp_path, idd=idd)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 0
+    assert printed_figures(capsys)["idd_ua"] == pytest.approx(1.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("idd_pd", [(0.2e-9, 3e-9), (3e-9, 0.2e-9)])
+def test_dac_bench_prints_the_larger_powerdown_current(tmp_path, monkeypatch, capsys, idd_pd):
+    dac_folder(tmp_path, idd_pd=idd_pd)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 0
+    assert printed_figures(capsys)["idd_pd_na"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_dac_bench_with_settling_swapped_fails(tmp_path, monkeypatch):
+    dac_folder(tmp_path)
+    for name in ("settle_0.txt", "settle_127.txt"):
+        (tmp_path / name).rename(tmp_path / f"{name}.old")
+    (tmp_path / "settle_0.txt.old").rename(tmp_path / "settle_127.txt")
+    (tmp_path / "settle_127.txt.old").rename(tmp_path / "settle_0.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 1
+
+
+@pytest.mark.parametrize("name", ["settle_0.txt", "settle_127.txt"])
+def test_dac_bench_without_a_settling_record_fails(tmp_path, monkeypatch, name):
+    dac_folder(tmp_path)
+    (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 1
+
+
+@pytest.mark.parametrize("case", ["trim_settle_garbled.txt", "trim_settle_no_enable.txt",
+                                  "trim_settle_no_idd.txt"])
+def test_dac_bench_with_a_damaged_settling_record_fails(tmp_path, monkeypatch, case):
+    dac_folder(tmp_path)
+    (tmp_path / "settle_127.txt").write_text((CASES / case).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["trim_dac"]) == 1
+
+
+def test_dac_bench_without_its_supply_column_fails(tmp_path, monkeypatch):
+    dac_folder(tmp_path)
+    (tmp_path / "codes.txt").write_text((CASES / "trim_codes_no_idd.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["trim_dac"]) == 1
 
