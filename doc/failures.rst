@@ -258,10 +258,11 @@ Series divider split unevenly in the kit's model
    and 0.16% at 0.9 V for nfet_01v8_lvt 1/20, and about 3% for pfet_01v8_lvt at any
    gate. Code 63 to 64 stepped 1.4 to 2.3 LSB at the corners, and neither a shorter
    terminator, narrower units, higher drains nor series devices of 19.6 um brought the
-   worst step under 0.5 LSB at all three corners. Fix: no divider. The DAC is 16 LSB
+   worst step under 0.5 LSB at all three corners. Fix: no divider. The first DAC was 16 LSB
    NMOS units with their sources on vss, mirrored once to PMOS copies for bits 5 and 4
    and once into a fine PMOS mirror of sixteen units for bits 3 to 0, with bit 6 as the
-   sign. Its worst step is 0.12 LSB.
+   sign. Its worst step was 0.12 LSB without mismatch, and its carries failed under
+   mismatch (below).
 
 DAC mismatch at code 64
    The first mirror form sourced bit 6 from four 16 LSB PMOS copies and took 64 LSB back
@@ -281,6 +282,28 @@ LSB 2% low
    The units sit with their drains 0.3 to 0.4 V under the threshold diode's, and the
    LSB read 9.70 to 9.93 nA at l=12.8. Fix: the diode's four devices are l=13, which
    gives 9.92 to 10.13 nA.
+
+Binary carries under mismatch
+   The landed DAC met every nominal row, but over 30 fixed-seed samples at tt its worst
+   step spanned -1.21 to +1.35 LSB, 23 samples fell outside +-0.5 LSB, and those under
+   -1 LSB were not monotonic. The worst steps sat at the 16-code carries, where bits 5
+   and 4 came from one 0.42/20 NMOS unit and bits 3 to 0 from another, so the two units'
+   mismatch landed whole on each carry. Every bit taken from one array of 1/10 PMOS
+   units still read -1.00 to +1.46 LSB over 21 samples, because a binary carry at code
+   32 compares 32 units with 31 others and such a unit spreads by about 5%. Fix: a
+   thermometer-coded magnitude of 64 equal units, in which every step adds or removes
+   exactly one unit (``cells/gen_trim_dac.py``).
+
+Settling read through trapezoidal ringing
+   The first settling transient of the landed DAC seemed to need nearly 8 us at code
+   127, because trapezoidal integration rang from point to point at the summing node
+   (+-75 nA). Fix: the trim_dac bench integrates with Gear, and the landed DAC then
+   settled in about 3.3 us at tt.
+
+Sink stand-in on in power-down
+   The trim_dac bench's stand-in for Z3's sink drew its current in power-down too and
+   pulled the summing node below vss through junction diodes, so the settling runs
+   started from a state that the chain never has. Fix: the stand-in follows en.
 
 Trim search
 -----------
