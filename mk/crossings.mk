@@ -7,8 +7,8 @@ CROSSINGS_CORNERS := ss_rclow_1v71_0c ff_rchigh_1v89_70c ff_rclow_1v71_70c ss_rc
 CROSSINGS_BENCHES := startup iccii_dc biquad_ac slicer_dc sequencer_tran pattern trim_dac
 
 # Every run goes ahead so that one report covers all the crossings, and the
-# target then fails if any bench could not run or missed a row. The biquad and
-# its conveyor are extracted, but for the benches that schematic_flag names.
+# target then fails if any bench could not run or missed a row. Every analog block
+# is extracted, but for the benches that schematic_flag names.
 .PHONY: crossings
 crossings: rtl layout
 	@failed=""; \
