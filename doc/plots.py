@@ -173,25 +173,37 @@ def trim_offset():
     save(figure, "trim_offset.png")
 
 
+def dac_steps(folder):
+    """The DAC's steps less one LSB, in LSB, and its LSB, from one trim_dac run."""
+    table = measure.read_table(folder / "codes.txt")
+    bits = [measure.column(table, f"bit{index}") for index in range(7)]
+    supply = max(max(bit) for bit in bits)
+    levels = measure.code_levels(measure.pin_codes(bits, supply / 2), measure.column(table, "dac"))
+    lsb = measure.dac_figures(levels)["lsb"]
+    return np.diff(levels) / lsb - 1, lsb
+
+
 def trim_dnl():
     figure, axis = plt.subplots(figsize=SIZE)
+    samples = sorted((SIGNOFF / "trim_dac").glob("tt_1v80_27c_sample_*"))
+    if not samples:
+        raise OSError(f"{SIGNOFF / 'trim_dac'}: no sample runs")
+    for index, folder in enumerate(samples):
+        steps, _ = dac_steps(folder)
+        axis.plot(np.arange(1, len(steps) + 1), steps, color="0.75", linewidth=0.6,
+                  label=f"{len(samples)} samples at tt" if index == 0 else None)
     for corner, label in CORNERS.items():
-        table = measure.read_table(SIGNOFF / f"trim_dac/{corner}/codes.txt")
-        bits = [measure.column(table, f"bit{index}") for index in range(7)]
-        supply = max(max(bit) for bit in bits)
-        levels = measure.code_levels(measure.pin_codes(bits, supply / 2), measure.column(table, "dac"))
-        lsb = measure.dac_figures(levels)["lsb"]
-        steps = np.diff(levels) / lsb - 1
-        axis.plot(np.arange(1, len(levels)), steps, linewidth=1, label=f"{label}, LSB {lsb * 1e9:.2f} nA")
+        steps, lsb = dac_steps(SIGNOFF / f"trim_dac/{corner}")
+        axis.plot(np.arange(1, len(steps) + 1), steps, linewidth=1, label=f"{label}, LSB {lsb * 1e9:.2f} nA")
     for limit in (-0.5, 0.5):
         axis.axhline(limit, color="k", linestyle=":")
     axis.set_xlim(0, 128)
     axis.set_ylim(-0.6, 0.6)
     axis.set_xlabel("code")
     axis.set_ylabel("DNL (LSB)")
-    axis.set_title("Trim DAC into the slicer's summing node, schematic", fontsize=10)
+    axis.set_title("Trim DAC into the slicer's summing node, extracted DAC", fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=2)
     save(figure, "trim_dnl.png")
 
 

@@ -85,16 +85,20 @@ high for about 70 ns after en rose, while the slicer's summing node charged from
 data can still follow the input between the fall of hold and the rise of dvalid, so
 the receiver reads data only while dvalid is high.
 
-The trim DAC (`cells/trim_dac.spice`) is mirrored from the slicer's threshold diode, so
-its step is a ratio of ithr. It is built in sign and magnitude from 16 LSB NMOS units:
-bits 5 to 0 steer PMOS copies (16 LSB for bits 5 and 4, 1 LSB from a fine mirror of
-sixteen units for bits 3 to 0) onto a high and a low line, and bit 6 chooses whether
-the high line's current is sourced into the summing node or the low line's, with one
-more LSB, is sunk from it. At code 64 nothing reaches the summing node, so the DAC's own
-mismatch does not enter the untrimmed offset. In this build the macro's trim_n[6:0]
-pins reach the DAC's code pins trim6 to trim0 directly, and every bench without the
-sequencer drives them through kit buffers like en. Every row of the specification runs
-at code 64.
+The trim DAC (`cells/trim_dac.spice`, written by `cells/gen_trim_dac.py`) is mirrored
+from the slicer's threshold diode, so its step is a ratio of ithr. Its magnitude is
+thermometer-coded: 64 equal 1/10 PMOS units of 10 nA in an 8 x 8 array, of which the
+code's low six bits send c to a high line and the rest to a low line through two
+static 3-to-7 line decoders. Every step adds or removes exactly one unit, so a step's
+error is one unit's (about 5% at 1 sigma), where a binary carry compared 32 units with
+31 others. Bit 6 chooses whether the high line's c LSB are sourced into the summing
+node or the low line's 64 - c LSB, one always-low unit included, are sunk from it
+through an NMOS mirror. At code 64 nothing reaches the summing node, so the DAC's own
+mismatch does not enter the untrimmed offset. The units' gates are driven by a diode of
+64 more units, so that they leave their power-down clamp and settle within about 4 us
+of enable. In this build the macro's trim_n[6:0] pins reach the DAC's code pins trim6
+to trim0 directly, and every bench without the sequencer drives them through kit
+buffers like en. Every row of the specification runs at code 64.
 
 ## Results
 
