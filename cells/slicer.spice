@@ -44,13 +44,55 @@ XMt_n tia iin vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 
 * FEEDBACK
 * 500 kohm turns the hysteresis stage's 16 mV into about 32 nA at the input
-XRf1 tia rf1 vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf5 rf4 rf5 vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf6 rf5 rf6 vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf7 rf6 iin vss sky130_fd_pr__res_high_po_0p35 l=70
+XRf1 tia rf1 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf5 rf4 rf5 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf6 rf5 rf6 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf7 rf6 rf7 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf8 rf7 rf8 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf9 rf8 rf9 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf10 rf9 rf10 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf11 rf10 rf11 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf12 rf11 rf12 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf13 rf12 rf13 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf14 rf13 rf14 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf15 rf14 rf15 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf16 rf15 rf16 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf17 rf16 rf17 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf18 rf17 rf18 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf19 rf18 rf19 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf20 rf19 rf20 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf21 rf20 rf21 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf22 rf21 rf22 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf23 rf22 rf23 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf24 rf23 rf24 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf25 rf24 rf25 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf26 rf25 rf26 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf27 rf26 rf27 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf28 rf27 rf28 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf29 rf28 rf29 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf30 rf29 rf30 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf31 rf30 rf31 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf32 rf31 rf32 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf33 rf32 rf33 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf34 rf33 rf34 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf35 rf34 rf35 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf36 rf35 rf36 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf37 rf36 rf37 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf38 rf37 rf38 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf39 rf38 rf39 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf40 rf39 rf40 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf41 rf40 rf41 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf42 rf41 rf42 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf43 rf42 rf43 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf44 rf43 rf44 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf45 rf44 rf45 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf46 rf45 rf46 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf47 rf46 rf47 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf48 rf47 rf48 vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf49 rf48 iin vss sky130_fd_pr__res_high_po_0p35 l=10
 * about 35 fF puts a zero near 9 MHz, below the loop's unity gain, for 70 deg or more
 XCf tia iin sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -89,12 +131,18 @@ XMb2_n data decb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 * DUMMIES
 XMthr_da vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMthr_db vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_dc vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_dd vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_de vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_df vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_dg vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMthr_dh vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMthr_pda vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMthr_pdb vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMthr_pca vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMthr_pcb vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMstage_da vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMstage_db vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRf_da vss vss vss sky130_fd_pr__res_high_po_0p35 l=70
-XRf_db vss vss vss sky130_fd_pr__res_high_po_0p35 l=70
+XRf_da vss vss vss sky130_fd_pr__res_high_po_0p35 l=10
+XRf_db vss vss vss sky130_fd_pr__res_high_po_0p35 l=10
 .ends slicer

@@ -283,9 +283,10 @@ proc by_channel {a b} {
     expr {$ka - $kb}
 }
 
-# The x nearest wanted that keeps 0.45 um from every taken wire and stays out
-# of the opaque blocks of the rows between the two channels
-proc free_x {wanted taken blocked low high left right} {
+# The x nearest wanted that keeps 0.45 um from every taken wire (0.46 um from
+# the net's own, whose vias may share its track) and stays out of the opaque
+# blocks of the rows between the two channels
+proc free_x {wanted taken blocked low high left right {own {}}} {
     for {set step 0} {$step < 4 * ($right - $left)} {incr step} {
         foreach x [list [expr {$wanted + $step * 0.25}] [expr {$wanted - $step * 0.25}]] {
             if {$x < $left || $x > $right} continue
@@ -293,6 +294,9 @@ proc free_x {wanted taken blocked low high left right} {
             set clear 1
             foreach other $taken {
                 if {abs($x - $other) < 0.45} {set clear 0; break}
+            }
+            foreach other $own {
+                if {abs($x - $other) < 0.46} {set clear 0; break}
             }
             foreach block $blocked {
                 lassign $block row_index x0 x1
@@ -323,10 +327,11 @@ proc band_of {modes channel direction} {
 # channel keeps the tracks of the row below under those of the row above, so
 # wires from the two rows never meet; a shared channel is for rows whose wires
 # cannot meet. Ports leave the bottom edge on metal2 spines left of the rows.
-proc draw_rows {rows modes ports {nwell_rows {}}} {
+proc draw_rows {rows modes ports {nwell_rows {}} {align centre}} {
     global pitch edge gap wire track_width
 
-    # x placement, rows centred on the widest, right of the port spines
+    # x placement, rows centred on the widest (or flush left), right of the
+    # port spines
     set row_count [llength $rows]
     set spine_x0 [expr {$edge + 0.6}]
     set rows_x0 [expr {$spine_x0 + [llength $ports] * $pitch + $gap}]
@@ -341,7 +346,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
     set widest [tcl::mathfunc::max {*}$widths]
     set placed_rows {}
     foreach row $rows width $widths {
-        set x [on_grid [expr {$rows_x0 + ($widest - $width) / 2.0}]]
+        set x [on_grid [expr {$align eq "left" ? $rows_x0 : $rows_x0 + ($widest - $width) / 2.0}]]
         set placed {}
         foreach item $row {
             dict set item x $x
@@ -412,12 +417,14 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
             }
             set wanted [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
             set taken {}
-            # the net's own wires count too: two vias closer than 0.45 um on one
+            set own {}
+            # the net's own wires count too: two vias closer than 0.46 um on one
             # track break the metal spacing rules
             foreach entry $terminals {
                 lassign $entry other ax row_index channel
                 if {($channel >= $low && $channel <= $high) || ($row_index >= $low && $row_index < $high)} {
                     lappend taken $ax
+                    if {$other eq $net} {lappend own $ax}
                 }
             }
             foreach jumper $jumpers {
@@ -426,7 +433,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
                     lappend taken $jx
                 }
             }
-            set x [free_x $wanted $taken $blocked $low $high [expr {$rows_x0 - $gap + 0.3}] $right]
+            set x [free_x $wanted $taken $blocked $low $high [expr {$rows_x0 - $gap + 0.3}] $right $own]
             if {$x eq ""} {error "no room for a jumper of $net"}
             lappend jumpers [list $net $x $from $to]
             foreach key [list [concat $from $net] [concat $to $net]] {
@@ -558,21 +565,30 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
             }
         }
     }
-    set well {}
-    if {[llength $nwell_rows]} {
-        set first_row [lindex $nwell_rows 0]
-        set last_row [lindex $nwell_rows end]
+    # one well for each run of adjacent rows
+    set runs {}
+    foreach r $nwell_rows {
+        if {[llength $runs] && [lindex $runs end end] == $r - 1} {
+            lset runs end [concat [lindex $runs end] $r]
+        } else {
+            lappend runs [list $r]
+        }
+    }
+    set wells {}
+    foreach run $runs {
+        set first_row [lindex $run 0]
+        set last_row [lindex $run end]
         set low [lindex $row_y $first_row]
         set high [expr {[lindex $row_y $last_row] + [lindex $row_heights $last_row]}]
         set nwell_x0 1e9
         set nwell_x1 -1e9
-        foreach r $nwell_rows {
+        foreach r $run {
             set first [lindex $placed_rows $r 0]
             set final [lindex $placed_rows $r end]
             set nwell_x0 [expr {min($nwell_x0, [dict get $first x])}]
             set nwell_x1 [expr {max($nwell_x1, [dict get $final x] + [dict get $final width])}]
         }
-        set well [list $nwell_x0 $low $nwell_x1 $high]
+        lappend wells [list $nwell_x0 $low $nwell_x1 $high]
     }
 
     # terminals
@@ -616,7 +632,7 @@ proc draw_rows {rows modes ports {nwell_rows {}}} {
     }
 
     return [dict create width [expr {$right + $edge}] height [expr {$top + $edge}] \
-                spine_of $spine_of well $well]
+                spine_of $spine_of wells $wells]
 }
 
 proc label_port {net x y layer} {
@@ -776,15 +792,18 @@ proc resistor_array_item {name device parameters nets} {
 #          DEVICE.TERMINAL; DEVICE.* is every terminal of a dummy.
 # ports    the spines from left to right; they must include vss, and vdd if
 #          there are nwell rows.
-# nwell_rows  the rows in one n-well, bottom to top and adjacent (PMOS rows)
+# nwell_rows  the PMOS rows, bottom to top; each run of adjacent rows gets a
+#          well of its own
+# align    centre (rows centred on the widest) or left (rows flush with the
+#          spines, which keeps the tracks of narrow rows short)
 # facing   one entry a row: a MOS row wires to the channel above (up) or
 #          below (down), so that two rows can face one channel; a row of
 #          resistors or MIMs ignores its entry.
 #
-# The well ring around the nwell rows is tied to vdd, the substrate ring round
+# The ring around each well is tied to vdd, the substrate ring round
 # the cell to vss, and the ports are labelled on metal2 at the bottom edge.
 # Returns a dict: spine_of (port to x) and bbox, as block_item takes it.
-proc draw_cell {cell devices nets ports nwell_rows facing} {
+proc draw_cell {cell devices nets ports nwell_rows facing {align centre}} {
     global edge wire
     foreach rail [expr {[llength $nwell_rows] ? {vdd vss} : {vss}}] {
         if {$rail ni $ports} {error "$cell: $rail is not among its ports"}
@@ -809,14 +828,14 @@ proc draw_cell {cell devices nets ports nwell_rows facing} {
         lset rows $row [concat [lindex $rows $row] [list $item]]
     }
 
-    set drawn [draw_rows $rows {} $ports $nwell_rows]
+    set drawn [draw_rows $rows {} $ports $nwell_rows $align]
     set width [dict get $drawn width]
     set height [dict get $drawn height]
     set spine_of [dict get $drawn spine_of]
 
-    # well ring around the PMOS rows, tied to the vdd spine on metal1
-    if {[llength $nwell_rows]} {
-        lassign [dict get $drawn well] x0 y0 x1 y1
+    # well rings around the PMOS rows, tied to the vdd spine on metal1
+    foreach well [dict get $drawn wells] {
+        lassign $well x0 y0 x1 y1
         rect nwell [expr {$x0 - 1.2}] [expr {$y0 - 1.2}] [expr {$x1 + 1.2}] [expr {$y1 + 1.2}]
         tap_ring [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] nsubdiff nsubdiffcont
         set vdd_x [dict get $spine_of vdd]

@@ -5,77 +5,91 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # The tables' format is draw_cell's, in layout/draw.tcl.
 #
-# hys follows iin through two inversions, so any coupling from hys into iin or
-# into the threshold mirrors is positive feedback around the input stage. The
-# stages in rows 0 and 1 therefore line up (Mcb_p and Mthr_off pad row 1), so
-# that iin's tracks end left of hys's, and hys rises past the PMOS mirror row
-# over its dummy Mthr_pdb.
+# Every channel holds either switching nets or quiet ones, never both beside
+# each other. The logic takes rows 0 and 1 with the hysteresis switches and
+# their current sources, which come first in their rows so that the vbn and
+# vbp tracks end near the spines. The stages share channel 3, the feedback
+# string sits between them and the threshold mirrors, and the mirrors share
+# channel 6. Md_ph and Md_nh close their rows, and Ms_p and Ms_n sit right of
+# every vbp gate and of iin's last terminal, so the hys jumpers cross only
+# the stage's own dummy Mstage_db.
 set slicer_devices {
-    {Rf          0 0   res_high_po_0p35 {l 70 units {Rf_da Rf7 Rf6 Rf5 Rf4 Rf3 Rf2 Rf1 Rf_db}}}
-    {Cf          0 1   cap_mim_m3_1 {w 4 l 4}}
-    {Mstage_da   0 2   nfet_01v8 {w 4 l 2}}
-    {Mt_n        0 3   nfet_01v8 {w 4 l 2}}
-    {Ms_n        0 4   nfet_01v8 {w 4 l 2}}
-    {Mstage_db   0 5   nfet_01v8 {w 4 l 2}}
+    {Mh_ns       0 0   nfet_01v8_lvt {w 0.5 l 2.4}}
+    {Mh_nsw      0 1   nfet_01v8 {w 0.5 l 0.15}}
+    {Md_ne       0 2   nfet_01v8 {w 0.5 l 0.15}}
+    {Md_nk       0 3   nfet_01v8 {w 0.5 l 0.15}}
+    {Men_n       0 4   nfet_01v8 {w 0.5 l 0.15}}
+    {Mb1_n       0 5   nfet_01v8 {w 0.5 l 0.15}}
+    {Mb2_n       0 6   nfet_01v8 {w 0.5 l 0.5}}
+    {Md_nh       0 7   nfet_01v8 {w 0.5 l 0.15}}
 
-    {Mcb_p       1 0   pfet_01v8_lvt {w 1 l 6}}
-    {Mthr_off    1 1   pfet_01v8 {w 0.5 l 0.15}}
-    {Mt_l1       1 2   pfet_01v8_lvt {w 4 l 2}}
-    {Mt_l2       1 3   pfet_01v8_lvt {w 4 l 2}}
-    {Mt_p        1 4   pfet_01v8_lvt {w 4 l 0.5}}
-    {Ms_p        1 5   pfet_01v8_lvt {w 4 l 0.5}}
-    {Ms_l2       1 6   pfet_01v8_lvt {w 4 l 2}}
-    {Ms_l1       1 7   pfet_01v8_lvt {w 4 l 2}}
+    {Mh_ps       1 0   pfet_01v8_lvt {w 1 l 2.4}}
+    {Mh_psw      1 1   pfet_01v8_lvt {w 0.5 l 0.35}}
+    {Md_pe       1 2   pfet_01v8 {w 2 l 0.15}}
+    {Md_pk       1 3   pfet_01v8 {w 2 l 0.15}}
+    {Men_p       1 4   pfet_01v8 {w 1 l 0.15}}
+    {Mb1_p       1 5   pfet_01v8 {w 1 l 0.15}}
+    {Mb2_p       1 6   pfet_01v8 {w 1 l 0.5}}
+    {Md_ph       1 7   pfet_01v8 {w 2 l 0.15}}
 
-    {Mthr_pda    2 0   pfet_01v8_lvt {w 4 l 8}}
-    {Mthr_pd     2 1   pfet_01v8_lvt {w 4 l 8}}
-    {Mthr_po     2 2   pfet_01v8_lvt {w 4 l 8}}
-    {Mthr_pdb    2 3   pfet_01v8_lvt {w 4 l 8}}
-    {Mthr_pca    2 4   pfet_01v8_lvt {w 4 l 2}}
-    {Mthr_pdc    2 5   pfet_01v8_lvt {w 4 l 2}}
-    {Mthr_poc    2 6   pfet_01v8_lvt {w 4 l 2}}
-    {Mthr_pcb    2 7   pfet_01v8_lvt {w 4 l 2}}
+    {Cf          2 0   cap_mim_m3_1 {w 4 l 4}}
+    {Mstage_da   2 1   nfet_01v8 {w 4 l 2}}
+    {Mt_n        2 2   nfet_01v8 {w 4 l 2}}
+    {Ms_n        2 3   nfet_01v8 {w 4 l 2}}
+    {Mstage_db   2 4   nfet_01v8 {w 4 l 2}}
 
-    {Men_p       3 0   pfet_01v8 {w 1 l 0.15}}
-    {Mb1_p       3 1   pfet_01v8 {w 1 l 0.15}}
-    {Mb2_p       3 2   pfet_01v8 {w 1 l 0.5}}
-    {Mh_ps       3 3   pfet_01v8_lvt {w 1 l 2.4}}
-    {Mh_psw      3 4   pfet_01v8_lvt {w 0.5 l 0.35}}
-    {Md_pe       3 5   pfet_01v8 {w 2 l 0.15}}
-    {Md_pk       3 6   pfet_01v8 {w 2 l 0.15}}
-    {Md_ph       3 7   pfet_01v8 {w 2 l 0.15}}
+    {Mt_l1       3 0   pfet_01v8_lvt {w 4 l 2}}
+    {Mt_l2       3 1   pfet_01v8_lvt {w 4 l 2}}
+    {Ms_l2       3 2   pfet_01v8_lvt {w 4 l 2}}
+    {Ms_l1       3 3   pfet_01v8_lvt {w 4 l 2}}
+    {Mt_p        3 4   pfet_01v8_lvt {w 4 l 0.5}}
+    {Ms_p        3 5   pfet_01v8_lvt {w 4 l 0.5}}
 
-    {Men_n       4 0   nfet_01v8 {w 0.5 l 0.15}}
-    {Mb1_n       4 1   nfet_01v8 {w 0.5 l 0.15}}
-    {Mb2_n       4 2   nfet_01v8 {w 0.5 l 0.5}}
-    {Mh_nsw      4 3   nfet_01v8 {w 0.5 l 0.15}}
-    {Mh_ns       4 4   nfet_01v8_lvt {w 0.5 l 2.4}}
-    {Md_ne       4 5   nfet_01v8 {w 0.5 l 0.15}}
-    {Md_nk       4 6   nfet_01v8 {w 0.5 l 0.15}}
-    {Md_nh       4 7   nfet_01v8 {w 0.5 l 0.15}}
+    {Rf          4 0   res_high_po_0p35 {l 10 units {Rf_da Rf1 Rf2 Rf3 Rf4 Rf5 Rf6 Rf7 Rf8 Rf9 Rf10 Rf11 Rf12 Rf13 Rf14 Rf15 Rf16
+                    Rf17 Rf18 Rf19 Rf20 Rf21 Rf22 Rf23 Rf24 Rf25 Rf26 Rf27 Rf28 Rf29 Rf30 Rf31
+                    Rf32 Rf33 Rf34 Rf35 Rf36 Rf37 Rf38 Rf39 Rf40 Rf41 Rf42 Rf43 Rf44 Rf45 Rf46
+                    Rf47 Rf48 Rf49 Rf_db}}}
 
-    {Mcb_n       5 0   nfet_01v8_lvt {w 2 l 2}}
-    {Mthr_cut    5 1   nfet_01v8 {w 1 l 0.5}}
-    {Mthr_da     5 2   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_d1     5 3   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_n1     5 4   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_d2     5 5   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_n2     5 6   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_n3     5 7   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_d3     5 8   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_n4     5 9   nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_d4     5 10  nfet_01v8_lvt {w 0.42 l 13}}
-    {Mthr_db     5 11  nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_off    5 0   pfet_01v8 {w 0.5 l 0.15}}
+    {Mcb_p       5 1   pfet_01v8_lvt {w 1 l 6}}
+    {Mthr_pda    5 2   pfet_01v8_lvt {w 4 l 8}}
+    {Mthr_pd     5 3   pfet_01v8_lvt {w 4 l 8}}
+    {Mthr_po     5 4   pfet_01v8_lvt {w 4 l 8}}
+    {Mthr_pdb    5 5   pfet_01v8_lvt {w 4 l 8}}
+    {Mthr_pca    5 6   pfet_01v8_lvt {w 4 l 2}}
+    {Mthr_pdc    5 7   pfet_01v8_lvt {w 4 l 2}}
+    {Mthr_poc    5 8   pfet_01v8_lvt {w 4 l 2}}
+    {Mthr_pcb    5 9   pfet_01v8_lvt {w 4 l 2}}
+
+    {Mcb_n       6 0   nfet_01v8_lvt {w 2 l 2}}
+    {Mthr_cut    6 1   nfet_01v8 {w 1 l 0.5}}
+    {Mthr_dc     6 2   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_n3     6 3   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_d3     6 4   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_dd     6 5   nfet_01v8_lvt {w 0.42 l 13}}
+
+    {Mthr_de     7 0   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_d4     7 1   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_n4     7 2   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_df     7 3   nfet_01v8_lvt {w 0.42 l 13}}
+
+    {Mthr_da     8 0   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_n1     8 1   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_d1     8 2   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_db     8 3   nfet_01v8_lvt {w 0.42 l 13}}
+
+    {Mthr_dg     9 0   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_d2     9 1   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_n2     9 2   nfet_01v8_lvt {w 0.42 l 13}}
+    {Mthr_dh     9 3   nfet_01v8_lvt {w 0.42 l 13}}
 }
-set slicer_nwell_rows {1 2 3}
+set slicer_nwell_rows {1 3 5}
 
-set slicer_facing {up down down up down up}
+set slicer_facing {up down up down up up down up down down}
 
 # ---------------------------------------------------------------------------
 # NETS
 
-# The feedback string runs as a serpentine, so every other unit is wired with
-# its terminals the other way round (a resistor has no polarity).
 set slicer_nets {
     vdd     {Men_p.s Men_p.b Mthr_pd.s Mthr_pd.b Mthr_pdc.b Mthr_po.s Mthr_po.b Mthr_poc.b
              Mthr_off.s Mthr_off.b Mcb_p.s Mcb_p.b Mt_l1.s Mt_l1.b Mt_l2.s Mt_l2.b Mt_p.b
@@ -87,8 +101,8 @@ set slicer_nets {
              Mthr_n4.s Mthr_n4.b Mthr_cut.b Mcb_n.s Mcb_n.b Mt_n.s Mt_n.b Ms_n.s Ms_n.b
              Mh_ns.s Mh_ns.b Mh_nsw.b Md_ne.s Md_ne.b Md_nk.s Md_nk.b Md_nh.s Md_nh.b
              Mb1_n.s Mb1_n.b Mb2_n.s Mb2_n.b
-             Rf1.b Rf2.b Rf3.b Rf4.b Rf5.b Rf6.b Rf7.b
-             Mthr_da.* Mthr_db.* Mstage_da.* Mstage_db.* Rf_da.* Rf_db.*}
+             Mthr_da.* Mthr_db.* Mthr_dc.* Mthr_dd.* Mthr_de.* Mthr_df.* Mthr_dg.* Mthr_dh.*
+             Mstage_da.* Mstage_db.* Rf_da.* Rf_db.*}
     en      {Men_p.g Men_n.g Mthr_cut.g Mthr_off.g}
     enb     {Men_p.d Men_n.d Md_pe.g Md_ne.g}
     hold    {Md_pk.g Md_nk.g}
@@ -101,14 +115,8 @@ set slicer_nets {
     thr_c   {Mthr_pdc.g Mthr_poc.g Mcb_n.d Mcb_p.d Mcb_p.g}
     vbn     {Mcb_n.g Mh_ns.g}
     vbp     {Mt_l1.g Mt_l2.g Ms_l1.g Ms_l2.g Mh_ps.g}
-    iin     {Mthr_poc.d Mt_p.g Mt_n.g Rf7.t1 Cf.bot}
-    tia     {Mt_p.d Mt_n.d Ms_p.g Ms_n.g Rf1.t2 Cf.top}
-    rf1     {Rf1.t1 Rf2.t1}
-    rf2     {Rf2.t2 Rf3.t2}
-    rf3     {Rf3.t1 Rf4.t1}
-    rf4     {Rf4.t2 Rf5.t2}
-    rf5     {Rf5.t1 Rf6.t1}
-    rf6     {Rf6.t2 Rf7.t2}
+    iin     {Mthr_poc.d Mt_p.g Mt_n.g Cf.bot}
+    tia     {Mt_p.d Mt_n.d Ms_p.g Ms_n.g Cf.top}
     tia_s   {Mt_l1.d Mt_l2.d Mt_p.s}
     hys_s   {Ms_l1.d Ms_l2.d Ms_p.s}
     hys     {Ms_p.d Ms_n.d Mh_psw.d Mh_nsw.d Md_ph.g Md_nh.g}
@@ -121,13 +129,31 @@ set slicer_nets {
     data    {Mb2_p.d Mb2_n.d}
 }
 
-# data and the logic inputs take the outer spines, iin the one next to the rows,
-# with vss between it and ithr
-set slicer_ports {data hold en vdd vbn vbp ithr vss iin}
+# The feedback string runs as a serpentine from tia at the foot of its first
+# unit, next to the stages, to iin at the top of its last. A unit's t1 is its
+# top head.
+for {set unit 1} {$unit <= 49} {incr unit} {
+    set before [expr {$unit == 1 ? "tia" : "rf[expr {$unit - 1}]"}]
+    set after [expr {$unit == 49 ? "iin" : "rf$unit"}]
+    if {$unit % 2} {
+        dict lappend slicer_nets $before Rf$unit.t2
+        dict lappend slicer_nets $after Rf$unit.t1
+    } else {
+        dict lappend slicer_nets $before Rf$unit.t1
+        dict lappend slicer_nets $after Rf$unit.t2
+    }
+    dict lappend slicer_nets vss Rf$unit.b
+}
+
+# Port tracks in a channel are stacked in spine order. This order puts vss
+# between vbn and data in the lower band of channel 1 and vdd between data and
+# vbp in its upper band, and it runs the hold, data and en spines between the
+# vss and vdd spines.
+set slicer_ports {vbn ithr iin vss hold data en vdd vbp}
 
 # ---------------------------------------------------------------------------
 # MAIN
 
 run_layout slicer {
-    draw_cell slicer $slicer_devices $slicer_nets $slicer_ports $slicer_nwell_rows $slicer_facing
+    draw_cell slicer $slicer_devices $slicer_nets $slicer_ports $slicer_nwell_rows $slicer_facing left
 }
