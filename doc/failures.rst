@@ -223,6 +223,43 @@ Kit flip-flops miscounted in the supply bench
    at 9.60 us at tt, ss and ff, and both return as en falls at 46 us. A run takes 5.3 to 6.6 minutes a
    corner, against 1.1 minutes at tt before.
 
+Drawn blocks
+------------
+
+Each failure met while drawing the bias, the slicer and the trim DAC on the shared
+procedures of ``layout/draw.tcl``, with its cause and fix.
+
+Two MIM capacitors side by side
+   The bias's first drawing put its two start-up capacitors next to each other in one
+   row, 0.8 um apart, and Magic's DRC found 28 errors of capm.11, which keeps 1.34 um
+   from a capacitor to other metal3. Fix: the degeneration resistors sit between them.
+
+Enable beside the bias line
+   The bias's en spine ran beside vbn's and coupled 9 fF into it. Fix: the port order
+   puts other spines between them, which leaves 0.1 fF.
+
+Slicer's loop margin taken by its own decision
+   hys follows iin through two inversions, so any coupling from hys back into iin or
+   into the threshold mirror's nodes is positive feedback around the input stage. The
+   first slicer drawing had about 4.5 fF of it (3.4 fF from hys to thr_b), and the
+   slicer's loop margin in the chain fell to 48.7 deg at tt and 38.5 deg at ff
+   (``stability``, extracted slicer). Stripping the parasitics of the hys nodes from a
+   copy of the extracted netlist gave back 74 deg. Fix: the stages line up between
+   their rows and the PMOS mirror has a row of its own, so hys passes no quiet node.
+
+Slicer chattering at the threshold
+   With that repair the slicer passed its own configuration, but in the whole chain data
+   toggled 133 times around the threshold on the offset bench's slow ramp (every 0.27 us
+   from 1.048 to 1.205 uA on the way up), so the bench read 213 nA of hysteresis and an
+   offset of +0.098 uA at tt without mismatch, against 54 nA and +0.021 uA with the
+   schematic slicer in the same chain. data coupled 8.05 fF into vbn and 2.28 fF into
+   vbp, which feed the conveyors whose Z3 current is the slicer's input, so a decision
+   moved the input that made it. slicer_dc, with no biquad on the bias lines, did not
+   show it. Fix: the port spines are ordered so that data and the logic sit away from
+   vbn and vbp, and the switches have rows and channels of their own. Every coupling of
+   data, dec and decb into a bias line or the input is now under 0.1 fF, and the offset
+   bench prints trip_repeats, which the row of that name holds at 0 in every sample.
+
 Trim DAC
 --------
 
