@@ -288,8 +288,10 @@ Reading of the landed specification
    * - The layout script is 1,304 lines with a track finder of its own.
      - minor
      - Its drawing procedures move into one shared file.
-     - not yet covered: the drawn blocks are the next work (pending
-       ``layout_procedures``)
+     - ``layout/draw.tcl`` holds them; ``layout/biquad.tcl`` is its tables and placement
+       (465 lines), and the biquad's GDS came out of the move with no differing shape
+       (KLayout XOR), with the same f0 at every corner in ``signoff/biquad.toml``. The
+       bias, the slicer and the DAC are drawn on it.
 
 Fifth review: the work items
 ----------------------------
@@ -312,9 +314,10 @@ Fifth review: the work items
      - serious
      - Each fault moves into its block's drawing script with the schematic as the same
        slip.
-     - not yet covered: the bias and the DAC are not drawn yet, so startup_stuck and
-       trim_unit_in_next_bit still patch schematics that the chain simulates (pending
-       ``drawn_faults``)
+     - startup_stuck patches ``layout/bias.tcl`` and ``cells/bias.spice`` alike and is
+       caught by the startup row with LVS clean; trim_unit_in_next_bit patches
+       ``layout/trim_dac.tcl``, the DAC's generator and its netlist alike and is caught by
+       trim_dnl. Both build with ``make layout``.
    * - The trim search can oscillate between two adjacent codes on a mismatched DAC,
        neither within half an LSB.
      - serious
@@ -325,10 +328,79 @@ Fifth review: the work items
        gives 2.3 to 3.1 uA.
      - serious
      - slicer_dc takes the bias block.
-     - not yet covered: signoff/slicer.toml comes with the drawn slicer (pending
-       ``slicer_config``)
+     - the trip_midpoint row of ``signoff/slicer.toml`` on the extracted slicer at every
+       corner
    * - "At most -0.60 uA" cannot pass, since signoff fails a figure that meets a lone
        max only by being negative.
      - serious
      - Two rows on magnitudes, each at least 0.60 uA.
      - trim_range_remove and trim_range_add at every corner
+
+Reading of the landed trim
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Over 30 fixed-seed samples at tt the binary DAC's worst step spans -1.21 to
+       +1.35 LSB at the 16-code carries, and samples under -1 LSB are not monotonic.
+     - serious
+     - A thermometer-coded magnitude of 64 equal units, so every step is one unit's.
+     - trim_dnl_mismatch, every one of 30 samples within +-0.5 LSB on the extracted
+       DAC in the chain's configuration; trim_dnl at every corner
+   * - The offset row's seeds read a wider spread once the DAC was added (sigma 65 to
+       80 nA), since added devices reshuffle the draw.
+     - minor
+     - None: the row is met, and the trim removes the rest.
+     - offset row, 30 samples at tt
+   * - The trim bench runs with hold low, so data pulses in its first microseconds.
+     - minor
+     - None: the search reads its trips on the ramp, after 15 us.
+     - ``trim`` bench's ramps
+
+Sixth review: the DAC rebuilt and the blocks drawn
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A binary DAC whose every carry stays inside 0.5 LSB at 4 sigma needs units
+       within about 1.5%, near 20,000 um2 of gate or several uA, past the budget.
+     - serious
+     - Thermometer coding: each step is one 1/10 unit, about 5% at 1 sigma, 0.2 LSB at
+       4 sigma, monotonic by construction.
+     - trim_dnl_mismatch; the trim_dac bench prints idd_ua against the 4 uA budget
+   * - A slow DAC passes every other row while a trimmed part's threshold still moves
+       after dvalid.
+     - serious
+     - The unit gates are driven by a diode of 64 units, so they leave their power-down
+       clamp in about 4 us.
+     - trim_settle at every corner, codes 0 and 127, at most 8 us
+   * - A 3 sigma design fails one draw set in twenty, and the draw changes whenever a
+       device is added or the DAC is extracted.
+     - serious
+     - The worst step is designed for 4 sigma, and trim_dnl_mismatch is judged in the
+       chain's configuration alone.
+     - trim_dnl_mismatch in ``signoff/hurdl.toml``; ``signoff/trim_dac.toml`` judges
+       trim_dnl at its corners
+   * - A drawn slicer can couple its decision into its own input or the bias lines.
+     - serious
+     - Found in the chain after the slicer's first drawing (``doc/failures.rst``): the
+       logic sits away from vbn, vbp and iin.
+     - trip_repeats, 0 in every one of the offset row's 30 samples
+   * - CI's list of configurations named two files.
+     - minor
+     - ``make signoff`` runs every configuration in ``signoff/`` but the locked limits
+       files.
+     - ``make test``
+
