@@ -18,12 +18,9 @@ SWITCH = (PFET, 0.42, 0.15)     # carries 10 to 80 nA with its gate at a rail
 LOGIC_N = (NFET, 0.42, 0.5)
 LOGIC_P = (PFET, 0.42, 0.5)
 
-# Estimated for an 8 x 16 array of unit cells, the decoders along one side
-WIRE_LOADS = ([("ithr", "10f"), ("pg", "40f"), ("pa", "10f"), ("hi", "20f"), ("lo", "20f")]
-              + [(f"{line}{row}", "5f") for row in range(ROWS) for line in ("upper", "lower")]
-              + [(f"{line}{level}", "12f") for level in range(1, COLUMNS) for line in ("c", "cb")]
-              + [(f"{line}{level}", "5f") for level in range(1, ROWS) for line in ("r", "rb")]
-              + [("out", "3f"), ("nd", "5f"), ("pc", "5f"), ("vcas", "3f")])
+# The drawn array is eight rows of sixteen between a dummy row above and below, with
+# one dummy at each end of the other rows
+DUMMIES = 2 * (2 * COLUMNS + 2) + 2 * ROWS
 
 
 def mos(name, drain, gate, source, body, device, comment=None):
@@ -211,8 +208,9 @@ def netlist():
               mos("vc_p", "vcas", "vbp", "vdd", "vdd", (PFET_LVT, 1, 4)),
               mos("vc_d", "vcas", "vcas", "vss", "vss", (NFET_LVT, 0.42, 20)),
               "",
-              "* WIRE LOADS"]
-    lines += [f"Cw_{net} {net} vss {load}" for net, load in WIRE_LOADS]
+              "* DUMMIES",
+              "* the edge of the unit array, every terminal on vdd"]
+    lines += [mos(f"dummy{index}", "vdd", "vdd", "vdd", "vdd", UNIT) for index in range(1, DUMMIES + 1)]
     lines.append(".ends trim_dac")
     return "\n".join(lines) + "\n"
 

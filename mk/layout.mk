@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Each block is drawn by layout/BLOCK.tcl, on layout/draw.tcl's procedures, in
 # a Magic run of its own (one gds write each; see run_layout). Adding a block
 # is adding its name here.
-LAYOUT_BLOCKS := biquad bias slicer
+LAYOUT_BLOCKS := biquad bias slicer trim_dac
 
 .PHONY: layout layout-picture
 layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds) $(LAYOUT_BUILD)/iccii.gds

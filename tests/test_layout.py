@@ -76,11 +76,47 @@ def test_device_table_draws_every_schematic_device(block, table, cell):
     assert drawn_devices(tcl_block(table, block)) == schematic_devices(ROOT / "cells" / f"{cell}.spice")
 
 
+# The DAC's rows are built by loops, so tclsh lists them: draw.tcl is read as it
+# is, and run_layout prints the devices of dac_rows instead of drawing.
+DAC_LISTING = """
+rename source tcl_source
+proc source {path} {
+    uplevel #0 [list tcl_source $path]
+    if {[file tail $path] eq "draw.tcl"} {
+        proc run_layout {block body} {
+            foreach row [dac_rows] {
+                foreach entry [lindex $row 1] {
+                    if {$entry ne "spacer"} {puts [lindex $entry 0]}
+                }
+            }
+        }
+    }
+}
+source [lindex $argv 0]
+"""
+
+
+@pytest.mark.skipif(shutil.which("tclsh") is None, reason="needs tclsh")
+def test_dac_rows_draw_every_schematic_device(tmp_path):
+    script = tmp_path / "listing.tcl"
+    script.write_text(DAC_LISTING)
+    result = subprocess.run(["tclsh", str(script), str(ROOT / "layout" / "trim_dac.tcl")],
+                            capture_output=True, text=True, check=True)
+    drawn = result.stdout.split()
+    assert len(drawn) == len(set(drawn))
+    assert set(drawn) == schematic_devices(ROOT / "cells" / "trim_dac.spice")
+
+
 @pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
-def test_layout_fault_still_applies(tmp_path):
-    (tmp_path / "layout").mkdir()
-    shutil.copy(ROOT / "layout" / "biquad.tcl", tmp_path / "layout" / "biquad.tcl")
-    patch = ROOT / "tests" / "faults" / "r4_unit_in_r1.patch"
+@pytest.mark.parametrize("fault, files", [
+    ("r4_unit_in_r1", ["layout/biquad.tcl"]),
+    ("trim_unit_in_next_bit", ["layout/trim_dac.tcl", "cells/gen_trim_dac.py", "cells/trim_dac.spice"]),
+])
+def test_layout_fault_still_applies(tmp_path, fault, files):
+    for name in files:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
