@@ -828,6 +828,14 @@ proc draw_cell {cell devices nets ports nwell_rows facing {align centre}} {
         lset rows $row [concat [lindex $rows $row] [list $item]]
     }
 
+    return [draw_frame $rows $ports $nwell_rows $align]
+}
+
+# Rows of ready items with their well rings, tied to vdd, the substrate ring,
+# tied to vss, and the port labels, in the cell being edited; draw_cell's
+# second half, for a block that builds its own items
+proc draw_frame {rows ports nwell_rows {align centre}} {
+    global edge wire
     set drawn [draw_rows $rows {} $ports $nwell_rows $align]
     set width [dict get $drawn width]
     set height [dict get $drawn height]

@@ -283,33 +283,6 @@ proc nothing {args} {}
 # ---------------------------------------------------------------------------
 # DRAWING
 
-# draw_cell's frame round rows of ready items: the well ring round the PMOS
-# rows, the substrate ring and the ports
-proc draw_frame {cell rows ports nwell_rows} {
-    global edge wire
-    set drawn [draw_rows $rows {} $ports $nwell_rows]
-    set width [dict get $drawn width]
-    set height [dict get $drawn height]
-    set spine_of [dict get $drawn spine_of]
-
-    lassign [dict get $drawn well] x0 y0 x1 y1
-    rect nwell [expr {$x0 - 1.2}] [expr {$y0 - 1.2}] [expr {$x1 + 1.2}] [expr {$y1 + 1.2}]
-    tap_ring [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] nsubdiff nsubdiffcont
-    set vdd_x [dict get $spine_of vdd]
-    set stub_y [expr {$y0 + 1.0}]
-    rect metal1 [expr {$vdd_x - 0.16}] [expr {$stub_y - 0.16}] [expr {$x0 - 0.44}] [expr {$stub_y + 0.16}]
-    square viali [expr {$x0 - 0.6}] $stub_y 0.085
-    via1 $vdd_x $stub_y
-    rect metal2 [expr {$vdd_x - $wire / 2}] 0 [expr {$vdd_x + $wire / 2}] $stub_y
-    set width [expr {max($width, $x1 + 3.0)}]
-    set height [expr {max($height, $y1 + 3.0)}]
-
-    set ring_y0 [expr {$edge - 0.2}]
-    tap_ring 0.205 $ring_y0 [expr {$width - 0.3}] [expr {$height - 0.3}] psubdiff psubdiffcont
-    tap_via [dict get $spine_of vss] $ring_y0 up
-    label_ports $spine_of $ports
-}
-
 # Every row bottom first, as {style entries}: ringed devices wired up or down, or
 # bare array devices
 proc dac_rows {} {
@@ -363,7 +336,7 @@ proc draw_dac {} {
 
     set nwell_rows {}
     for {set row 1} {$row < [llength $padded] - 1} {incr row} {lappend nwell_rows $row}
-    draw_frame trim_dac $padded $dac_ports $nwell_rows
+    draw_frame $padded $dac_ports $nwell_rows
 }
 
 # ---------------------------------------------------------------------------
