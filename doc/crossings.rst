@@ -220,3 +220,66 @@ met.
      - 184.5 kHz
 
 ``make crossings`` now runs ``trim_dac`` at every crossing as well.
+
+Drawn bias, slicer and trim DAC
+-------------------------------
+
+The bias, the slicer and the rebuilt trim DAC were drawn, so their shortest benches ran
+once more at each crossing with every analog block extracted, by ``signoff sim
+crossings/hurdl_crossings.toml BENCH --corner CROSSING`` on 2026-12-25: ``startup``,
+``slicer_dc`` (which now takes its bias lines from the bias block) and ``trim_dac``.
+Every row was met. The conveyor, the biquad and the sequencer did not change and were
+not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss, RC low, 1.71 V, 0 C
+     - ff, RC high, 1.89 V, 70 C
+     - ff, RC low, 1.71 V, 70 C
+     - ss, RC high, 1.71 V, 70 C
+   * - Bias start-up (``startup``, extracted bias)
+     - 2 us max
+     - 0.53 us
+     - 0.69 us
+     - 0.59 us
+     - 0.67 us
+   * - Slicer trip midpoint less 1 uA (``slicer_dc``, extracted slicer)
+     - +-0.05 uA
+     - +0.002 uA
+     - +0.018 uA
+     - +0.012 uA
+     - +0.004 uA
+   * - Slicer loop phase margin
+     - 45 deg min
+     - 67.4 deg
+     - 74.3 deg
+     - 68.1 deg
+     - 74.0 deg
+   * - Trim LSB (``trim_dac``, extracted DAC)
+     - 9.6 to 10.4 nA
+     - 9.97 nA
+     - 9.98 nA
+     - 10.12 nA
+     - 9.94 nA
+   * - Taken away at code 0, added at code 127
+     - 0.60 uA min each
+     - 0.638, 0.628 uA
+     - 0.639, 0.629 uA
+     - 0.648, 0.638 uA
+     - 0.636, 0.626 uA
+   * - Worst DNL, monotonic
+     - +-0.5 LSB, yes
+     - +0.02 LSB, yes
+     - +0.04 LSB, yes
+     - +0.05 LSB, yes
+     - +0.04 LSB, yes
+   * - DAC settling from enable, codes 0 and 127
+     - 8 us max
+     - 5.49 us
+     - 4.32 us
+     - 4.25 us
+     - 5.29 us
+
