@@ -96,7 +96,6 @@ source [lindex $argv 0]
 """
 
 
-@pytest.mark.skipif(shutil.which("tclsh") is None, reason="needs tclsh")
 def test_dac_rows_draw_every_schematic_device(tmp_path):
     script = tmp_path / "listing.tcl"
     script.write_text(DAC_LISTING)
@@ -107,7 +106,6 @@ def test_dac_rows_draw_every_schematic_device(tmp_path):
     assert set(drawn) == schematic_devices(ROOT / "cells" / "trim_dac.spice")
 
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
 @pytest.mark.parametrize("fault, files", [
     ("r4_unit_in_r1", ["layout/biquad.tcl"]),
     ("trim_unit_in_next_bit", ["layout/trim_dac.tcl", "cells/gen_trim_dac.py", "cells/trim_dac.spice"]),
