@@ -30,31 +30,39 @@ proc column_line {level {true 1}} {
     expr {$true ? "c$level" : "cb$level"}
 }
 
-# One array row from the left, {name device parameters pins} each
+# One array row from the left, {name device parameters pins pad straps kept}
+# each. The terminals in straps join metal3 straps that run down the array's
+# columns; only the bottom unit row (supplies, gate and diode lines) and the
+# top unit row (column lines) also take them to the channels. The row lines'
+# jumpers pass over the left dummy, so it is wired by the router alone.
 proc unit_row {m} {
     global spread unit switch diode_count
     set next [expr {$m + 1}]
+    set bottom [expr {$m == [lindex $spread 0]}]
+    set top [expr {$m == [lindex $spread end]}]
     set entries [list \
-        [list Ms${m}_uh {*}$switch [list d hi g [row_line $m 0] s upper$m]] \
-        [list Ms${m}_ul {*}$switch [list d lo g [row_line $m] s upper$m]] \
-        [list Ms${m}_lh {*}$switch [list d hi g [row_line $next 0] s lower$m]] \
-        [list Ms${m}_ll {*}$switch [list d lo g [row_line $next] s lower$m]] \
+        [list Ms${m}_uh {*}$switch [list d hi g [row_line $m 0] s upper$m] 0 d $bottom] \
+        [list Ms${m}_ul {*}$switch [list d lo g [row_line $m] s upper$m] 0 d $bottom] \
+        [list Ms${m}_lh {*}$switch [list d hi g [row_line $next 0] s lower$m] 0 d $bottom] \
+        [list Ms${m}_ll {*}$switch [list d lo g [row_line $next] s lower$m] 0 d $bottom] \
         [dummy_entry]]
     foreach j $spread {
         set name u$m$j
         set select [expr {$j + 1}]
-        lappend entries [list M$name {*}$unit [list d ${name}_d g pg s vdd]]
-        lappend entries [list M${name}_a {*}$switch [list d upper$m g [column_line $select 0] s ${name}_d]]
-        lappend entries [list M${name}_b {*}$switch [list d lower$m g [column_line $select] s ${name}_d]]
-        lappend entries [list Md[incr diode_count] {*}$unit {d pa g pg s vdd}]
+        lappend entries [list M$name {*}$unit [list d ${name}_d g pg s vdd] 0 {s g} $bottom]
+        lappend entries [list M${name}_a {*}$switch [list d upper$m g [column_line $select 0] s ${name}_d] 0 g $top]
+        lappend entries [list M${name}_b {*}$switch [list d lower$m g [column_line $select] s ${name}_d] 0 g $top]
+        lappend entries [list Md[incr diode_count] {*}$unit {d pa g pg s vdd} 0 {s g d} $bottom]
     }
-    lappend entries [dummy_entry]
+    lappend entries [dummy_entry 0 $bottom]
     return $entries
 }
 
-proc dummy_entry {{pad 0}} {
+# A dummy in a unit row is strapped; kept is 1 in the row that routes it.
+proc dummy_entry {{pad 0} {kept ""}} {
     global unit dummy_count
-    list Mdummy[incr dummy_count] {*}$unit {d vdd g vdd s vdd} $pad
+    set straps [expr {$kept eq "" ? {} : {s g d}}]
+    list Mdummy[incr dummy_count] {*}$unit {d vdd g vdd s vdd} $pad $straps [expr {$kept eq "" ? 1 : $kept}]
 }
 
 # A dummy row's first entry stands in for the row switches, and each dummy at
@@ -210,33 +218,90 @@ proc ringed_item {entry facing} {
 # body. Every wire rises, but a short switch takes its gate down from the far
 # contact, as mos_item does.
 proc bare_item {entry} {
-    lassign $entry name device parameters pins pad
+    lassign $entry name device parameters pins pad straps kept
     set short [expr {[dict get $parameters l] < 0.5}]
     set contacts [expr {$short ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set item [generated_item $name $device [concat $parameters guard 0 $contacts]]
     set geometry [dict get $item geometry]
-    lassign [dict get $item origin] ox oy
     set strips [lsort -command by_x [layer_rects $geometry {ndiffc pdiffc}]]
+    if {!$short} {
+        source_tap item [lindex $strips 0]
+    }
+    lassign [dict get $item origin] ox oy
     foreach strip $strips terminal {s d} {
         lassign [center $strip] x y
         set x [expr {$x + $ox}]
         set y [expr {$y + $oy}]
+        set net [dict get $pins $terminal]
+        set routed [expr {$terminal ni $straps || $kept}]
         if {$short} {
-            add_term item [dict get $pins $terminal] $x $y m2 up
+            if {$routed} {add_term item $net $x $y m2 up}
             dict lappend item draw_extra [list narrow_via $x $y]
+            if {$terminal in $straps} {
+                dict lappend item draw_extra [list strap_via $net $x $y 0.5 {}]
+            }
         } else {
-            add_term item [dict get $pins $terminal] $x $y m1 up
+            if {$routed} {add_term item $net $x $y m1 up}
+            if {$terminal in $straps} {
+                dict lappend item draw_extra [list strap_via $net $x $y 0.4 [expr {$routed ? {} : {0.16 0.16}}]]
+            }
         }
     }
     lassign [center [lindex [layer_rects $geometry polycont] 0]] x y
-    add_term item [dict get $pins g] [expr {$x + $ox}] [expr {$y + $oy}] gate [expr {$short ? "down" : "up"}]
-    if {!$short} {
-        source_tap item [lindex $strips 0]
+    set x [expr {$x + $ox}]
+    set y [expr {$y + $oy}]
+    set net [dict get $pins g]
+    set routed [expr {"g" ni $straps || $kept}]
+    if {$routed} {
+        add_term item $net $x $y gate [expr {$short ? "down" : "up"}]
+    }
+    if {"g" in $straps} {
+        dict lappend item draw_extra [list strap_via $net $x $y [expr {$short ? -0.4 : 0.4}] \
+                                          [expr {$routed ? {} : {0.16 0.13}}]]
     }
     if {$pad eq "switches"} {
         dict set item pad 2
     }
     return $item
+}
+
+# A terminal's via to its column strap on metal3. It sits 0.4 to 0.5 um along metal2
+# from the via to metal1, because Magic replaces one contact painted over
+# another. The via to metal1 is drawn here when the channel router does not
+# draw it (enclosure given).
+proc strap_via {net x y offset enclosure item_x item_y} {
+    global straps
+    set x [on_grid [expr {$item_x + $x}]]
+    set y [expr {$item_y + $y}]
+    if {$enclosure ne ""} {
+        via1 $x $y {*}$enclosure
+    }
+    set via_y [expr {$y + $offset}]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $via_y
+    via2 $x $via_y
+    set key [format %.3f $x]
+    if {[dict exists $straps $key]} {
+        lassign [dict get $straps $key] other low high
+        if {$other ne $net} {error "straps of $net and $other share x = $x"}
+        dict set straps $key [list $net [expr {min($low, $via_y)}] [expr {max($high, $via_y)}]]
+    } else {
+        dict set straps $key [list $net $via_y $via_y]
+    }
+}
+
+# Column straps, checked for spacing first
+proc draw_straps {} {
+    global straps
+    set xs [lsort -real [dict keys $straps]]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.7} {error "straps at x = $a and $b are too close"}
+    }
+    dict for {x strap} $straps {
+        lassign $strap net low high
+        if {$high > $low} {
+            rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        }
+    }
 }
 
 # An n-tap under the source end keeps every array device and its switches
@@ -301,8 +366,9 @@ proc dac_rows {} {
 }
 
 proc draw_dac {} {
-    global dac_ports gap
+    global dac_ports gap straps
     load trim_dac
+    set straps [dict create]
 
     set drawn_rows {}
     foreach row [dac_rows] {
@@ -337,6 +403,7 @@ proc draw_dac {} {
     set nwell_rows {}
     for {set row 1} {$row < [llength $padded] - 1} {incr row} {lappend nwell_rows $row}
     draw_frame $padded $dac_ports $nwell_rows
+    draw_straps
 }
 
 # ---------------------------------------------------------------------------
