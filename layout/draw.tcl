@@ -158,7 +158,9 @@ proc by_x {a b} {
 }
 
 # An item is a dict: width, height, terms and the command that draws it with
-# its lower left corner at x y. A term is {net xrel yrel kind direction}.
+# its lower left corner at x y. A term is {net xrel yrel kind direction}. An
+# item that draws vias of its own lists their xrel in keepout, and jumpers
+# across its row keep clear of them as of its terms.
 proc generated_item {instance device parameters} {
     set cell [generate $instance $device {*}$parameters]
     set geometry [cell_geometry $cell]
@@ -375,6 +377,11 @@ proc draw_rows {rows modes ports {nwell_rows {}} {align centre}} {
                 set ax [expr {[dict get $item x] + $x}]
                 lappend terminals [list $net $ax $row_index $channel]
                 dict lappend groups $net [list $channel $band $ax]
+            }
+            if {[dict exists $item keepout]} {
+                foreach keep_x [dict get $item keepout] {
+                    lappend terminals [list {} [expr {[dict get $item x] + $keep_x}] $row_index -1]
+                }
             }
         }
         incr row_index

@@ -31,10 +31,12 @@ proc column_line {level {true 1}} {
 }
 
 # One array row from the left, {name device parameters pins pad straps kept}
-# each. The terminals in straps join metal3 straps that run down the array's
-# columns; only the bottom unit row (supplies, gate and diode lines) and the
-# top unit row (column lines) also take them to the channels. The row lines'
-# jumpers pass over the left dummy, so it is wired by the router alone.
+# each. The terminals named in straps join metal3 straps that run down the
+# array's columns, and are routed in the channels as well only where kept is
+# 1: in the bottom unit row for the supplies, gate and diode lines, and in the
+# top unit row for the column lines. A switch on another column's lines than
+# its own is routed instead. The row lines' jumpers pass over the left dummy,
+# so it is left to the router.
 proc unit_row {m} {
     global spread unit switch diode_count
     set next [expr {$m + 1}]
@@ -49,16 +51,17 @@ proc unit_row {m} {
     foreach j $spread {
         set name u$m$j
         set select [expr {$j + 1}]
+        set column [expr {$select == $j + 1 ? "g" : ""}]
         lappend entries [list M$name {*}$unit [list d ${name}_d g pg s vdd] 0 {s g} $bottom]
-        lappend entries [list M${name}_a {*}$switch [list d upper$m g [column_line $select 0] s ${name}_d] 0 g $top]
-        lappend entries [list M${name}_b {*}$switch [list d lower$m g [column_line $select] s ${name}_d] 0 g $top]
+        lappend entries [list M${name}_a {*}$switch [list d upper$m g [column_line $select 0] s ${name}_d] 0 $column $top]
+        lappend entries [list M${name}_b {*}$switch [list d lower$m g [column_line $select] s ${name}_d] 0 $column $top]
         lappend entries [list Md[incr diode_count] {*}$unit {d pa g pg s vdd} 0 {s g d} $bottom]
     }
     lappend entries [dummy_entry 0 $bottom]
     return $entries
 }
 
-# A dummy in a unit row is strapped; kept is 1 in the row that routes it.
+# A dummy at the right end of a unit row is strapped (kept given).
 proc dummy_entry {{pad 0} {kept ""}} {
     global unit dummy_count
     set straps [expr {$kept eq "" ? {} : {s g d}}]
@@ -239,11 +242,13 @@ proc bare_item {entry} {
             dict lappend item draw_extra [list narrow_via $x $y]
             if {$terminal in $straps} {
                 dict lappend item draw_extra [list strap_via $net $x $y 0.5 {}]
+                dict lappend item keepout $x
             }
         } else {
             if {$routed} {add_term item $net $x $y m1 up}
             if {$terminal in $straps} {
                 dict lappend item draw_extra [list strap_via $net $x $y 0.4 [expr {$routed ? {} : {0.16 0.16}}]]
+                dict lappend item keepout $x
             }
         }
     }
@@ -258,6 +263,7 @@ proc bare_item {entry} {
     if {"g" in $straps} {
         dict lappend item draw_extra [list strap_via $net $x $y [expr {$short ? -0.4 : 0.4}] \
                                           [expr {$routed ? {} : {0.16 0.13}}]]
+        dict lappend item keepout $x
     }
     if {$pad eq "switches"} {
         dict set item pad 2
@@ -265,10 +271,10 @@ proc bare_item {entry} {
     return $item
 }
 
-# A terminal's via to its column strap on metal3. It sits 0.4 to 0.5 um along metal2
-# from the via to metal1, because Magic replaces one contact painted over
-# another. The via to metal1 is drawn here when the channel router does not
-# draw it (enclosure given).
+# A terminal's via to its column strap on metal3. It sits 0.4 to 0.5 um
+# along metal2 from the via to metal1, because Magic replaces one contact
+# painted over another. The via to metal1 is drawn here when the router does
+# not draw it (enclosure given).
 proc strap_via {net x y offset enclosure item_x item_y} {
     global straps
     set x [on_grid [expr {$item_x + $x}]]
@@ -402,7 +408,9 @@ proc draw_dac {} {
 
     set nwell_rows {}
     for {set row 1} {$row < [llength $padded] - 1} {incr row} {lappend nwell_rows $row}
-    draw_frame $padded $dac_ports $nwell_rows
+    # Flush left, the decoders sit over the row switches, which keeps the row
+    # lines short.
+    draw_frame $padded $dac_ports $nwell_rows left
     draw_straps
 }
 
