@@ -321,22 +321,38 @@ configuration `crossings/hurdl_split.toml`):
 
 ## Layout
 
-The biquad is drawn by `layout/biquad.tcl`, a Magic script that places the kit's own
-devices through Magic's device generators and paints every wire and via. The conveyor
-is drawn once from a table of its devices and a table of its nets, and placed three
-times; the resistor strings are one interdigitated array, the capacitors a 4 x 4
-common-centroid MIM array of 1.25 pF units. The script stops on any warning from a
-generator. The drawn biquad measures 291.8 x 365.9 um, against the plan's 200 x 200 um:
-the conveyors' long copies and their source resistors set its width.
+Every analog block is drawn by a short Magic script under `layout/`: its table of
+devices, its table of nets and its placement. The drawing procedures that the scripts
+share are in `layout/draw.tcl`: rectangles and vias, taps and rings, the call of the
+kit's device generators (which stops on any warning from a generator), rows of devices
+with their routing channels, and placed blocks. There is no router beyond those
+channels and no schematic writer. Each block is its own Magic run and writes
+`build/layout/BLOCK.gds`.
 
-    make layout                          # build/layout/biquad.gds and iccii.gds
-    signoff run signoff/biquad.toml      # DRC, LVS, extraction and f0 on the drawn biquad
-    make layout-picture                  # doc/biquad_layout.png, committed
+| Block | Script | Size | Matching |
+|---|---|---|---|
+| biquad | `layout/biquad.tcl` | 291.8 x 365.9 um | the conveyor drawn once and placed three times, its input pairs in common centroid; the four resistor strings interdigitated in one array; C1 and C2 in a 4 x 4 common-centroid MIM array |
+| bias | `layout/bias.tcl` | 55.7 x 78.5 um | the K = 6 core devices in one row with their reference diode at the centroid, dummies at both ends; the PMOS pair in ABBA |
+| slicer | `layout/slicer.tcl` | 82.6 x 94.6 um | the threshold mirror's eight units in a checkerboard with dummies; the transimpedance stage and its replica placed alike; the feedback string's units side by side |
+| trim_dac | `layout/trim_dac.tcl` | 249.0 x 110.8 um | the 64 units and the diode's 64 units alternating in one array with dummies at every edge, rows and columns in the spread order 0 4 2 6 1 5 3 7 |
 
-`signoff extract signoff/biquad.toml biquad` matches the layout in seconds while
-drawing.
+The drawn biquad is larger than the plan's 200 x 200 um, because the conveyors' long
+copies and their source resistors set its width.
+The trim DAC is 2.3 times its budget of 12,000 um2: its channel router runs each array
+row's own lines and the device gates between rows of 1.8 um tall devices, and the core
+and decoders take full-width rows. Column straps on metal3 already carry the supply,
+the gate, the lines out of the array and the column decode lines, which took it from
+34,600 um2 to the present size. A hand-wired array cell with the row lines inside it
+and a new floorplan of the core would be needed to reach the budget.
+
+    make layout                          # build/layout/BLOCK.gds, and iccii.gds cut from the biquad's
+    make layout-picture                  # doc/BLOCK_layout.png, committed
+    signoff extract signoff/bias.toml bias   # the match of one block, in seconds
 
 ![Biquad layout](doc/biquad_layout.png)
+![Bias layout](doc/bias_layout.png)
+![Slicer layout](doc/slicer_layout.png)
+![Trim DAC layout](doc/trim_dac_layout.png)
 
 ## Files
 
@@ -360,8 +376,9 @@ drawing.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `crossings/`: configurations run once outside CI, for the crossings and for Tian's
   check; `mk/crossings.mk` holds both targets.
-- `layout/`: the biquad's Magic script, and the Python scripts that cut the conveyor's
-  GDS out of the biquad's and draw its picture; `mk/layout.mk` runs them.
+- `layout/`: the shared drawing procedures (`draw.tcl`), each block's Magic script, and
+  the Python scripts that cut the conveyor's GDS out of the biquad's and draw the
+  pictures; `mk/layout.mk` runs them.
 - `tests/`: unit tests of `measure.py`, of the trim search's decisions, of the offset
   split's arithmetic, of `logic.py`,
   of the flow's figures, of the model and its records, of the kit blackboxes, of the
