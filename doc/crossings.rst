@@ -278,8 +278,8 @@ not run again.
      - +0.04 LSB, yes
    * - DAC settling from enable, codes 0 and 127
      - 8 us max
-     - 5.49 us
-     - 4.32 us
-     - 4.25 us
-     - 5.29 us
+     - 4.95 us
+     - 3.85 us
+     - 3.79 us
+     - 4.71 us
 
