@@ -234,6 +234,17 @@ Two MIM capacitors side by side
    row, 0.8 um apart, and Magic's DRC found 28 errors of capm.11, which keeps 1.34 um
    from a capacitor to other metal3. Fix: the degeneration resistors sit between them.
 
+Bias reference drawn in narrower fingers
+   The bias's first drawing split M3 and M4 into two 2 um fingers each, in ABBA. The
+   kit's models bin by finger width, and at I_B a 2 um finger needs 11 mV less gate
+   drive than a whole 4 um device, so vbp sat 11 mV higher while I_B held at 2.65 uA.
+   Every conveyor copy (whole 4, 7 and 8 um devices) then carried about 10% less, and
+   the active supply current at tt fell from 131 uA on the schematic to 120 uA with
+   the drawn bias (``supply``, and a DC operating point of each block on its own
+   supply: the biquad's 108.8 uA against 98.4 uA). Fix: M3 and M4 are drawn whole,
+   side by side between the dummies, so the reference and its copies share a bin. The
+   extracted bias now gives the schematic's vbp, and the biquad draws 108.7 uA.
+
 Enable beside the bias line
    The bias's en spine ran beside vbn's and coupled 9 fF into it. Fix: the port order
    puts other spines between them, which leaves 0.1 fF.

@@ -5,6 +5,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # The tables' format is draw_cell's, in layout/draw.tcl. Two MIMs side by side
 # break capm.11 across a row's 0.8 um gap, so the resistors sit between them.
+# M3 and M4 stay whole 4 um devices like every vbp copy in the conveyors and the
+# slicer. Split into 2 um fingers they fall in another width bin and set vbp
+# 11 mV higher, which took 10% from every conveyor.
 set bias_devices {
     {MDN1    0 0  nfet_01v8_lvt {w 2 l 2}}
     {M2A     0 1  nfet_01v8_lvt {w 2 l 2}}
@@ -31,16 +34,14 @@ set bias_devices {
     {MNN2    3 5  nfet_01v8 {w 0.42 l 2}}
 
     {MDP1    4 0  pfet_01v8_lvt {w 2 l 2}}
-    {M3_1    4 1  pfet_01v8_lvt {w 2 l 2}}
-    {M4_1    4 2  pfet_01v8_lvt {w 2 l 2}}
-    {M4_2    4 3  pfet_01v8_lvt {w 2 l 2}}
-    {M3_2    4 4  pfet_01v8_lvt {w 2 l 2}}
-    {MDP2    4 5  pfet_01v8_lvt {w 2 l 2}}
-    {MS      4 6  pfet_01v8_lvt {w 4 l 2}}
-    {MNP1    4 7  pfet_01v8_lvt {w 0.84 l 1}}
-    {MNP2    4 8  pfet_01v8_lvt {w 0.42 l 2}}
-    {MEP     4 9  pfet_01v8_lvt {w 0.42 l 1}}
-    {MCP     4 10 pfet_01v8_lvt {w 0.84 l 0.5}}
+    {M3      4 1  pfet_01v8_lvt {w 4 l 2}}
+    {M4      4 2  pfet_01v8_lvt {w 4 l 2}}
+    {MDP2    4 3  pfet_01v8_lvt {w 2 l 2}}
+    {MS      4 4  pfet_01v8_lvt {w 4 l 2}}
+    {MNP1    4 5  pfet_01v8_lvt {w 0.84 l 1}}
+    {MNP2    4 6  pfet_01v8_lvt {w 0.42 l 2}}
+    {MEP     4 7  pfet_01v8_lvt {w 0.42 l 1}}
+    {MCP     4 8  pfet_01v8_lvt {w 0.84 l 0.5}}
 }
 set bias_nwell_rows {4}
 

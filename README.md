@@ -332,7 +332,7 @@ channels and no schematic writer. Each block is its own Magic run and writes
 | Block | Script | Size | Matching |
 |---|---|---|---|
 | biquad | `layout/biquad.tcl` | 291.8 x 365.9 um | the conveyor drawn once and placed three times, its input pairs in common centroid; the four resistor strings interdigitated in one array; C1 and C2 in a 4 x 4 common-centroid MIM array |
-| bias | `layout/bias.tcl` | 55.7 x 78.5 um | the K = 6 core devices in one row with their reference diode at the centroid, dummies at both ends; the PMOS pair in ABBA |
+| bias | `layout/bias.tcl` | 50.1 x 78.5 um | the K = 6 core devices in one row with their reference diode at the centroid, dummies at both ends; the PMOS pair side by side between dummies, each drawn whole to share its copies' width bin |
 | slicer | `layout/slicer.tcl` | 82.6 x 94.6 um | the threshold mirror's eight units in a checkerboard with dummies; the transimpedance stage and its replica placed alike; the feedback string's units side by side |
 | trim_dac | `layout/trim_dac.tcl` | 249.0 x 110.8 um | the 64 units and the diode's 64 units alternating in one array with dummies at every edge, rows and columns in the spread order 0 4 2 6 1 5 3 7 |
 
