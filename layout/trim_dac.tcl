@@ -30,54 +30,376 @@ proc column_line {level {true 1}} {
     expr {$true ? "c$level" : "cb$level"}
 }
 
-# One array row from the left, {name device parameters pins pad straps kept}
-# each. The terminals named in straps join metal3 straps that run down the
-# array's columns, and are routed in the channels as well only where kept is
-# 1: in the bottom unit row for the supplies, gate and diode lines, and in the
-# top unit row for the column lines. A switch on another column's lines than
-# its own is routed instead. The row lines' jumpers pass over the left dummy,
-# so it is left to the router.
-proc unit_row {m} {
-    global spread unit switch diode_count
-    set next [expr {$m + 1}]
-    set bottom [expr {$m == [lindex $spread 0]}]
-    set top [expr {$m == [lindex $spread end]}]
-    set entries [list \
-        [list Ms${m}_uh {*}$switch [list d hi g [row_line $m 0] s upper$m] 0 d $bottom] \
-        [list Ms${m}_ul {*}$switch [list d lo g [row_line $m] s upper$m] 0 d $bottom] \
-        [list Ms${m}_lh {*}$switch [list d hi g [row_line $next 0] s lower$m] 0 d $bottom] \
-        [list Ms${m}_ll {*}$switch [list d lo g [row_line $next] s lower$m] 0 d $bottom] \
-        [dummy_entry]]
-    foreach j $spread {
-        set name u$m$j
-        set select [expr {$j + 1}]
-        set column [expr {$select == $j + 1 ? "g" : ""}]
-        lappend entries [list M$name {*}$unit [list d ${name}_d g pg s vdd] 0 {s g} $bottom]
-        lappend entries [list M${name}_a {*}$switch [list d upper$m g [column_line $select 0] s ${name}_d] 0 $column $top]
-        lappend entries [list M${name}_b {*}$switch [list d lower$m g [column_line $select] s ${name}_d] 0 $column $top]
-        lappend entries [list Md[incr diode_count] {*}$unit {d pa g pg s vdd} 0 {s g d} $bottom]
+# ARRAY TABLE
+# {name device parameters pins slot}, slot = {kind position band}: position 0
+# and 9 are the dummy columns, band -1 and 8 the dummy rows. A band holds a
+# unit under its diode unit, the two sharing one gate contact, and the unit's
+# two column switches to their right.
+proc array_entries {} {
+    global spread unit switch array_rows array_columns
+    set entries {}
+    set diode 0
+    set dummy 0
+    set dummy_pins {d vdd g vdd s vdd}
+    for {set position 0} {$position <= $array_columns + 1} {incr position} {
+        set edge_column [expr {$position == 0 || $position == $array_columns + 1}]
+        lappend entries [list Mdummy[incr dummy] {*}$unit $dummy_pins [list bottom $position -1]]
+        for {set band 0} {$band < $array_rows} {incr band} {
+            set m [lindex $spread $band]
+            if {$edge_column} {
+                lappend entries [list Mdummy[incr dummy] {*}$unit $dummy_pins [list unit $position $band]]
+                lappend entries [list Mdummy[incr dummy] {*}$unit $dummy_pins [list diode $position $band]]
+                continue
+            }
+            set j [lindex $spread [expr {$position - 1}]]
+            set name u$m$j
+            set select [expr {$j + 1}]
+            lappend entries [list M$name {*}$unit [list d ${name}_d g pg s vdd] [list unit $position $band]]
+            lappend entries [list Md[incr diode] {*}$unit {d pa g pg s vdd} [list diode $position $band]]
+            lappend entries [list M${name}_a {*}$switch [list d upper$m g [column_line $select 0] s ${name}_d] [list upper $position $band]]
+            lappend entries [list M${name}_b {*}$switch [list d lower$m g [column_line $select] s ${name}_d] [list lower $position $band]]
+        }
+        lappend entries [list Mdummy[incr dummy] {*}$unit $dummy_pins [list top $position $array_rows]]
     }
-    lappend entries [dummy_entry 0 $bottom]
     return $entries
 }
 
-# A dummy at the right end of a unit row is strapped (kept given).
-proc dummy_entry {{pad 0} {kept ""}} {
-    global unit dummy_count
-    set straps [expr {$kept eq "" ? {} : {s g d}}]
-    list Mdummy[incr dummy_count] {*}$unit {d vdd g vdd s vdd} $pad $straps [expr {$kept eq "" ? 1 : $kept}]
+# The row switches in the row under the array, ordered so that the two
+# switches on each decode line sit side by side: at each level k those on
+# rb(k) and r(k), from the upper line of row k and the lower line of row k - 1
+proc row_switch_entries {} {
+    global array_rows switch
+    set entries {}
+    for {set level 0} {$level <= $array_rows} {incr level} {
+        set below [expr {$level - 1}]
+        if {$level > 0} {
+            lappend entries [list Ms${below}_lh {*}$switch [list d hi g [row_line $level 0] s lower$below]]
+        }
+        if {$level < $array_rows} {
+            lappend entries [list Ms${level}_uh {*}$switch [list d hi g [row_line $level 0] s upper$level]] \
+                            [list Ms${level}_ul {*}$switch [list d lo g [row_line $level] s upper$level]]
+        }
+        if {$level > 0} {
+            lappend entries [list Ms${below}_ll {*}$switch [list d lo g [row_line $level] s lower$below]]
+        }
+    }
+    return $entries
 }
 
-# A dummy row's first entry stands in for the row switches, and each dummy at
-# a unit position is padded for that unit's two switches.
-proc dummy_row {} {
-    global array_columns
-    set entries [list spacer [dummy_entry]]
-    for {set position 0} {$position < $array_columns} {incr position} {
-        lappend entries [dummy_entry switches] [dummy_entry]
+# ---------------------------------------------------------------------------
+# ARRAY DRAWING
+
+# Pitches and offsets in um. A unit's contacts sit 5.145 um either side of its
+# centre, its gate contact 0.64 um above (a diode's below), and a band's two
+# devices share that contact.
+set array_geometry {
+    column_pitch 13.3
+    edge_pitch 10.9
+    band_pitch 3.12
+    diode_rise 1.28
+    dummy_pitch 1.83
+    contact_x 5.145
+    contact_y 0.18
+    gate_y 0.64
+    switch_x 6.0
+    switch_low -0.25
+    switch_high 1.05
+    pa_x 5.66
+    column_x 7.0
+    complement_x 7.6
+    lower_y -0.6
+    upper_y 1.45
+}
+
+proc geometry {key} {
+    global array_geometry
+    dict get $array_geometry $key
+}
+
+# Every wire of the array is drawn at computed places: units, diodes and
+# dummies join metal2 straps down their columns (supply at the source end,
+# gate at the centre, diode drains just right of the drain end, column lines
+# right of the switches), and the row lines run across on metal3 to straps at
+# the left edge. Supply, gate and diode straps end on metal3 buses along the
+# bottom, under the dummy row. Every line leaves the bottom edge.
+proc array_item {entries wanted} {
+    global array_columns array_rows spread
+    set pitch [geometry column_pitch]
+
+    # columns and bands
+    set ring_left 0.5
+    set x0 [expr {$ring_left + 0.205 + 0.4 + 5.29}]
+    set xs [list $x0]
+    for {set position 1} {$position <= $array_columns + 1} {incr position} {
+        lappend xs [expr {$x0 + [geometry edge_pitch] + ($position - 1) * $pitch}]
     }
-    lappend entries [dummy_entry]
-    return $entries
+    set bottom_dummy 1.95
+    set band0 3.9
+    set bands {}
+    for {set band 0} {$band < $array_rows} {incr band} {
+        lappend bands [expr {$band0 + $band * [geometry band_pitch]}]
+    }
+    set top_dummy [expr {[lindex $bands end] + [geometry diode_rise] + [geometry dummy_pitch]}]
+    set ring_right [expr {[lindex $xs end] + 5.29 + 0.6}]
+    set ring_top [expr {$top_dummy + 1.35}]
+    set buses {pa 1.2 pg 1.9 vdd 2.6}
+
+    # terminals: row line straps over their switches, buses' stubs over the
+    # left dummy column, column lines under their switches
+    set terms {}
+    set row_straps [dict create]
+    set taken {}
+    dict for {net x} $wanted {
+        set x [free_strap_x $x $xs $taken]
+        lappend taken $x
+        dict set row_straps $net $x
+        lappend terms [list $net $x 0 m2 down]
+    }
+    foreach {net offset} {vdd 1.5 pg 2.2 pa 2.9} {
+        lappend terms [list $net [expr {$x0 - $offset}] 0 m2 down]
+    }
+    foreach entry $entries {
+        lassign $entry name device parameters pins slot
+        lassign $slot kind position band
+        if {$kind eq "upper"} {
+            set x [expr {[lindex $xs $position] + [geometry complement_x]}]
+            lappend terms [list [dict get $pins g] $x 0 m2 down]
+        } elseif {$kind eq "lower"} {
+            set x [expr {[lindex $xs $position] + [geometry column_x]}]
+            lappend terms [list [dict get $pins g] $x 0 m2 down]
+        }
+    }
+    set layout [dict create xs $xs bands $bands bottom_dummy $bottom_dummy top_dummy $top_dummy \
+                    ring [list $ring_left 0.5 $ring_right $ring_top] buses $buses row_straps $row_straps]
+    dict create width [expr {$ring_right + 0.5}] height [expr {$ring_top + 0.5}] terms $terms \
+        draw [list draw_array $entries $layout] opaque 1
+}
+
+# A row line's strap runs down the array in the metal2 left free between a
+# unit's supply, gate and drain straps, and 0.55 um from every other strap.
+proc free_strap_x {wanted xs taken} {
+    set last [expr {[llength $xs] - 1}]
+    set corridors {}
+    foreach x $xs position [array_positions $last] {
+        if {$position == 0} {
+            lappend corridors [list [expr {$x - 4.685}] [expr {$x - 3.42}]]
+        } elseif {$position < $last} {
+            lappend corridors [list [expr {$x - 4.685}] [expr {$x - 3.02}]] [list [expr {$x - 1.98}] [expr {$x - 0.52}]]
+        }
+        if {$position < $last} {
+            lappend corridors [list [expr {$x + 0.52}] [expr {$x + 4.685}]]
+        }
+    }
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach x [list [expr {$wanted + $step * 0.005}] [expr {$wanted - $step * 0.005}]] {
+            set x [on_grid $x]
+            set inside 0
+            foreach corridor $corridors {
+                lassign $corridor low high
+                if {$x >= $low && $x <= $high} {set inside 1}
+            }
+            if {!$inside} continue
+            set clear 1
+            foreach other $taken {
+                if {abs($x - $other) < 0.55} {set clear 0}
+            }
+            if {$clear} {return $x}
+        }
+    }
+    error "no room for a row line strap near x = $wanted"
+}
+
+# A device of the array with its centre at x y
+proc array_device {name device parameters x y} {
+    global array_cells
+    set item [generated_item $name $device $parameters]
+    lassign [dict get $item origin] ox oy
+    place_instance $name [expr {$x - $ox}] [expr {$y - $oy}]
+}
+
+proc narrow_via1 {x y} {
+    via1 $x $y 0.13 0.16
+}
+
+proc gate_via1 {x y} {
+    via1 $x $y 0.16 0.13
+}
+
+# metal2 from a via at x y1 to another at x y2, as wide as a via's pad so
+# that no notch is left between two vias
+proc jog {x y1 y2} {
+    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc draw_array {entries layout item_x item_y} {
+    global array_columns array_rows spread
+    dict with layout {}
+    set xs [lmap x $xs {expr {$x + $item_x}}]
+    set bands [lmap y $bands {expr {$y + $item_y}}]
+    set bottom_dummy [expr {$bottom_dummy + $item_y}]
+    set top_dummy [expr {$top_dummy + $item_y}]
+    lassign $ring rx0 ry0 rx1 ry1
+    set ring [list [expr {$rx0 + $item_x}] [expr {$ry0 + $item_y}] [expr {$rx1 + $item_x}] [expr {$ry1 + $item_y}]]
+    set bus_y [dict create]
+    dict for {net y} $buses {dict set bus_y $net [expr {$y + $item_y}]}
+    set cx [geometry contact_x]
+    set cy [geometry contact_y]
+    set gy [geometry gate_y]
+    set rise [geometry diode_rise]
+    set last [expr {[llength $xs] - 1}]
+
+    # devices
+    foreach entry $entries {
+        lassign $entry name device parameters pins slot
+        lassign $slot kind position band
+        set x [lindex $xs $position]
+        switch $kind {
+            bottom {array_device $name $device [concat $parameters guard 0 topc 0 botc 1] $x $bottom_dummy}
+            top    {array_device $name $device [concat $parameters guard 0 topc 1 botc 0] $x $top_dummy}
+            unit   {array_device $name $device [concat $parameters guard 0 topc 1 botc 0] $x [lindex $bands $band]}
+            diode  {array_device $name $device [concat $parameters guard 0 topc 0 botc 1] $x [expr {[lindex $bands $band] + $rise}]}
+            lower  {array_device $name $device [concat $parameters guard 0 topc 0 botc 1] \
+                        [expr {$x + [geometry switch_x]}] [expr {[lindex $bands $band] + [geometry switch_low]}]}
+            upper  {array_device $name $device [concat $parameters guard 0 topc 1 botc 0] \
+                        [expr {$x + [geometry switch_x]}] [expr {[lindex $bands $band] + [geometry switch_high]}]}
+        }
+    }
+
+    # n-tap ring, and taps between bands under the switches
+    tap_ring {*}$ring nsubdiff nsubdiffcont
+    for {set position 1} {$position <= $array_columns} {incr position} {
+        for {set band 1} {$band < $array_rows} {incr band} {
+            set x [expr {[lindex $xs $position] + [geometry switch_x]}]
+            set y [expr {[lindex $bands $band] - 1.16}]
+            square nsubdiff $x $y 0.205
+            square nsubdiffcont $x $y 0.085
+            square locali $x $y 0.085 0.175
+        }
+    }
+
+    # units, diodes and their switches
+    for {set position 1} {$position <= $array_columns} {incr position} {
+        set x [lindex $xs $position]
+        set sx [expr {$x + [geometry switch_x]}]
+        set left [expr {$sx - 0.22}]
+        set right [expr {$sx + 0.22}]
+        set column [expr {$x + [geometry column_x]}]
+        set complement [expr {$x + [geometry complement_x]}]
+        set pa [expr {$x + [geometry pa_x]}]
+        foreach y $bands {
+            # supply and gate
+            narrow_via1 [expr {$x - $cx}] [expr {$y - $cy}]
+            narrow_via1 [expr {$x - $cx}] [expr {$y + $rise + $cy}]
+            gate_via1 $x [expr {$y + $gy}]
+            # diode drain
+            narrow_via1 [expr {$x + $cx}] [expr {$y + $rise + $cy}]
+            rect metal2 [expr {$x + $cx}] [expr {$y + $rise + $cy - 0.1}] [expr {$pa + 0.1}] [expr {$y + $rise + $cy + 0.1}]
+            # unit drain to both switches
+            set low_contact [expr {$y + [geometry switch_low] + $cy}]
+            set high_contact [expr {$y + [geometry switch_high] - $cy}]
+            rect metal1 [expr {$left - 0.115}] [expr {$low_contact - 0.21}] [expr {$left + 0.115}] [expr {$high_contact + 0.21}]
+            rect metal1 [expr {$x + $cx - 0.115}] [expr {$y - $cy - 0.115}] $left [expr {$y - $cy + 0.115}]
+            # switch gates to the column lines
+            set low_gate [expr {$y + [geometry switch_low] - 0.35}]
+            set high_gate [expr {$y + [geometry switch_high] + 0.35}]
+            rect metal1 [expr {$sx - 0.145}] [expr {$low_gate - 0.115}] [expr {$column + 0.16}] [expr {$low_gate + 0.115}]
+            via1 $column $low_gate
+            rect metal1 [expr {$sx - 0.145}] [expr {$high_gate - 0.115}] [expr {$complement + 0.16}] [expr {$high_gate + 0.115}]
+            via1 $complement $high_gate
+            # switch outputs to the row lines
+            set lower_y [expr {$y + [geometry lower_y]}]
+            set upper_y [expr {$y + [geometry upper_y]}]
+            narrow_via1 $right $low_contact
+            jog $right $low_contact $lower_y
+            via2 $right $lower_y
+            narrow_via1 $right $high_contact
+            jog $right $high_contact $upper_y
+            via2 $right $upper_y
+        }
+        # straps down to the buses and the bottom edge
+        set top_band [lindex $bands end]
+        jog [expr {$x - $cx}] [expr {$bottom_dummy + $cy}] [expr {$top_dummy - $cy}]
+        jog $x [dict get $bus_y pg] [expr {$top_band + $gy}]
+        via2 $x [dict get $bus_y pg]
+        jog $pa [dict get $bus_y pa] [expr {$top_band + $rise + $cy}]
+        via2 $pa [dict get $bus_y pa]
+        jog $column $item_y [expr {$top_band + [geometry switch_low] - 0.35}]
+        jog $complement $item_y [expr {$top_band + [geometry switch_high] + 0.35}]
+    }
+
+    # dummy columns: every contact on its own strap
+    foreach position [list 0 $last] {
+        set x [lindex $xs $position]
+        foreach strap_x [list [expr {$x - $cx}] $x [expr {$x + $cx}]] {
+            jog $strap_x [expr {$strap_x == $x ? $bottom_dummy - $gy : $bottom_dummy + $cy}] [expr {$top_dummy + ($strap_x == $x ? $gy : -$cy)}]
+            if {$strap_x != $x} {via2 $strap_x [dict get $bus_y vdd]}
+        }
+        foreach y $bands {
+            foreach strap_x [list [expr {$x - $cx}] [expr {$x + $cx}]] {
+                narrow_via1 $strap_x [expr {$y - $cy}]
+                narrow_via1 $strap_x [expr {$y + $rise + $cy}]
+            }
+            gate_via1 $x [expr {$y + $gy}]
+        }
+    }
+
+    # dummy rows: the bottom one to the supply bus, the top one along metal2
+    set vdd_y [dict get $bus_y vdd]
+    foreach x $xs position [lsort -integer [array_positions $last]] {
+        set edge_column [expr {$position == 0 || $position == $last}]
+        narrow_via1 [expr {$x - $cx}] [expr {$bottom_dummy + $cy}]
+        narrow_via1 [expr {$x + $cx}] [expr {$bottom_dummy + $cy}]
+        set gate_x [expr {$edge_column ? $x : $x - 2.5}]
+        gate_via1 $gate_x [expr {$bottom_dummy - $gy}]
+        if {!$edge_column} {
+            via2 [expr {$x - $cx}] $vdd_y
+            jog [expr {$x + $cx}] [expr {$bottom_dummy + $cy}] $vdd_y
+            via2 [expr {$x + $cx}] $vdd_y
+            jog $gate_x [expr {$bottom_dummy - $gy}] $vdd_y
+            via2 $gate_x $vdd_y
+        }
+        narrow_via1 [expr {$x - $cx}] [expr {$top_dummy - $cy}]
+        narrow_via1 [expr {$x + $cx}] [expr {$top_dummy - $cy}]
+        gate_via1 $x [expr {$top_dummy + $gy}]
+    }
+    set left [expr {[lindex $xs 0] - $cx}]
+    set right [expr {[lindex $xs end] + $cx}]
+    foreach y [list [expr {$top_dummy - $cy}] [expr {$top_dummy + $gy}]] {
+        rect metal2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
+    }
+
+    # buses, with their stubs to the bottom edge; the supply stub also takes
+    # the ring
+    set bus_left [expr {[lindex $xs 0] - $cx - 0.19}]
+    set bus_right [expr {[lindex $xs end] + $cx + 0.2}]
+    foreach {net offset} {vdd 1.5 pg 2.2 pa 2.9} {
+        set y [dict get $bus_y $net]
+        rect metal3 $bus_left [expr {$y - 0.19}] $bus_right [expr {$y + 0.19}]
+        set stub [expr {[lindex $xs 0] - $offset}]
+        via2 $stub $y
+        jog $stub $item_y $y
+    }
+    tap_via [expr {[lindex $xs 0] - 1.5}] [lindex $ring 1] down
+
+    # row lines on metal3 to their straps
+    set row_left [expr {[lindex $xs 1] + [geometry switch_x] + 0.22 - 0.19}]
+    set row_right [expr {[lindex $xs $array_columns] + [geometry switch_x] + 0.22 + 0.19}]
+    foreach m $spread y $bands {
+        foreach kind {lower upper} {
+            set line_y [expr {$y + [geometry ${kind}_y]}]
+            set strap [expr {$item_x + [dict get $row_straps $kind$m]}]
+            rect metal3 [expr {min($row_left, $strap - 0.19)}] [expr {$line_y - 0.19}] \
+                        [expr {max($row_right, $strap + 0.19)}] [expr {$line_y + 0.19}]
+            via2 $strap $line_y
+            jog $strap $item_y $line_y
+        }
+    }
+}
+
+proc array_positions {last} {
+    set positions {}
+    for {set position 0} {$position <= $last} {incr position} {lappend positions $position}
+    return $positions
 }
 
 # ---------------------------------------------------------------------------
@@ -167,6 +489,9 @@ set sink_row {
     {Mno2   nfet_01v8_lvt {w 4 l 20}    {d nb g nd s vss}}
     {Mnd2   nfet_01v8_lvt {w 4 l 20}    {d na g nd s vss}}
     {Mvc_d  nfet_01v8_lvt {w 0.42 l 20} {d vcas g vcas s vss}}
+}
+
+set feed_row {
     {Mf1    nfet_01v8_lvt {w 0.42 l 20} {d fa g ithr s vss}}
     {Mf2    nfet_01v8_lvt {w 0.42 l 20} {d fa g ithr s vss}}
     {Mf3    nfet_01v8_lvt {w 0.42 l 20} {d fa g ithr s vss}}
@@ -217,201 +542,83 @@ proc ringed_item {entry facing} {
     mos_item $name $device $parameters $facing $nets
 }
 
-# An array device has no guard ring: the well ring round the PMOS rows ties its
-# body. Every wire rises, but a short switch takes its gate down from the far
-# contact, as mos_item does.
+# A row switch has no guard ring: the well ring round its row ties its body.
+# Its source and drain rise on metal2 and its gate goes down from the far
+# contact, as mos_item does for a short device.
 proc bare_item {entry} {
-    lassign $entry name device parameters pins pad straps kept
-    set short [expr {[dict get $parameters l] < 0.5}]
-    set contacts [expr {$short ? {topc 0 botc 1} : {topc 1 botc 0}}]
-    set item [generated_item $name $device [concat $parameters guard 0 $contacts]]
+    lassign $entry name device parameters pins
+    set item [generated_item $name $device [concat $parameters guard 0 topc 0 botc 1]]
     set geometry [dict get $item geometry]
-    set strips [lsort -command by_x [layer_rects $geometry {ndiffc pdiffc}]]
-    if {!$short} {
-        source_tap item [lindex $strips 0]
-    }
     lassign [dict get $item origin] ox oy
+    set strips [lsort -command by_x [layer_rects $geometry {ndiffc pdiffc}]]
     foreach strip $strips terminal {s d} {
         lassign [center $strip] x y
         set x [expr {$x + $ox}]
         set y [expr {$y + $oy}]
-        set net [dict get $pins $terminal]
-        set routed [expr {$terminal ni $straps || $kept}]
-        if {$short} {
-            if {$routed} {add_term item $net $x $y m2 up}
-            dict lappend item draw_extra [list narrow_via $x $y]
-            if {$terminal in $straps} {
-                dict lappend item draw_extra [list strap_via $net $x $y 0.5 {}]
-                dict lappend item keepout $x
-            }
-        } else {
-            if {$routed} {add_term item $net $x $y m1 up}
-            if {$terminal in $straps} {
-                dict lappend item draw_extra [list strap_via $net $x $y 0.4 [expr {$routed ? {} : {0.16 0.16}}]]
-                dict lappend item keepout $x
-            }
-        }
+        add_term item [dict get $pins $terminal] $x $y m2 up
+        dict lappend item draw_extra [list narrow_via $x $y]
     }
     lassign [center [lindex [layer_rects $geometry polycont] 0]] x y
-    set x [expr {$x + $ox}]
-    set y [expr {$y + $oy}]
-    set net [dict get $pins g]
-    set routed [expr {"g" ni $straps || $kept}]
-    if {$routed} {
-        add_term item $net $x $y gate [expr {$short ? "down" : "up"}]
-    }
-    if {"g" in $straps} {
-        dict lappend item draw_extra [list strap_via $net $x $y [expr {$short ? -0.4 : 0.4}] \
-                                          [expr {$routed ? {} : {0.16 0.13}}]]
-        dict lappend item keepout $x
-    }
-    if {$pad eq "switches"} {
-        dict set item pad 2
-    }
+    add_term item [dict get $pins g] [expr {$x + $ox}] [expr {$y + $oy}] gate down
     return $item
 }
-
-# A terminal's via to its column strap on metal3. It sits 0.4 to 0.5 um
-# along metal2 from the via to metal1, because Magic replaces one contact
-# painted over another. The via to metal1 is drawn here when the router does
-# not draw it (enclosure given).
-proc strap_via {net x y offset enclosure item_x item_y} {
-    global straps
-    set x [on_grid [expr {$item_x + $x}]]
-    set y [expr {$item_y + $y}]
-    if {$enclosure ne ""} {
-        via1 $x $y {*}$enclosure
-    }
-    set via_y [expr {$y + $offset}]
-    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $via_y
-    via2 $x $via_y
-    set key [format %.3f $x]
-    if {[dict exists $straps $key]} {
-        lassign [dict get $straps $key] other low high
-        if {$other ne $net} {error "straps of $net and $other share x = $x"}
-        dict set straps $key [list $net [expr {min($low, $via_y)}] [expr {max($high, $via_y)}]]
-    } else {
-        dict set straps $key [list $net $via_y $via_y]
-    }
-}
-
-# Column straps, checked for spacing first
-proc draw_straps {} {
-    global straps
-    set xs [lsort -real [dict keys $straps]]
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < 0.7} {error "straps at x = $a and $b are too close"}
-    }
-    dict for {x strap} $straps {
-        lassign $strap net low high
-        if {$high > $low} {
-            rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-        }
-    }
-}
-
-# An n-tap under the source end keeps every array device and its switches
-# within 15 um of a tap (LU.3), strapped in local interconnect to the source.
-proc source_tap {itemvar strip} {
-    upvar $itemvar item
-    lassign [dict get $item origin] ox oy
-    lassign $strip sx0 sy0 sx1 sy1
-    set x [expr {($sx0 + $sx1) / 2.0 + $ox}]
-    set diffusion_bottom [expr {$sy0 - 0.04 + $oy}]
-    set tap_y [expr {$diffusion_bottom - 0.3 - 0.205}]
-    set bottom [expr {$tap_y - 0.205}]
-    if {$bottom < 0} {
-        dict set item terms [lmap term [dict get $item terms] {
-            lset term 2 [expr {[lindex $term 2] - $bottom}]
-        }]
-        dict set item origin [list $ox [expr {$oy - $bottom}]]
-        dict set item height [expr {[dict get $item height] - $bottom}]
-        dict set item draw [list place_instance_above [dict get $item instance] [expr {-$bottom}]]
-        set tap_y [expr {$tap_y - $bottom}]
-        set diffusion_bottom [expr {$diffusion_bottom - $bottom}]
-    }
-    dict lappend item draw_extra [list draw_source_tap $x $tap_y $diffusion_bottom]
-}
-
-proc place_instance_above {instance pad x y} {
-    place_instance $instance $x [expr {$y + $pad}]
-}
-
-proc draw_source_tap {x tap_y diffusion_bottom item_x item_y} {
-    set x [expr {$item_x + $x}]
-    set y [expr {$item_y + $tap_y}]
-    square nsubdiff $x $y 0.205
-    square nsubdiffcont $x $y 0.085
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$item_y + $diffusion_bottom + 0.1}]
-}
-
-proc spacer_item {} {
-    dict create width 0 height 0 terms {} draw [list nothing] pad 4
-}
-
-proc nothing {args} {}
 
 # ---------------------------------------------------------------------------
 # DRAWING
 
-# Every row bottom first, as {style entries}: ringed devices wired up or down, or
-# bare array devices
+# Every row bottom first, as {style entries}: ringed devices wired up or down,
+# bare switches, or the array. The sink's long devices take two rows to keep
+# within the array's width, the decoders share the channel between them, the
+# row switches face the array across the next, and nothing is wired across
+# the array.
 proc dac_rows {} {
-    global spread sink_row cascode_row steering_row diode_count dummy_count
-    set diode_count 0
-    set dummy_count 0
-    set rows [list [list up [concat $cascode_row $sink_row]] [list down $steering_row] [list bare [dummy_row]]]
-    foreach m $spread {
-        lappend rows [list bare [unit_row $m]]
-    }
-    lappend rows [list bare [dummy_row]]
+    global sink_row feed_row cascode_row steering_row
     set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0]]
-    lappend rows [list up [lsearch -all -inline -index 1 $logic pfet*]]
-    lappend rows [list down [lsearch -all -inline -index 1 $logic nfet*]]
-    return $rows
+    list [list down $sink_row] \
+         [list up [concat $cascode_row $feed_row]] \
+         [list down $steering_row] \
+         [list up [lsearch -all -inline -index 1 $logic pfet*]] \
+         [list down [lsearch -all -inline -index 1 $logic nfet*]] \
+         [list bare [row_switch_entries]] \
+         [list array [array_entries]]
 }
 
 proc draw_dac {} {
-    global dac_ports gap straps
+    global dac_ports gap
     load trim_dac
-    set straps [dict create]
-
     set drawn_rows {}
     foreach row [dac_rows] {
         lassign $row style entries
-        set items {}
-        foreach entry $entries {
-            if {$entry eq "spacer"} {
-                lappend items [spacer_item]
-            } elseif {$style eq "bare"} {
-                lappend items [bare_item $entry]
-            } else {
-                lappend items [ringed_item $entry $style]
-            }
+        switch $style {
+            array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
+            bare {set items [lmap entry $entries {bare_item $entry}]}
+            default {set items [lmap entry $entries {ringed_item $entry $style}]}
         }
         lappend drawn_rows $items
     }
+    draw_frame $drawn_rows $dac_ports {2 3 5 6} left
+}
 
-    # A dummy row lines up with the unit rows: its spacer takes the four row
-    # switches' place, and each dummy at a unit position their own two.
-    set switch_width [dict get [lindex $drawn_rows 3 0] width]
-    set padded {}
-    foreach row $drawn_rows {
-        lappend padded [lmap item $row {
-            if {[dict exists $item pad]} {
-                set count [dict get $item pad]
-                dict set item width [expr {[dict get $item width] + $count * ($switch_width + $gap) - ($count == 4 ? $gap : 0)}]
+# Where each row line is wanted along the array's bottom edge: over its two
+# switches in the row below, which starts flush with the array
+proc row_line_straps {switches} {
+    global gap
+    set x 0
+    set places [dict create]
+    foreach item $switches {
+        foreach term [dict get $item terms] {
+            lassign $term net term_x
+            if {[string match upper* $net] || [string match lower* $net]} {
+                dict lappend places $net [expr {$x + $term_x}]
             }
-            set item
-        }]
+        }
+        set x [on_grid [expr {$x + [dict get $item width] + $gap}]]
     }
-
-    set nwell_rows {}
-    for {set row 1} {$row < [llength $padded] - 1} {incr row} {lappend nwell_rows $row}
-    # Flush left, the decoders sit over the row switches, which keeps the row
-    # lines short.
-    draw_frame $padded $dac_ports $nwell_rows left
-    draw_straps
+    set wanted [dict create]
+    dict for {net xs} $places {
+        dict set wanted $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    }
+    return $wanted
 }
 
 # ---------------------------------------------------------------------------
