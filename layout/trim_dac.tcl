@@ -407,12 +407,12 @@ proc array_positions {last} {
 
 # Static CMOS thermometer decode of one 3-bit field, msb first: line k is high
 # while the field is at least k, and kb is its complement.
-proc decoder {prefix high middle low} {
+proc decoder {prefix high middle low {levels {1 2 3 4 5 6 7}}} {
     set p pfet_01v8
     set n nfet_01v8
     set size {w 0.42 l 0.5}
     set devices {}
-    foreach level {1 2 3 4 5 6 7} {
+    foreach level $levels {
         set out ${prefix}b$level
         set x ${prefix}${level}_x
         set y ${prefix}${level}_y
@@ -566,6 +566,13 @@ proc bare_item {entry} {
 # ---------------------------------------------------------------------------
 # DRAWING
 
+# The column decoder's gates in the order of the array's columns, so that
+# each column line runs a short way to the array
+proc column_levels {} {
+    global spread
+    lsearch -all -inline -not [lmap j $spread {expr {$j + 1}}] 8
+}
+
 # Every row bottom first, as {style entries}: ringed devices wired up or down,
 # bare switches, or the array. The sink's long devices take two rows to keep
 # within the array's width, the decoders share the channel between them, the
@@ -573,7 +580,7 @@ proc bare_item {entry} {
 # the array.
 proc dac_rows {} {
     global sink_row feed_row cascode_row steering_row
-    set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0]]
+    set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0 [column_levels]]]
     list [list down $sink_row] \
          [list up [concat $cascode_row $feed_row]] \
          [list down $steering_row] \
