@@ -116,12 +116,13 @@ proc geometry {key} {
     dict get $array_geometry $key
 }
 
-# Every wire of the array is drawn at computed places: units, diodes and
+# Every wire of the array is drawn at computed places. Units, diodes and
 # dummies join metal2 straps down their columns (supply at the source end,
 # gate at the centre, diode drains just right of the drain end, column lines
-# right of the switches), and the row lines run across on metal3 to straps at
-# the left edge. Supply, gate and diode straps end on metal3 buses along the
-# bottom, under the dummy row. Every line leaves the bottom edge.
+# right of the switches). The row lines run across on metal3 and come down on
+# straps placed over their row switches. Supply, gate and diode straps end on
+# metal3 buses along the bottom, under the dummy row. Every line leaves the
+# bottom edge.
 proc array_item {entries wanted} {
     global array_columns array_rows spread
     set pitch [geometry column_pitch]
@@ -158,19 +159,15 @@ proc array_item {entries wanted} {
     foreach {net offset} {vdd 1.5 pg 2.2 pa 2.9} {
         lappend terms [list $net [expr {$x0 - $offset}] 0 m2 down]
     }
-    foreach entry $entries {
-        lassign $entry name device parameters pins slot
-        lassign $slot kind position band
-        if {$kind eq "upper"} {
-            set x [expr {[lindex $xs $position] + [geometry complement_x]}]
-            lappend terms [list [dict get $pins g] $x 0 m2 down]
-        } elseif {$kind eq "lower"} {
-            set x [expr {[lindex $xs $position] + [geometry column_x]}]
-            lappend terms [list [dict get $pins g] $x 0 m2 down]
-        }
+    set column_straps [column_straps $entries]
+    dict for {key net} $column_straps {
+        lassign $key kind position
+        set offset [geometry [expr {$kind eq "upper" ? "complement_x" : "column_x"}]]
+        lappend terms [list $net [expr {[lindex $xs $position] + $offset}] 0 m2 down]
     }
     set layout [dict create xs $xs bands $bands bottom_dummy $bottom_dummy top_dummy $top_dummy \
-                    ring [list $ring_left 0.5 $ring_right $ring_top] buses $buses row_straps $row_straps]
+                    ring [list $ring_left 0.5 $ring_right $ring_top] buses $buses row_straps $row_straps \
+                    column_straps $column_straps]
     dict create width [expr {$ring_right + 0.5}] height [expr {$ring_top + 0.5}] terms $terms \
         draw [list draw_array $entries $layout] opaque 1
 }
@@ -209,9 +206,48 @@ proc free_strap_x {wanted xs taken} {
     error "no room for a row line strap near x = $wanted"
 }
 
+# The line on each column strap, {kind position} to net: the gate of most of
+# that column's upper (or lower) switches
+proc column_straps {entries} {
+    set gates [dict create]
+    foreach entry $entries {
+        lassign $entry name device parameters pins slot
+        lassign $slot kind position band
+        if {$kind in {upper lower}} {
+            dict lappend gates [list $kind $position] [dict get $pins g]
+        }
+    }
+    set straps [dict create]
+    dict for {key nets} $gates {
+        set counts [lmap net [lsort -unique $nets] {list [llength [lsearch -all -exact $nets $net]] $net}]
+        dict set straps $key [lindex [lsort -integer -index 0 -decreasing $counts] 0 1]
+    }
+    return $straps
+}
+
+# A switch whose gate is another column's line reaches that column's strap on
+# metal4, along the band just below (lower switch) or above (upper switch)
+# its gate. Only a deliberate fault draws one.
+proc gate_detour {kind x_from x_to gate_y} {
+    set side [expr {$kind eq "lower" ? -0.6 : 0.6}]
+    set y [expr {$gate_y + $side}]
+    set x [expr {$x_from + [geometry switch_x]}]
+    set strap [expr {$x_to + [geometry [expr {$kind eq "upper" ? "complement_x" : "column_x"}]]}]
+    set landing [expr {$kind eq "upper" ? $strap - 0.45 : $strap + 0.45}]
+    rect metal1 [expr {$x - 0.115}] $gate_y [expr {$x + 0.115}] $y
+    via1 $x $y
+    rect metal2 $x [expr {$y - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.1}]
+    via2 [expr {$x + 0.6}] $y
+    rect metal3 [expr {$x + 0.6}] [expr {$y - 0.15}] [expr {$x + 1.05}] [expr {$y + 0.15}]
+    via3 [expr {$x + 1.05}] $y
+    rect metal4 [expr {$x + 1.05}] [expr {$y - 0.15}] $landing [expr {$y + 0.15}]
+    via3 $landing $y
+    rect metal3 $landing [expr {$y - 0.15}] $strap [expr {$y + 0.15}]
+    via2 $strap $y
+}
+
 # A device of the array with its centre at x y
 proc array_device {name device parameters x y} {
-    global array_cells
     set item [generated_item $name $device $parameters]
     lassign [dict get $item origin] ox oy
     place_instance $name [expr {$x - $ox}] [expr {$y - $oy}]
@@ -247,6 +283,11 @@ proc draw_array {entries layout item_x item_y} {
     set gy [geometry gate_y]
     set rise [geometry diode_rise]
     set last [expr {[llength $xs] - 1}]
+    set gates [dict create]
+    foreach entry $entries {
+        lassign $entry name device parameters pins slot
+        dict set gates $slot [dict get $pins g]
+    }
 
     # devices
     foreach entry $entries {
@@ -300,12 +341,20 @@ proc draw_array {entries layout item_x item_y} {
             rect metal1 [expr {$left - 0.115}] [expr {$low_contact - 0.21}] [expr {$left + 0.115}] [expr {$high_contact + 0.21}]
             rect metal1 [expr {$x + $cx - 0.115}] [expr {$y - $cy - 0.115}] $left [expr {$y - $cy + 0.115}]
             # switch gates to the column lines
-            set low_gate [expr {$y + [geometry switch_low] - 0.35}]
-            set high_gate [expr {$y + [geometry switch_high] + 0.35}]
-            rect metal1 [expr {$sx - 0.145}] [expr {$low_gate - 0.115}] [expr {$column + 0.16}] [expr {$low_gate + 0.115}]
-            via1 $column $low_gate
-            rect metal1 [expr {$sx - 0.145}] [expr {$high_gate - 0.115}] [expr {$complement + 0.16}] [expr {$high_gate + 0.115}]
-            via1 $complement $high_gate
+            set band [lsearch -exact -real $bands $y]
+            foreach kind {lower upper} gate_y [list [expr {$y + [geometry switch_low] - 0.35}] [expr {$y + [geometry switch_high] + 0.35}]] {
+                set net [dict get $gates [list $kind $position $band]]
+                if {$net eq [dict get $column_straps [list $kind $position]]} {
+                    set strap [expr {$kind eq "lower" ? $column : $complement}]
+                    rect metal1 [expr {$sx - 0.145}] [expr {$gate_y - 0.115}] [expr {$strap + 0.16}] [expr {$gate_y + 0.115}]
+                    via1 $strap $gate_y
+                } else {
+                    set other [lsearch -exact [dict values $column_straps] $net]
+                    lassign [lindex [dict keys $column_straps] $other] other_kind other_position
+                    if {$other < 0 || $other_kind ne $kind} {error "no $kind strap carries $net"}
+                    gate_detour $kind $x [lindex $xs $other_position] $gate_y
+                }
+            }
             # switch outputs to the row lines
             set lower_y [expr {$y + [geometry lower_y]}]
             set upper_y [expr {$y + [geometry upper_y]}]
@@ -345,7 +394,7 @@ proc draw_array {entries layout item_x item_y} {
 
     # dummy rows: the bottom one to the supply bus, the top one along metal2
     set vdd_y [dict get $bus_y vdd]
-    foreach x $xs position [lsort -integer [array_positions $last]] {
+    foreach x $xs position [array_positions $last] {
         set edge_column [expr {$position == 0 || $position == $last}]
         narrow_via1 [expr {$x - $cx}] [expr {$bottom_dummy + $cy}]
         narrow_via1 [expr {$x + $cx}] [expr {$bottom_dummy + $cy}]
