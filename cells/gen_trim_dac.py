@@ -18,9 +18,10 @@ SWITCH = (PFET, 0.42, 0.15)     # carries 10 to 80 nA with its gate at a rail
 LOGIC_N = (NFET, 0.42, 0.5)
 LOGIC_P = (PFET, 0.42, 0.5)
 
-# The drawn array is eight rows of sixteen between a dummy row above and below, with
-# one dummy at each end of the other rows
-DUMMIES = 2 * (2 * COLUMNS + 2) + 2 * ROWS
+# The drawn array is eight bands, each a row of eight units under a row of eight diode
+# units, with a dummy at each end of those sixteen rows and a dummy row of ten above
+# and below
+DUMMIES = 2 * 2 * ROWS + 2 * (COLUMNS + 2)
 
 
 def mos(name, drain, gate, source, body, device, comment=None):
