@@ -30,11 +30,11 @@ proc column_line {level {true 1}} {
     expr {$true ? "c$level" : "cb$level"}
 }
 
-# ARRAY TABLE
-# {name device parameters pins slot}, slot = {kind position band}: position 0
-# and 9 are the dummy columns, band -1 and 8 the dummy rows. A band holds a
-# unit under its diode unit, the two sharing one gate contact, and the unit's
-# two column switches to their right.
+# The array's devices as {name device parameters pins slot}, with slot =
+# {kind position band}. Positions 0 and 9 are the dummy columns, bands -1 and
+# 8 the dummy rows. A band holds a row of units under their diode units, each
+# pair sharing one gate contact, and each unit's two column switches to its
+# right.
 proc array_entries {} {
     global spread unit switch array_rows array_columns
     set entries {}
