@@ -612,6 +612,144 @@ proc bare_item {entry} {
     return $item
 }
 
+# Tap ring of a ringed item as {kind left right}, offsets from its left edge
+proc ring_walls {item} {
+    if {[dict exists $item walls]} {return [dict get $item walls]}
+    if {![dict exists $item geometry]} {return {}}
+    set geometry [dict get $item geometry]
+    foreach layer {nsubdiff psubdiff} {
+        set rects [layer_rects $geometry [list $layer ${layer}cont]]
+        if {[llength $rects] == 0} continue
+        lassign [bounds $rects] x0 y0 x1 y1
+        set ox [lindex [dict get $item origin] 0]
+        return [list $layer [expr {$x0 + $ox}] [expr {$x1 + $ox}]]
+    }
+    return {}
+}
+
+# Neighbours of one height with rings of one kind share a wall, in runs of at most longest
+# items (0 for no limit): each item is narrowed so that the next one's left
+# wall lands on its right wall. Only the first item of a run keeps its ring
+# terminal. Short runs leave gaps that jumpers can cross.
+proc abut_items {items {longest 0}} {
+    global gap
+    set abutted {}
+    set chained 0
+    set run 1
+    foreach item $items next [lrange $items 1 end] {
+        set walls [ring_walls $item]
+        set joined 0
+        if {$next ne "" && [llength $walls] && ($longest == 0 || $run < $longest)} {
+            set next_walls [ring_walls $next]
+            if {[lindex $next_walls 0] eq [lindex $walls 0] && [dict get $next height] == [dict get $item height]} {
+                set wall 0.17
+                dict set item width [expr {[lindex $walls 2] - $wall - [lindex $next_walls 1] - $gap}]
+                set joined 1
+            }
+        }
+        if {$chained} {
+            dict set item terms [lsearch -all -inline -not -index 3 [dict get $item terms] ring]
+        }
+        set chained $joined
+        set run [expr {$joined ? $run + 1 : 1}]
+        lappend abutted $item
+    }
+    return $abutted
+}
+
+# A decoder's PMOS over the NMOS that shares its gate, each in its kit ring.
+# Terminals on one net at one place in both devices are joined straight down
+# on metal2; the PMOS's other terminals rise and the NMOS's fall. Outputs
+# (rising) also rise from the joins. An NMOS terminal on an output is renamed
+# NET_n, so that the channel below routes it apart and a join of the pair
+# that falls too (falling) ties it to the output.
+proc pair_item {p_entry n_entry rising falling} {
+    set separation 0.3
+    lassign $p_entry p_name p_device p_parameters p_pins
+    lassign $n_entry n_name n_device n_parameters n_pins
+    set p_item [generated_item $p_name $p_device $p_parameters]
+    set n_item [generated_item $n_name $n_device $n_parameters]
+    if {[dict get $p_item width] != [dict get $n_item width]} {error "$p_name and $n_name differ in width"}
+    set lift [expr {[dict get $n_item height] + $separation}]
+    set p_points [mos_points $p_item top]
+    set p_low [mos_points $p_item bottom]
+    set n_points [mos_points $n_item bottom]
+    set n_high [mos_points $n_item top]
+
+    set item [dict create width [dict get $p_item width] height [expr {$lift + [dict get $p_item height]}] terms {} \
+                  walls [list pair {*}[lrange [ring_walls $p_item] 1 2]]]
+    set joins {}
+    foreach terminal {s d g} {
+        set p_net [dict get $p_pins $terminal]
+        set n_net [dict get $n_pins $terminal]
+        lassign [lindex [dict get $p_points $terminal] 0] p_x p_y p_kind
+        lassign [lindex [dict get $n_points $terminal] 0] n_x n_y n_kind
+        set p_y [expr {$p_y + $lift}]
+        if {$p_net ne $n_net} {
+            add_term item $p_net $p_x $p_y $p_kind up
+            add_term item [expr {$n_net in $rising ? "${n_net}_n" : $n_net}] $n_x $n_y $n_kind down
+            continue
+        }
+        if {$terminal eq "g"} {
+            lassign [lindex [dict get $p_low g] 0] low_x low_y
+            lassign [lindex [dict get $n_high g] 0] high_x high_y
+            lappend joins [list $p_x [expr {$low_y + $lift}] $high_y gate]
+        } else {
+            lappend joins [list $p_x $p_y $n_y m1]
+        }
+        if {$p_net in $rising} {
+            add_term item $p_net $p_x $p_y $p_kind up
+            if {$p_net in $falling} {
+                add_term item ${n_net}_n $n_x $n_y $n_kind down
+            }
+        } else {
+            add_term item $n_net $n_x $n_y $n_kind down
+        }
+    }
+    lassign [lindex [dict get $p_points b] 0] x y kind
+    add_term item [dict get $p_pins b] $x [expr {$y + $lift}] $kind up
+    lassign [lindex [dict get $n_points b] 0] x y kind
+    add_term item [dict get $n_pins b] $x $y $kind down
+    dict set item draw [list draw_pair $p_name $n_name $lift $joins]
+    return $item
+}
+
+proc draw_pair {p_name n_name lift joins x y} {
+    place_instance $n_name $x $y
+    place_instance $p_name $x [expr {$y + $lift}]
+    foreach join $joins {
+        lassign $join join_x high low kind
+        set join_x [expr {$x + $join_x}]
+        foreach join_y [list [expr {$y + $high}] [expr {$y + $low}]] {
+            if {$kind eq "gate"} {gate_via1 $join_x $join_y} else {via1 $join_x $join_y}
+        }
+        rect metal2 [expr {$join_x - 0.1}] [expr {$y + $low}] [expr {$join_x + 0.1}] [expr {$y + $high}]
+    }
+}
+
+# The decoders as a row of pairs, PMOS and NMOS taken in the same order
+proc decoder_pairs {logic} {
+    set p_entries [lsearch -all -inline -index 1 $logic pfet*]
+    set n_entries [lsearch -all -inline -index 1 $logic nfet*]
+    set rising [lsearch -all -inline -regexp [lsort -unique [lmap entry $logic {dict get [lindex $entry 3] d}]] {^[rc]b?[0-9]$}]
+    set falling {}
+    foreach p_entry $p_entries n_entry $n_entries {
+        set p_pins [lindex $p_entry 3]
+        set n_pins [lindex $n_entry 3]
+        if {[dict get $p_pins g] ne [dict get $n_pins g]} {error "[lindex $p_entry 0] and [lindex $n_entry 0] differ in gate"}
+        foreach terminal {s d} {
+            if {[dict get $p_pins $terminal] ne [dict get $n_pins $terminal]} {lappend falling [dict get $n_pins $terminal]}
+        }
+    }
+    set items {}
+    foreach p_entry $p_entries n_entry $n_entries {
+        lset p_entry 3 [dict merge [lindex $p_entry 3] {b vdd}]
+        lset n_entry 3 [dict merge [lindex $n_entry 3] {b vss}]
+        lappend items [pair_item $p_entry $n_entry $rising $falling]
+    }
+    return $items
+}
+
 # ---------------------------------------------------------------------------
 # DRAWING
 
@@ -630,11 +768,10 @@ proc column_levels {} {
 proc dac_rows {} {
     global sink_row feed_row cascode_row steering_row
     set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0 [column_levels]]]
-    list [list down $sink_row] \
-         [list up [concat $cascode_row $feed_row]] \
-         [list down $steering_row] \
-         [list up [lsearch -all -inline -index 1 $logic pfet*]] \
-         [list down [lsearch -all -inline -index 1 $logic nfet*]] \
+    list [list down $sink_row 0] \
+         [list up [concat $cascode_row $feed_row] 0] \
+         [list down $steering_row 0] \
+         [list pairs $logic 0] \
          [list bare [row_switch_entries]] \
          [list array [array_entries]]
 }
@@ -644,15 +781,20 @@ proc draw_dac {} {
     load trim_dac
     set drawn_rows {}
     foreach row [dac_rows] {
-        lassign $row style entries
+        lassign $row style entries longest
         switch $style {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
             bare {set items [lmap entry $entries {bare_item $entry}]}
-            default {set items [lmap entry $entries {ringed_item $entry $style}]}
+            pairs {set items [abut_items [decoder_pairs $entries] $longest]}
+            mixed {
+                set switches [lmap entry [lrange $entries 0 31] {bare_item $entry}]
+                set items [concat $switches [abut_items [lmap entry [lrange $entries 32 end] {ringed_item $entry down}]]]
+            }
+            default {set items [abut_items [lmap entry $entries {ringed_item $entry $style}] $longest]}
         }
         lappend drawn_rows $items
     }
-    draw_frame $drawn_rows $dac_ports {2 3 5 6} left
+    draw_frame $drawn_rows $dac_ports {2 4 5} left
 }
 
 # Where each row line is wanted along the array's bottom edge: over its two
