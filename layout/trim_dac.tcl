@@ -559,20 +559,26 @@ set cascode_row {
 }
 
 # The sign switches sit at the left, next to the sink's output cascode, so
-# that out stays a short wire far from the decoders.
+# that out stays a short wire far from the decoders. Devices of one height
+# sit together, so that their rings can share walls.
 set steering_row {
     {Msg_ho   pfet_01v8_lvt {w 0.42 l 0.5} {d out g tb6 s hc}}
     {Msg_hd   pfet_01v8_lvt {w 0.42 l 0.5} {d vss g trim6 s hc}}
     {Msg_lo   pfet_01v8_lvt {w 0.42 l 0.5} {d nd g trim6 s lc}}
     {Msg_ld   pfet_01v8_lvt {w 0.42 l 0.5} {d vss g tb6 s lc}}
+    {Md_off   pfet_01v8     {w 0.42 l 0.5} {d pg g en s vdd}}
+    {Msign_p  pfet_01v8     {w 0.42 l 0.5} {d tb6 g trim6 s vdd}}
     {Mc_h     pfet_01v8_lvt {w 4 l 1}     {d hc g pc s hi}}
     {Mc_l     pfet_01v8_lvt {w 4 l 1}     {d lc g pc s lo}}
     {Md_c     pfet_01v8_lvt {w 4 l 1}     {d pg g pc s pa}}
-    {Md_off   pfet_01v8     {w 0.42 l 0.5} {d pg g en s vdd}}
-    {Mpc_d    pfet_01v8     {w 0.42 l 8}  {d pc g pc s vdd}}
     {Mvc_p    pfet_01v8_lvt {w 1 l 4}     {d vcas g vbp s vdd}}
     {Men_p    pfet_01v8     {w 1 l 0.15}  {d enb g en s vdd}}
-    {Msign_p  pfet_01v8     {w 0.42 l 0.5} {d tb6 g trim6 s vdd}}
+}
+
+# The bias diode of the steering cascodes sits at the right end of the row
+# switches, where the well round the array has room for it.
+set diode_row {
+    {Mpc_d    pfet_01v8     {w 0.42 l 8}  {d pc g pc s vdd}}
 }
 
 # code ports at the left, out next to the rows
@@ -750,6 +756,35 @@ proc decoder_pairs {logic} {
     return $items
 }
 
+# An empty item, to hold its neighbours apart
+proc spacer {width} {
+    global gap
+    dict create width [expr {$width - $gap}] height 0 terms {} draw [list nothing]
+}
+
+proc nothing {x y} {}
+
+# PMOS items in a row that is not in a well of its own get one well over
+# them all, drawn with the first, since items 0.5 um apart would break the
+# well spacing rule.
+proc well_run {items} {
+    global gap
+    set width [expr {-$gap}]
+    set height 0
+    foreach item $items {
+        set width [on_grid [expr {$width + $gap + [dict get $item width]}]]
+        set height [expr {max($height, [dict get $item height])}]
+    }
+    set first [lindex $items 0]
+    dict lappend first draw_extra [list draw_well $width $height]
+    lset items 0 $first
+    return $items
+}
+
+proc draw_well {width height x y} {
+    rect nwell $x $y [expr {$x + $width}] [expr {$y + $height}]
+}
+
 # ---------------------------------------------------------------------------
 # DRAWING
 
@@ -766,13 +801,12 @@ proc column_levels {} {
 # row switches face the array across the next, and nothing is wired across
 # the array.
 proc dac_rows {} {
-    global sink_row feed_row cascode_row steering_row
+    global sink_row feed_row cascode_row steering_row diode_row
     set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0 [column_levels]]]
     list [list down $sink_row 0] \
          [list up [concat $cascode_row $feed_row] 0] \
-         [list down $steering_row 0] \
-         [list pairs $logic 0] \
-         [list bare [row_switch_entries]] \
+         [list steering $steering_row $logic] \
+         [list bare [concat [row_switch_entries] $diode_row]] \
          [list array [array_entries]]
 }
 
@@ -784,17 +818,16 @@ proc draw_dac {} {
         lassign $row style entries longest
         switch $style {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
-            bare {set items [lmap entry $entries {bare_item $entry}]}
-            pairs {set items [abut_items [decoder_pairs $entries] $longest]}
-            mixed {
-                set switches [lmap entry [lrange $entries 0 31] {bare_item $entry}]
-                set items [concat $switches [abut_items [lmap entry [lrange $entries 32 end] {ringed_item $entry down}]]]
+            bare {set items [lmap entry $entries {expr {[string match Ms* [lindex $entry 0]] ? [bare_item $entry] : [ringed_item $entry down]}}]}
+            steering {
+                set steering [abut_items [lmap entry $entries {ringed_item $entry down}]]
+                set items [concat [well_run $steering] [list [spacer 1.3]] [abut_items [decoder_pairs $longest]]]
             }
             default {set items [abut_items [lmap entry $entries {ringed_item $entry $style}] $longest]}
         }
         lappend drawn_rows $items
     }
-    draw_frame $drawn_rows $dac_ports {2 4 5} left
+    draw_frame $drawn_rows $dac_ports {3 4} left
 }
 
 # Where each row line is wanted along the array's bottom edge: over its two
