@@ -306,8 +306,10 @@ proc draw_array {entries layout item_x item_y} {
         }
     }
 
-    # n-tap ring, and taps between bands under the switches
+    # n-tap ring in a well of the array's own, and taps between bands under
+    # the switches
     tap_ring {*}$ring nsubdiff nsubdiffcont
+    rect nwell [expr {$rx0 + $item_x - 0.4}] [expr {$ry0 + $item_y - 0.4}] [expr {$rx1 + $item_x + 0.4}] [expr {$ry1 + $item_y + 0.4}]
     for {set position 1} {$position <= $array_columns} {incr position} {
         for {set band 1} {$band < $array_rows} {incr band} {
             set x [expr {[lindex $xs $position] + [geometry switch_x]}]
@@ -827,7 +829,7 @@ proc draw_dac {} {
         }
         lappend drawn_rows $items
     }
-    draw_frame $drawn_rows $dac_ports {3 4} left
+    draw_frame $drawn_rows $dac_ports {3} left
 }
 
 # Where each row line is wanted along the array's bottom edge: over its two
