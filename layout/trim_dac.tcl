@@ -577,8 +577,8 @@ set steering_row {
     {Men_p    pfet_01v8     {w 1 l 0.15}  {d enb g en s vdd}}
 }
 
-# The bias diode of the steering cascodes sits at the right end of the row
-# switches, where the well round the array has room for it.
+# The bias diode of the steering cascodes sits bare at the right end of the
+# row switches, in their well.
 set diode_row {
     {Mpc_d    pfet_01v8     {w 0.42 l 8}  {d pc g pc s vdd}}
 }
@@ -805,7 +805,7 @@ proc column_levels {} {
 proc dac_rows {} {
     global sink_row feed_row cascode_row steering_row diode_row
     set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0 [column_levels]]]
-    list [list down $sink_row 0] \
+    list [list up $sink_row 0] \
          [list up [concat $cascode_row $feed_row] 0] \
          [list steering $steering_row $logic] \
          [list bare [concat [row_switch_entries] $diode_row]] \
@@ -820,7 +820,7 @@ proc draw_dac {} {
         lassign $row style entries longest
         switch $style {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
-            bare {set items [lmap entry $entries {expr {[string match Ms* [lindex $entry 0]] ? [bare_item $entry] : [ringed_item $entry down]}}]}
+            bare {set items [lmap entry $entries {bare_item $entry}]}
             steering {
                 set steering [abut_items [lmap entry $entries {ringed_item $entry down}]]
                 set items [concat [well_run $steering] [list [spacer 1.3]] [abut_items [decoder_pairs $longest]]]
