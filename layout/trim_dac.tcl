@@ -635,7 +635,12 @@ proc ring_walls {item} {
     return {}
 }
 
-# Neighbours of one height with rings of one kind share a wall, in runs of at most longest
+# An item whose wires all rise sits at the top of its row
+proc rises {item} {
+    expr {[lsort -unique [lmap term [dict get $item terms] {lindex $term 4}]] eq "up"}
+}
+
+# Neighbours of one height and place with rings of one kind share a wall, in runs of at most longest
 # items (0 for no limit): each item is narrowed so that the next one's left
 # wall lands on its right wall. Only the first item of a run keeps its ring
 # terminal. Short runs leave gaps that jumpers can cross.
@@ -649,7 +654,8 @@ proc abut_items {items {longest 0}} {
         set joined 0
         if {$next ne "" && [llength $walls] && ($longest == 0 || $run < $longest)} {
             set next_walls [ring_walls $next]
-            if {[lindex $next_walls 0] eq [lindex $walls 0] && [dict get $next height] == [dict get $item height]} {
+            if {[lindex $next_walls 0] eq [lindex $walls 0] && [dict get $next height] == [dict get $item height]
+                && [rises $next] == [rises $item]} {
                 set wall 0.17
                 dict set item width [expr {[lindex $walls 2] - $wall - [lindex $next_walls 1] - $gap}]
                 set joined 1
@@ -768,8 +774,8 @@ proc nothing {x y} {}
 
 # PMOS items in a row that is not in a well of its own get one well over
 # them all, drawn with the first, since items 0.5 um apart would break the
-# well spacing rule.
-proc well_run {items} {
+# well spacing rule. Items wired up sit at the top of their row.
+proc well_run {items facing} {
     global gap
     set width [expr {-$gap}]
     set height 0
@@ -778,13 +784,14 @@ proc well_run {items} {
         set height [expr {max($height, [dict get $item height])}]
     }
     set first [lindex $items 0]
-    dict lappend first draw_extra [list draw_well $width $height]
+    set bottom [expr {$facing eq "up" ? [dict get $first height] - $height : 0}]
+    dict lappend first draw_extra [list draw_well $width $bottom [expr {$bottom + $height}]]
     lset items 0 $first
     return $items
 }
 
-proc draw_well {width height x y} {
-    rect nwell $x $y [expr {$x + $width}] [expr {$y + $height}]
+proc draw_well {width bottom top x y} {
+    rect nwell $x [expr {$y + $bottom}] [expr {$x + $width}] [expr {$y + $top}]
 }
 
 # ---------------------------------------------------------------------------
@@ -806,7 +813,7 @@ proc dac_rows {} {
     global sink_row feed_row cascode_row steering_row diode_row
     set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0 [column_levels]]]
     list [list up $sink_row 0] \
-         [list up [concat $cascode_row $feed_row] 0] \
+         [list down [concat $cascode_row $feed_row] 0] \
          [list steering $steering_row $logic] \
          [list bare [concat [row_switch_entries] $diode_row]] \
          [list array [array_entries]]
@@ -820,10 +827,11 @@ proc draw_dac {} {
         lassign $row style entries longest
         switch $style {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
-            bare {set items [lmap entry $entries {bare_item $entry}]}
+            bare {set items [concat [list [spacer 25]] [lmap entry $entries {bare_item $entry}]]}
             steering {
-                set steering [abut_items [lmap entry $entries {ringed_item $entry down}]]
-                set items [concat [well_run $steering] [list [spacer 1.3]] [abut_items [decoder_pairs $longest]]]
+                set steering [abut_items [lmap entry $entries {ringed_item $entry up}]]
+                set steering [well_run $steering up]
+                set items [concat $steering [list [spacer 1.3]] [abut_items [decoder_pairs $longest]]]
             }
             default {set items [abut_items [lmap entry $entries {ringed_item $entry $style}] $longest]}
         }
