@@ -815,7 +815,7 @@ proc dac_rows {} {
     list [list up $sink_row 0] \
          [list down [concat $cascode_row $feed_row] 0] \
          [list steering $steering_row $logic] \
-         [list bare [concat [row_switch_entries] $diode_row]] \
+         [list switches [concat $diode_row [row_switch_entries]]] \
          [list array [array_entries]]
 }
 
@@ -827,7 +827,10 @@ proc draw_dac {} {
         lassign $row style entries longest
         switch $style {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
-            bare {set items [concat [list [spacer 25]] [lmap entry $entries {bare_item $entry}]]}
+            switches {
+                set items [lmap entry $entries {bare_item $entry}]
+                set items [linsert $items 1 [spacer 34]]
+            }
             steering {
                 set steering [abut_items [lmap entry $entries {ringed_item $entry up}]]
                 set steering [well_run $steering up]
