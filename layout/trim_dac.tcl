@@ -66,11 +66,13 @@ proc array_entries {} {
 
 # The row switches in the row under the array, ordered so that the two
 # switches on each decode line sit side by side: at each level k those on
-# rb(k) and r(k), from the upper line of row k and the lower line of row k - 1
+# rb(k) and r(k), from the upper line of row k and the lower line of row k - 1.
+# Level 8 comes first, next to level 0, so that the switches whose gates sit
+# on the rails keep the rails' tracks short.
 proc row_switch_entries {} {
     global array_rows switch
     set entries {}
-    for {set level 0} {$level <= $array_rows} {incr level} {
+    foreach level [concat $array_rows [lrange [array_positions $array_rows] 0 end-1]] {
         set below [expr {$level - 1}]
         if {$level > 0} {
             lappend entries [list Ms${below}_lh {*}$switch [list d hi g [row_line $level 0] s lower$below]]
@@ -829,7 +831,7 @@ proc draw_dac {} {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
             switches {
                 set items [lmap entry $entries {bare_item $entry}]
-                set items [linsert $items 1 [spacer 34]]
+                set items [linsert $items 1 [spacer 32]]
             }
             steering {
                 set steering [abut_items [lmap entry $entries {ringed_item $entry up}]]
