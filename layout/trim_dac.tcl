@@ -579,7 +579,7 @@ set steering_row {
     {Men_p    pfet_01v8     {w 1 l 0.15}  {d enb g en s vdd}}
 }
 
-# The bias diode of the steering cascodes sits bare at the right end of the
+# The bias diode of the steering cascodes sits bare at the left end of the
 # row switches, in their well.
 set diode_row {
     {Mpc_d    pfet_01v8     {w 0.42 l 8}  {d pc g pc s vdd}}
@@ -642,19 +642,19 @@ proc rises {item} {
     expr {[lsort -unique [lmap term [dict get $item terms] {lindex $term 4}]] eq "up"}
 }
 
-# Neighbours of one height and place with rings of one kind share a wall, in runs of at most longest
-# items (0 for no limit): each item is narrowed so that the next one's left
-# wall lands on its right wall. Only the first item of a run keeps its ring
-# terminal. Short runs leave gaps that jumpers can cross.
-proc abut_items {items {longest 0}} {
+# Neighbours of one height and place with rings of one kind share a wall:
+# each item is narrowed so that the next one's left wall lands on its right
+# wall. Only the first item of a run keeps its ring terminal. Rings of
+# different heights are left apart, since their contact rows would not line
+# up on the shared wall.
+proc abut_items {items} {
     global gap
     set abutted {}
     set chained 0
-    set run 1
     foreach item $items next [lrange $items 1 end] {
         set walls [ring_walls $item]
         set joined 0
-        if {$next ne "" && [llength $walls] && ($longest == 0 || $run < $longest)} {
+        if {$next ne "" && [llength $walls]} {
             set next_walls [ring_walls $next]
             if {[lindex $next_walls 0] eq [lindex $walls 0] && [dict get $next height] == [dict get $item height]
                 && [rises $next] == [rises $item]} {
@@ -667,7 +667,6 @@ proc abut_items {items {longest 0}} {
             dict set item terms [lsearch -all -inline -not -index 3 [dict get $item terms] ring]
         }
         set chained $joined
-        set run [expr {$joined ? $run + 1 : 1}]
         lappend abutted $item
     }
     return $abutted
@@ -806,16 +805,17 @@ proc column_levels {} {
     lsearch -all -inline -not [lmap j $spread {expr {$j + 1}}] 8
 }
 
-# Every row bottom first, as {style entries}: ringed devices wired up or down,
-# bare switches, or the array. The sink's long devices take two rows to keep
-# within the array's width, the decoders share the channel between them, the
-# row switches face the array across the next, and nothing is wired across
-# the array.
+# Every row bottom first, as {style entries ?decoders?}: ringed devices wired
+# up or down, the steering beside the decoder pairs, the bare row switches,
+# or the array. The sink's long devices take two rows to keep within the
+# array's width, and those two rows face one channel. The steering and the
+# decoders' outputs rise to the switches, and nothing is wired across the
+# array.
 proc dac_rows {} {
     global sink_row feed_row cascode_row steering_row diode_row
     set logic [concat [decoder r trim5 trim4 trim3] [decoder c trim2 trim1 trim0 [column_levels]]]
-    list [list up $sink_row 0] \
-         [list down [concat $cascode_row $feed_row] 0] \
+    list [list up $sink_row] \
+         [list down [concat $cascode_row $feed_row]] \
          [list steering $steering_row $logic] \
          [list switches [concat $diode_row [row_switch_entries]]] \
          [list array [array_entries]]
@@ -826,19 +826,22 @@ proc draw_dac {} {
     load trim_dac
     set drawn_rows {}
     foreach row [dac_rows] {
-        lassign $row style entries longest
+        lassign $row style entries logic
         switch $style {
             array {set items [list [array_item $entries [row_line_straps [lindex $drawn_rows end]]]]}
             switches {
+                # The switches start over the row decoder, whose outputs
+                # then reach their gates on few tracks. The offset was
+                # found by trial: the channels' heights jump with it.
                 set items [lmap entry $entries {bare_item $entry}]
                 set items [linsert $items 1 [spacer 32]]
             }
             steering {
-                set steering [abut_items [lmap entry $entries {ringed_item $entry up}]]
-                set steering [well_run $steering up]
-                set items [concat $steering [list [spacer 1.3]] [abut_items [decoder_pairs $longest]]]
+                # 1.3 um keeps the steering's well from the pairs' wells (nwell.2a)
+                set steering [well_run [abut_items [lmap entry $entries {ringed_item $entry up}]] up]
+                set items [concat $steering [list [spacer 1.3]] [abut_items [decoder_pairs $logic]]]
             }
-            default {set items [abut_items [lmap entry $entries {ringed_item $entry $style}] $longest]}
+            default {set items [abut_items [lmap entry $entries {ringed_item $entry $style}]]}
         }
         lappend drawn_rows $items
     }

@@ -334,16 +334,16 @@ channels and no schematic writer. Each block is its own Magic run and writes
 | biquad | `layout/biquad.tcl` | 291.8 x 365.9 um | the conveyor drawn once and placed three times, its input pairs in common centroid; the four resistor strings interdigitated in one array; C1 and C2 in a 4 x 4 common-centroid MIM array |
 | bias | `layout/bias.tcl` | 55.7 x 78.5 um | the K = 6 core devices in one row with their reference diode at the centroid, dummies at both ends; the PMOS pair in ABBA |
 | slicer | `layout/slicer.tcl` | 82.6 x 94.6 um | the threshold mirror's eight units in a checkerboard with dummies; the transimpedance stage and its replica placed alike; the feedback string's units side by side |
-| trim_dac | `layout/trim_dac.tcl` | 249.0 x 110.8 um | the 64 units and the diode's 64 units alternating in one array with dummies at every edge, rows and columns in the spread order 0 4 2 6 1 5 3 7 |
+| trim_dac | `layout/trim_dac.tcl` | 139.7 x 85.3 um | the 64 units and the diode's 64 units alternating in one array with dummies at every edge, rows and columns in the spread order 0 4 2 6 1 5 3 7 |
 
 The drawn biquad is larger than the plan's 200 x 200 um, because the conveyors' long
 copies and their source resistors set its width.
-The trim DAC is 2.3 times its budget of 12,000 um2: its channel router runs each array
-row's own lines and the device gates between rows of 1.8 um tall devices, and the core
-and decoders take full-width rows. Column straps on metal3 already carry the supply,
-the gate, the lines out of the array and the column decode lines, which took it from
-34,600 um2 to the present size. A hand-wired array cell with the row lines inside it
-and a new floorplan of the core would be needed to reach the budget.
+The trim DAC is within its budget of 12,000 um2, at 11,958 um2. Its decoders are drawn
+as pairs, each PMOS over the NMOS that shares its gate, joined on metal2 inside the pair
+and with ring walls shared along the row, so that no channel runs between a PMOS and an
+NMOS decoder row; the steering devices sit beside them and the row switches over the row
+decoder. The array and its width set the size, with the routing channels between the
+four rows below it.
 
     make layout                          # build/layout/BLOCK.gds, and iccii.gds cut from the biquad's
     make layout-picture                  # doc/BLOCK_layout.png, committed
