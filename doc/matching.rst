@@ -97,7 +97,8 @@ the untrimmed offset. An earlier form that balanced a 64 LSB PMOS source against
 16 LSB NMOS units at code 64 would have put about 20 nA of sigma there.
 
 The DAC takes its ratio from the slicer's threshold diode, whose devices changed from one
-nfet_01v8_lvt 1/20 a side to four 0.42/13 a side, so that a 0.42/20 unit carries 16 LSB.
+nfet_01v8_lvt 1/20 a side to four 0.42/13 a side, so that each of the DAC's four 0.42/20
+feed devices carries 16 LSB.
 The pair has about the same area (21.8 against 20 um2) but runs at about half the
 overdrive, so its current error per millivolt of threshold spread doubled. The slicer's
 trip midpoint now spreads by 19.3 nA sigma against 12.7 nA (``slicer_dc``, 30 samples,

@@ -338,12 +338,11 @@ channels and no schematic writer. Each block is its own Magic run and writes
 
 The drawn biquad is larger than the plan's 200 x 200 um, because the conveyors' long
 copies and their source resistors set its width.
-The trim DAC is within its budget of 12,000 um2, at 11,958 um2. Its decoders are drawn
-as pairs, each PMOS over the NMOS that shares its gate, joined on metal2 inside the pair
-and with ring walls shared along the row, so that no channel runs between a PMOS and an
-NMOS decoder row; the steering devices sit beside them and the row switches over the row
-decoder. The array and its width set the size, with the routing channels between the
-four rows below it.
+The trim DAC is 11,958 um2 against its budget of 12,000 um2. Each decoder PMOS sits
+over the NMOS that shares its gate, so the two decoder rows need no channel between
+them, and the steering devices and row switches fill the space that this frees. The
+array's width and the four routing channels under it set the size. The four attempts
+that brought it from 34,600 um2 are in `doc/attempts/trim_dac_area.rst`.
 
     make layout                          # build/layout/BLOCK.gds, and iccii.gds cut from the biquad's
     make layout-picture                  # doc/BLOCK_layout.png, committed
