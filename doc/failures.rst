@@ -271,6 +271,15 @@ Slicer chattering at the threshold
    data, dec and decb into a bias line or the input is now under 0.1 fF, and the offset
    bench prints trip_repeats, which the row of that name holds at 0 in every sample.
 
+Trim DAC past its area budget
+   The DAC's first drawing, its array and core as rows of devices with the shared
+   routing channels between them, measured about 34,600 um2 against its budget of
+   12,000 um2. Each array row's own lines and the device gates ran in channels up to
+   14 tracks wide between rows of 1.8 um tall devices, and the core and decoders took
+   full-width rows. Fix: the array is one hand-wired cell whose lines run on metal2 and
+   metal3 straps over the devices, and the decoders are drawn as PMOS over NMOS pairs,
+   so the DAC is 11,958 um2 (``doc/attempts/trim_dac_area.rst``).
+
 Trim DAC
 --------
 

@@ -77,7 +77,8 @@ def test_device_table_draws_every_schematic_device(block, table, cell):
 
 
 # The DAC's rows are built by loops, so tclsh lists them: draw.tcl is read as it
-# is, and run_layout prints the devices of dac_rows instead of drawing.
+# is, and run_layout prints the devices of dac_rows instead of drawing. A row is
+# {style entries ?logic?}, the steering row carrying the decoders as its third part.
 DAC_LISTING = """
 rename source tcl_source
 proc source {path} {
@@ -85,7 +86,7 @@ proc source {path} {
     if {[file tail $path] eq "draw.tcl"} {
         proc run_layout {block body} {
             foreach row [dac_rows] {
-                foreach entry [lindex $row 1] {
+                foreach entry [concat [lindex $row 1] [lindex $row 2]] {
                     if {$entry ne "spacer"} {puts [lindex $entry 0]}
                 }
             }
