@@ -229,7 +229,10 @@ once more at each crossing with every analog block extracted, by ``signoff sim
 crossings/hurdl_crossings.toml BENCH --corner CROSSING`` on 2026-12-25: ``startup``,
 ``slicer_dc`` (which now takes its bias lines from the bias block) and ``trim_dac``.
 Every row was met. The conveyor, the biquad and the sequencer did not change and were
-not run again.
+not run again. The DAC was then drawn again within its area budget, and ``trim_dac``
+ran once more at each crossing on that drawing (``signoff sim
+crossings/hurdl_crossings.toml trim_dac --corner CROSSING``, 2026-12-25). Its rows
+below are from that run, and every one was met.
 
 .. list-table::
    :header-rows: 1
@@ -260,16 +263,16 @@ not run again.
      - 74.0 deg
    * - Trim LSB (``trim_dac``, extracted DAC)
      - 9.6 to 10.4 nA
-     - 9.97 nA
      - 9.98 nA
-     - 10.12 nA
-     - 9.94 nA
+     - 10.04 nA
+     - 10.15 nA
+     - 9.97 nA
    * - Taken away at code 0, added at code 127
      - 0.60 uA min each
-     - 0.638, 0.628 uA
      - 0.639, 0.629 uA
-     - 0.648, 0.638 uA
-     - 0.636, 0.626 uA
+     - 0.643, 0.632 uA
+     - 0.650, 0.639 uA
+     - 0.638, 0.628 uA
    * - Worst DNL, monotonic
      - +-0.5 LSB, yes
      - +0.02 LSB, yes
@@ -278,8 +281,14 @@ not run again.
      - +0.04 LSB, yes
    * - DAC settling from enable, codes 0 and 127
      - 8 us max
-     - 4.95 us
-     - 3.85 us
-     - 3.79 us
-     - 4.71 us
+     - 4.59 us
+     - 3.56 us
+     - 3.52 us
+     - 4.36 us
+   * - DAC supply current, the most over the codes
+     - 4 uA max at tt
+     - 1.69 uA
+     - 1.66 uA
+     - 1.80 uA
+     - 1.60 uA
 

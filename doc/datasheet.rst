@@ -123,7 +123,7 @@ Operation
 ---------
 
 With en low, the bias is off, the integrator nodes are held at vagnd, data is low and
-the macro draws leakage. When en rises, the bias starts within 0.6 us, the sequencer
+the macro draws leakage. When en rises, the bias starts within 0.7 us, the sequencer
 synchronises en in two clock cycles, releases hold after three more and raises dvalid
 after 16 gated cycles, 9.0 us after en at 2 MHz. The filter has then settled to 1% for
 2.2 us or more. data is held low while hold is high, which masks the slicer's summing
@@ -134,9 +134,10 @@ en falling clears the sequencer at once, even for a pulse shorter than a clock.
 Characteristics
 ---------------
 
-Each figure names its run and whether it comes from the extracted biquad (the drawn
-biquad with its three conveyors, extracted by Magic, in a chain whose bias, slicer,
-trim DAC and kit buffers are schematics), from schematics alone, or from the model. "signoff run" is
+Each figure names its run and whether it comes from the extracted chain, from a
+schematic or from the model. In the extracted chain every analog block is drawn and
+extracted by Magic (the biquad with its three conveyors, the bias, the slicer and the
+trim DAC), and only the kit buffers and cells are the kit's transistor schematics. "signoff run" is
 ``signoff run signoff/hurdl.toml`` as ``make test`` runs it; its corners are tt
 (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and ff (1.89 V, 70 C,
 resistors and capacitors low). Min and max are over those corners unless a row says
@@ -162,15 +163,15 @@ otherwise.
      - ``biquad_ac``, signoff run, extracted
    * - Pole frequency f0
      - phase at -90 deg, untrimmed
-     - 188.5
-     - 234.9
-     - 297.9
+     - 188.4
+     - 234.8
+     - 297.6
      - kHz
      - ``biquad_ac``, signoff run, extracted
    * - Pole Q
      - |H(f0)| / |H(0)| at the -90 deg crossing, the definition of the Q row
-     - 0.719
-     - 0.719
+     - 0.720
+     - 0.720
      - 0.727
      -
      - ``biquad_ac``, signoff run, extracted
@@ -186,38 +187,38 @@ otherwise.
      - below the DC gain
      - 18.0
      - 22.5
-     - 26.5
+     - 26.6
      - dB
      - ``biquad_ac``, signoff run, extracted
    * - Attenuation at 2 MHz
      - below the DC gain
      - 28.4
-     - 32.1
-     - 35.4
+     - 32.0
+     - 35.1
      - dB
      - ``biquad_ac``, signoff run, extracted
    * - Attenuation at 5 MHz
      - below the DC gain
      - 44.2
-     - 47.1
-     - 49.2
+     - 48.3
+     - 50.8
      - dB
      - ``biquad_ac``, signoff run, extracted
    * - Input-referred offset
      - untrimmed (code 64), tt, mean - 3 sigma, mean, mean + 3 sigma of 30 fixed-seed
        samples
-     - -0.190
-     - +0.050
-     - +0.290
+     - -0.205
+     - +0.014
+     - +0.234
      - uA
      - ``offset``, signoff run, extracted
    * - Slicer hysteresis
      - trip points of the slicer alone
-     - 26.1
-     - 31.8
-     - 33.2
+     - 24.8
+     - 31.1
+     - 35.6
      - nA
-     - ``slicer_dc``, make test, schematic
+     - ``slicer_dc``, ``signoff run signoff/slicer.toml``, extracted slicer
    * - Input-referred noise
      - 1 Hz to 500 kHz, estimate from .noise
      - 4.12
@@ -229,7 +230,7 @@ otherwise.
      - 1 Hz to 500 kHz, from the conveyor's .noise
      - 4.06
      - 4.64
-     - 5.74
+     - 5.72
      - nA rms
      - ``model``, signoff run, model
    * - Least error-free peak input
@@ -262,44 +263,44 @@ otherwise.
      - ``wakeup``, signoff run, extracted
    * - Settling before dvalid
      - dvalid less the output's last entry into 1%
-     - 2.25
+     - 2.27
      - 2.95
      - 3.84
      - us
      - ``wakeup``, signoff run, extracted
    * - Bias start-up
      - to 5%, from en and from a 100 us supply ramp
-     - 0.56
-     - 0.56
      - 0.59
+     - 0.60
+     - 0.63
      - us
-     - ``startup``, signoff run, schematic
+     - ``startup``, signoff run, extracted
    * - Active supply current
      - enabled and settled, iin at 0 or 2 uA, the larger
      - 100.1
-     - 130.8
-     - 176.0
+     - 130.9
+     - 176.3
      - uA
-     - ``supply``, signoff run (tt) and ``signoff sim`` of ``supply`` at the other corners, extracted, logic as kit cells
+     - ``supply``, signoff run (tt, ff) and ``signoff sim`` of ``supply`` (ss), extracted, logic as kit cells
    * - Power-down current
      - vdd and vagnd, clock running, iin at 0
-     - 0.072
+     - 0.073
      - 0.079
-     - 0.115
+     - 0.116
      - uA
-     - ``supply``, signoff run (ff) and ``signoff sim`` of ``supply`` at the other corners, extracted, logic as kit cells
+     - ``supply``, signoff run (tt, ff) and ``signoff sim`` of ``supply`` (ss), extracted, logic as kit cells
    * - Least loop phase margin
      - conveyor X loops in place and the slicer
-     - 61.2
-     - 68.3
-     - 75.2
+     - 59.8
+     - 66.2
+     - 72.5
      - deg
      - ``stability``, signoff run, extracted
    * - Model f0 against the transistors
      - same corner
-     - 1.52
-     - 1.52
-     - 1.60
+     - 1.46
+     - 1.47
+     - 1.53
      - %
      - ``model``, signoff run, model and extracted
    * - Data edges while hold is high
@@ -338,9 +339,9 @@ otherwise.
      - ns
      - ``flow``, signoff run
 
-Typical is tt. The offset is read at tt alone, as its row is. The active and power-down
-currents at ss and ff come from single ``signoff sim signoff/hurdl.toml supply`` runs
-of the same design. The active current is 122.1 uA at tt with no input. The model's
+Typical is tt. The offset is read at tt alone, as its row is. The supply bench of the
+signoff run ran at tt and ff, and the currents at ss come from one ``signoff sim
+signoff/hurdl.toml supply --corner ss_1v71_0c`` run of the same tree. The active current is 122.4 uA at tt with no input. The model's
 least error-free input sets the slicer at the offset that the row measured before the
 trim DAC was added (mean +27 nA, mean +- 3 sigma -0.170 to +0.223 uA), with the
 hysteresis of ``slicer_dc`` at that corner and the model's own noise; ``make records``
@@ -357,13 +358,15 @@ Threshold trim
 --------------
 
 The trim DAC adds (code - 64) x 10 nA at ithr = 1 uA to the slicer's threshold. It is
-mirrored from the slicer's threshold diode, so its step is a ratio of ithr. It is built
-in sign and magnitude: code 64 drives nothing into the summing node, so the untrimmed
-figures above carry none of the DAC's own mismatch. The trim search (``doc/trim.rst``)
-finds each part's code at tt with two or three short ramps. Figures come from the
-``trim_dac`` bench on the schematic at the three corners and from the ``trim`` bench
-over 30 fixed-seed samples at tt, both in the signoff run, with the extracted biquad in
-the trim bench's chain.
+mirrored from the slicer's threshold diode, so its step is a ratio of ithr. Its
+magnitude is thermometer-coded, 64 equal PMOS units of 10 nA in an 8 x 8 array, so
+every step adds or removes exactly one unit and the DAC is monotonic by construction.
+Bit 6 chooses whether the magnitude is sourced into the summing node or sunk from it.
+Code 64 drives nothing, so the untrimmed figures above carry none of the DAC's own
+mismatch. The trim search (``doc/trim.rst``) finds each part's code at tt with two or
+three short ramps. Figures come from the ``trim_dac`` bench on the extracted DAC at the
+three corners and over 30 fixed-seed samples at tt, and from the ``trim`` bench over the
+offset row's 30 samples with every block extracted, all in the signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -378,43 +381,64 @@ the trim bench's chain.
      - Run, netlist
    * - Step (LSB)
      - (code 127 - code 0) / 127, into the slicer's summing node
-     - 9.94
-     - 10.02
-     - 10.15
+     - 9.85
+     - 9.98
+     - 10.16
      - nA
-     - ``trim_dac``, signoff run, schematic
+     - ``trim_dac``, signoff run, extracted
    * - Current taken away at code 0
      - magnitude
-     - 0.636
-     - 0.642
+     - 0.631
+     - 0.639
      - 0.650
      - uA
-     - ``trim_dac``, signoff run, schematic
+     - ``trim_dac``, signoff run, extracted
    * - Current added at code 127
      -
-     - 0.626
-     - 0.631
+     - 0.621
+     - 0.629
      - 0.640
      - uA
-     - ``trim_dac``, signoff run, schematic
+     - ``trim_dac``, signoff run, extracted
    * - Worst DNL
      - over the 127 steps, every step rising
-     - -0.12
-     - -0.06
      - +0.01
+     - +0.03
+     - +0.05
      - LSB
-     - ``trim_dac``, signoff run, schematic
+     - ``trim_dac``, signoff run, extracted
+   * - Worst DNL under mismatch
+     - tt, the worst step of each of 30 fixed-seed samples, every sample monotonic
+     - -0.159
+     -
+     - +0.167
+     - LSB
+     - ``trim_dac``, signoff run, extracted
    * - Output at code 64
      -
      -
-     - 0.008
+     - 0.024
      -
      - nA
-     - ``trim_dac``, signoff run, schematic
+     - ``trim_dac``, signoff run, extracted
+   * - Settling from enable
+     - to within 0.5 LSB, the later of codes 0 and 127
+     - 3.50
+     - 4.11
+     - 4.69
+     - us
+     - ``trim_dac``, signoff run, extracted
+   * - DAC supply current
+     - enabled, the most over the 128 codes
+     - 1.55
+     - 1.66
+     - 1.82
+     - uA
+     - ``trim_dac``, signoff run, extracted
    * - Trimmed offset
      - tt, mean - 3 sigma, mean, mean + 3 sigma of 30 samples
-     - -0.008
-     - +0.000
+     - -0.010
+     - -0.000
      - +0.009
      - uA
      - ``trim``, signoff run, extracted
@@ -427,24 +451,26 @@ the trim bench's chain.
      - uA
      - ``trim``, signoff run, extracted
 
-The drift is largest at 70 C in most samples (mean +5.6 nA there). Without mismatch the
-DAC's worst steps are those where bits 3 to 0 hand over to a 16 LSB copy (codes 16, 32,
-48 and their mirrors above 64), at most 0.12 LSB at ff. Under mismatch its steps spread
-more, which the search allows for.
+The drift is largest at 70 C in half the samples (mean +5.4 nA there). Without mismatch
+the worst step is at code 64, where the sign changes hands between the source and the
+sink. Under mismatch each step is one unit's error, and the worst step of any sample
+stays within +-0.17 LSB.
 
 .. figure:: trim_offset.png
 
    Input-referred offset at tt over 30 fixed-seed samples, at code 64 and at the code
-   that the search keeps (``trim`` bench, signoff run, extracted biquad).
+   that the search keeps (``trim`` bench, signoff run, extracted chain).
 
 .. figure:: trim_dnl.png
 
-   DNL against code at the three corners (``trim_dac`` bench, signoff run, schematic).
+   DNL against code over 30 fixed-seed samples at tt and at the three corners
+   (``trim_dac`` bench, signoff run, extracted DAC).
 
 .. figure:: trim_drift.png
 
    Residual offset of the 30 samples at the tt code, at tt and at the ends of the
-   temperature and supply ranges, with mean +- 3 sigma (``trim`` bench, signoff run).
+   temperature and supply ranges, with mean +- 3 sigma (``trim`` bench, signoff run,
+   extracted chain).
 
 Plots
 -----
@@ -454,12 +480,13 @@ The plots are written by ``doc/plots.py`` from the runs that ``make test`` and
 
 .. figure:: ac_response.png
 
-   Current gain at the three corners, extracted biquad (``model`` bench's own
-   ``biquad_ac`` run, rerun after the stopband repair) and model.
+   Current gain at the three corners, extracted biquad with the bias, slicer and DAC as
+   schematics (``model`` bench's own ``biquad_ac`` run in ``make records``, rerun after
+   the stopband repair and not since the other blocks were drawn) and model.
 
 .. figure:: pattern.png
 
-   The 16-bit wake-up pattern at 2 uA peak, whole chain at tt with the extracted biquad
+   The 16-bit wake-up pattern at 2 uA peak, whole chain at tt with every block extracted
    (``pattern`` bench, signoff run).
 
 .. figure:: offset_histogram.png
@@ -480,3 +507,15 @@ The plots are written by ``doc/plots.py`` from the runs that ``make test`` and
 .. figure:: biquad_layout.png
 
    The drawn biquad, 291.8 x 365.9 um (``make layout-picture``).
+
+.. figure:: bias_layout.png
+
+   The drawn bias, 50.1 x 78.5 um (``make layout-picture``).
+
+.. figure:: slicer_layout.png
+
+   The drawn slicer, 82.6 x 94.6 um (``make layout-picture``).
+
+.. figure:: trim_dac_layout.png
+
+   The drawn trim DAC, 139.7 x 85.3 um (``make layout-picture``).

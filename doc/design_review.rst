@@ -366,6 +366,9 @@ Reading of the landed trim
 Sixth review: the DAC rebuilt and the blocks drawn
 --------------------------------------------------
 
+Figures named here come from the ``make test`` run of 2026-12-25, with every analog
+block extracted in the chain, unless a row says otherwise.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 34 28
@@ -379,28 +382,47 @@ Sixth review: the DAC rebuilt and the blocks drawn
      - serious
      - Thermometer coding: each step is one 1/10 unit, about 5% at 1 sigma, 0.2 LSB at
        4 sigma, monotonic by construction.
-     - trim_dnl_mismatch; the trim_dac bench prints idd_ua against the 4 uA budget
+     - trim_dnl_mismatch, -0.159 to +0.167 LSB over the 30 samples on the extracted
+       DAC; trim_dac_supply, 1.66 uA at tt against 4 uA; trim_dac_area, 11,958 um2
+       against 12,000 um2
    * - A slow DAC passes every other row while a trimmed part's threshold still moves
        after dvalid.
      - serious
      - The unit gates are driven by a diode of 64 units, so they leave their power-down
        clamp in about 4 us.
-     - trim_settle at every corner, codes 0 and 127, at most 8 us
+     - trim_settle at every corner, codes 0 and 127, at most 8 us: 4.11, 4.69 and
+       3.50 us at tt, ss and ff on the extracted DAC
    * - A 3 sigma design fails one draw set in twenty, and the draw changes whenever a
        device is added or the DAC is extracted.
      - serious
      - The worst step is designed for 4 sigma, and trim_dnl_mismatch is judged in the
        chain's configuration alone.
      - trim_dnl_mismatch in ``signoff/hurdl.toml``; ``signoff/trim_dac.toml`` judges
-       trim_dnl at its corners
+       trim_dnl at its corners (+0.03, +0.01 and +0.05 LSB)
    * - A drawn slicer can couple its decision into its own input or the bias lines.
      - serious
      - Found in the chain after the slicer's first drawing (``doc/failures.rst``): the
        logic sits away from vbn, vbp and iin.
      - trip_repeats, 0 in every one of the offset row's 30 samples
+   * - A drawn bias whose reference sits in another width bin than its copies moves
+       every conveyor's current.
+     - serious
+     - Found in the chain after the bias's first drawing (``doc/failures.rst``): M3 and
+       M4 are drawn whole.
+     - active_current, 130.9 uA at tt, as on the schematic
+   * - The planted faults of the bias and the DAC catch nothing once those blocks are
+       extracted in the chain.
+     - serious
+     - Each fault is made alike in its block's net table and schematic, with
+       build = "make layout", so LVS matches and the extracted block carries it.
+     - the faults check of ``signoff/hurdl.toml``: startup_stuck caught by startup,
+       trim_unit_in_next_bit by trim_dnl
    * - CI's list of configurations named two files.
      - minor
      - ``make signoff`` runs every configuration in ``signoff/`` but the locked limits
        files.
-     - ``make test``
-
+     - ``make test``, five configurations, each SIGNOFF PASS
+   * - The rebuilt DAC's shortest bench must run again at the four crossings.
+     - minor
+     - Run once on the drawn DAC.
+     - ``doc/crossings.rst``, Drawn bias, slicer and trim DAC

@@ -79,6 +79,10 @@ bench with 30 samples, with the trim DAC at code 64 where it is named.
      -
      -
      - 56 nA, mean +18 nA
+   * - whole channel, every block extracted, the row's seeds
+     -
+     -
+     - 73 nA, mean +14 nA
 
 Before the trim DAC the sum agreed with the whole channel within 4%, and on 100 other
 draws (``signoff sim signoff/hurdl.toml offset --seed 3 --samples 100``, extracted) the
@@ -86,7 +90,10 @@ channel read 67.6 nA, -0.188 to +0.218 uA. With the DAC, the row's own seeds rea
 and the seventh draw 56 nA; 30 samples give sigma to about 13%, and the 90 devices added
 to the netlist change which random numbers every later device draws, so the row's seeds
 are now another set of draws. The nominal channel reads +22 nA (``offset --samples 0``,
-extracted), against +13 nA before.
+extracted), against +13 nA before. With the bias, the slicer and the DAC drawn and
+extracted as well, the row's seeds read 73 nA (the ``make test`` run of 2026-12-25),
+within the 13% that 30 samples allow of the sum. The slicer's own spread was not
+measured again on the extracted slicer.
 
 The trim DAC and the threshold pair
 -----------------------------------

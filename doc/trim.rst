@@ -78,8 +78,8 @@ Results
 -------
 
 The figures below come from the ``signoff run signoff/hurdl.toml`` of ``make test`` on
-2026-12-25, extracted biquad, with the bias, the slicer, the DAC (in its sign and
-magnitude form) and the kit buffers as schematics.
+2026-12-25, with every analog block extracted (the biquad and its conveyors, the bias,
+the slicer and the thermometer-coded DAC) and the kit buffers as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -91,53 +91,58 @@ magnitude form) and the kit buffers as schematics.
      - Mean + 3 sigma
      - Limit
    * - ``trimmed_offset_ua``
-     - +0.04 nA
-     - 2.82 nA
-     - -8.4 nA
-     - +8.5 nA
+     - -0.19 nA
+     - 3.11 nA
+     - -9.5 nA
+     - +9.2 nA
      - +-20 nA, met
    * - ``drift_ua``
-     - +3.5 nA
-     - 7.5 nA
-     - -19.1 nA
-     - +26.0 nA
+     - +3.4 nA
+     - 7.4 nA
+     - -18.7 nA
+     - +25.5 nA
      - +-100 nA, met
    * - ``drift_cold_ua`` (0 C)
-     - -2.2 nA
-     - 4.9 nA
-     - -17.0 nA
-     - +12.5 nA
+     - -2.7 nA
+     - 4.0 nA
+     - -14.7 nA
+     - +9.4 nA
      -
    * - ``drift_hot_ua`` (70 C)
-     - +5.6 nA
-     - 5.2 nA
-     - -9.9 nA
-     - +21.2 nA
+     - +5.4 nA
+     - 4.8 nA
+     - -9.1 nA
+     - +19.9 nA
      -
    * - ``drift_low_ua`` (1.71 V)
-     - -1.4 nA
-     - 3.1 nA
-     - -10.6 nA
-     - +7.8 nA
+     - -1.7 nA
+     - 3.3 nA
+     - -11.6 nA
+     - +8.3 nA
      -
    * - ``drift_high_ua`` (1.89 V)
-     - +2.8 nA
-     - 2.9 nA
-     - -5.8 nA
-     - +11.4 nA
+     - +2.3 nA
+     - 3.0 nA
+     - -6.6 nA
+     - +11.1 nA
      -
    * - ``untrimmed_offset_ua``
-     - +50.2 nA
-     - 80.1 nA
-     - -190.0 nA
-     - +290.3 nA
+     - +14.4 nA
+     - 73.1 nA
+     - -204.9 nA
+     - +233.6 nA
      -
 
-The kept codes run from 40 to 74. Three samples were already within half an LSB at
-code 64, the search stopped after one step in 20 samples, two in 6 and three in 1, so a
-sample took 5 to 8 runs. Every kept residual lies within half an LSB, from -4.55 to
-+4.76 nA, and no sample stopped on the change of sign. The worst drift figure was at
-70 C in 19 samples, at 0 C in 5, at 1.71 V in 3 and at 1.89 V in 3.
+The kept codes run from 49 to 81. Three samples were already within half an LSB at
+code 64, the search stopped after one step in 25 samples and after two in 2, so a sample
+took 5 to 7 runs. Every kept residual lies within half an LSB, from -4.81 to +4.73 nA,
+and no sample stopped on the change of sign. The worst drift figure was at 70 C in 15
+samples, at 0 C in 6, at 1.71 V in 5 and at 1.89 V in 4.
+
+The same search on the chain with the biquad alone extracted, and with the landed
+binary DAC in its sign and magnitude form as a schematic, read +0.04 +- 3 x 2.82 nA
+trimmed and +3.5 +- 3 x 7.5 nA of drift, on another set of draws (mean +50 nA, sigma
+80 nA untrimmed).
 
 A first run of the search, on an earlier form of the DAC whose code 64 balanced a
 64 LSB source against a 64 LSB sink, read +0.19 +- 3 x 3.32 nA trimmed and
@@ -153,8 +158,10 @@ Time
 The first run's 30 samples took 9 min 41 s on two cores, on a machine shared with other
 jobs. One sample took 31.7 to 47.6 s on one core, 37.7 s on average. About 2.5 s of each
 run is the netlist's parse (a scratch run of 2 us took 2.6 s). That is 19 core-minutes
-for the bench, about 3 minutes of CI on 8 cores in four waves of samples. In ``make test`` the whole spec group, this
-bench included, took 586 s on 8 cores; the bench alone was not timed there.
+for the bench, about 3 minutes of CI on 8 cores in four waves of samples. With the
+biquad alone extracted, the whole spec group of ``make test``, this bench included, took
+586 s on 8 cores. With every block extracted it took 2,225 s (2026-12-25). The bench
+alone was not timed in either run.
 
 Seed check
 ----------
@@ -162,7 +169,8 @@ Seed check
 ``make trim-seed-check`` runs the bench ``trim_seed`` (``benches/trim.py seed-check``),
 which no row reads, for seeds 1 and 2. Each sample runs code 64, then code 48 at 70 C,
 then code 64 again at tt, all with the wide ramp, and fails if the two code-64 offsets
-differ by more than 1 nA. On the DAC as it stands it printed, on 2026-12-25:
+differ by more than 1 nA. With every analog block extracted and the thermometer-coded
+DAC, it printed, on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -173,19 +181,21 @@ differ by more than 1 nA. On the DAC as it stands it printed, on 2026-12-25:
      - Code 64 again
      - Difference
    * - 1
-     - 0.096001 uA
-     - -0.069119 uA
-     - 0.096001 uA
+     - 0.002015 uA
+     - -0.158107 uA
+     - 0.002015 uA
      - 0.0000 nA
    * - 2
-     - 0.064918 uA
-     - -0.092999 uA
-     - 0.064918 uA
+     - 0.088205 uA
+     - -0.068312 uA
+     - 0.088205 uA
      - 0.0000 nA
 
-The first run of the check, on the earlier form of the DAC, read 0.128709 and
-0.050634 uA at code 64 for seeds 1 and 2, again with no difference between the two
-code-64 runs.
+Seed 1's code-64 offset equals the ``trim`` bench's own for its first sample in the
+same run of ``make test``. Earlier
+runs of the check, on the binary DAC (0.096001 and 0.064918 uA at code 64) and on its
+first form (0.128709 and 0.050634 uA), also read no difference between the two code-64
+runs.
 
 In two scratch runs without ``ngbehavior=hsa``, seed 1 at code 64 read 110.821 nA both
 with and without the ``alterparam`` and ``reset`` lines.
@@ -193,12 +203,11 @@ with and without the ``alterparam`` and ``reset`` lines.
 Observations
 ------------
 
-- With the DAC at code 64 in the chain, the untrimmed offset over the signoff run's 30
-  samples reads mean +50 nA and sigma 80 nA (mean - 3 sigma -0.190, mean + 3 sigma
-  +0.290 uA). The DAC itself adds nothing at code 64. The slicer's threshold pair,
-  changed to four narrow devices a side for the DAC's ratio, spreads more than before,
-  and the 90 devices added to the netlist move every later device's mismatch draw; both
-  are set out in ``doc/matching.rst``.
+- With the DAC at code 64 in the chain and every block extracted, the untrimmed offset
+  over the signoff run's 30 samples reads mean +14 nA and sigma 73 nA (mean - 3 sigma
+  -0.205, mean + 3 sigma +0.234 uA). The DAC itself adds nothing at code 64. The
+  extracted blocks change which random numbers every device draws, so these are
+  another set of draws than the schematic chain's (``doc/matching.rst``).
 
 Not run
 -------

@@ -3,10 +3,11 @@ Offset stretch row
 
 The stretch row bounds the channel's untrimmed offset at 0.2 uA, mean +- 3 sigma of 30
 fixed-seed samples at tt_1v80_27c. The binding row (0.4 uA) is met. The design as it
-stands, with the trim DAC at code 64 in the chain, reads -0.190 to +0.290 uA on the
-extracted biquad (``make test`` on 2026-12-25, ``signoff run signoff/hurdl.toml``), so the
-stretch is missed by 0.090 uA. Before the DAC was added the same row read -0.170 to
-+0.223 uA; ``doc/matching.rst`` sets out what moved. Four attempts are recorded below,
+stands, with the trim DAC at code 64 in the chain and every analog block extracted, reads
+-0.205 to +0.234 uA (``make test`` on 2026-12-25, ``signoff run signoff/hurdl.toml``), so
+the stretch is missed by 0.034 uA. With the biquad alone extracted the same row read
+-0.190 to +0.290 uA, and before the DAC was added -0.170 to +0.223 uA.
+``doc/matching.rst`` sets out what moved. Four attempts are recorded below,
 and none was kept. The row is printed by every run and gates nothing.
 
 By the budget in ``doc/matching.rst`` the channel's sigma was about 69 nA before attempt

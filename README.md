@@ -102,81 +102,111 @@ buffers like en. Every row of the specification runs at code 64.
 
 ## Results
 
-The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the macro's pins, operating conditions and
-characteristics over corners and mismatch, with plots. Every figure in the table below
-comes from one run of `make test` on 2026-12-25, whose `signoff run
-signoff/hurdl.toml` and `signoff run signoff/biquad.toml` both ended SIGNOFF PASS. The
-rows judge the **extracted** biquad with its three conveyors (drawn by
-`layout/biquad.tcl`, extracted by Magic); the bias, the slicer, the trim DAC and the kit
-buffers are **schematics**, since they are not drawn yet. signoff's report labels every
-row "met on the schematic", while each run's `cells.spice` under
-`build/signoff/hurdl/spec/` opens with "biquad, extracted by Magic". The trim DAC's own
-rows (`trim_dac` bench) simulate no biquad and are schematic figures. The wake-up and
-pattern benches run the whole chain with the sequencer in Icarus, and the supply bench
-with the sequencer as kit cells. Every row of the specification runs with the trim at
-code 64, which is no trim.
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the macro's pins,
+operating conditions and characteristics over corners and mismatch, with plots. Every
+figure in the tables below comes from one run of `make test` on 2026-12-25, in which
+every configuration in `signoff/` (`hurdl.toml`, `biquad.toml`, `bias.toml`,
+`slicer.toml` and `trim_dac.toml`) ended SIGNOFF PASS.
 
-| Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
-|---|---|---|---|---|
-| DC current gain | 0.97 to 1.03 | 0.998 | 0.994 | 1.000 |
-| Q (-90 deg reading) | 0.636 to 0.778 | 0.719 | 0.723 | 0.727 |
-| f0 | 175 to 325 kHz | 234.9 kHz | 188.5 kHz | 297.9 kHz |
-| Offset, untrimmed, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.190 to +0.290 uA | | |
-| Offset, stretch | +-0.2 uA | -0.190 to +0.290 uA (missed) | | |
-| Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us |
-| dvalid after settling to 1% | 0 us min | 2.95 us | 2.25 us | 3.84 us |
-| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 130.8 uA | | |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.115 uA |
-| Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 |
-| Least loop phase margin | 45 deg min | 68.3 deg | 75.2 deg | 61.2 deg |
-| Bias start-up (schematic bias) | 2 us max | 0.56 us | 0.59 us | 0.56 us |
-| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA |
-| Model f0 against the extracted transistors | 5% max | 1.52% | 1.52% | 1.60% |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Sequencer flow: violations, worst setup and hold slack | 0, 0 ns min | 0, 4.313 ns, 0.193 ns | | |
+In `signoff/hurdl.toml` every analog block of the 250 kHz channel is **extracted** in
+every row that simulates it: the biquad with its three conveyors, the bias, the slicer
+and the trim DAC, each drawn by its script under `layout/` and extracted by Magic. The
+kit buffers that drive en, clk, rst_n and the code pins are the kit's transistor
+schematics. The wake-up and pattern benches run the sequencer's RTL in Icarus, and the
+supply bench runs it as kit cells. The logic rows come from Icarus and from the
+OpenROAD flow, and model_f0 compares the model with the extracted chain. signoff's
+report labels the chain's rows "met on the schematic", while each run's `cells.spice`
+under `build/signoff/hurdl/spec/` holds the bias, the biquad, the slicer and the trim
+DAC as "extracted by Magic". Every row of the specification runs with the trim at code
+64, which is no trim.
+
+| Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C | From |
+|---|---|---|---|---|---|
+| DC current gain | 0.97 to 1.03 | 0.998 | 0.994 | 1.000 | extracted chain |
+| Q (-90 deg reading) | 0.636 to 0.778 | 0.720 | 0.723 | 0.727 | extracted chain |
+| f0 | 175 to 325 kHz | 234.8 kHz | 188.4 kHz | 297.6 kHz | extracted chain |
+| Offset, untrimmed, mean +- 3 sigma of 30 samples | +-0.4 uA | -0.205 to +0.234 uA | | | extracted chain |
+| Offset, stretch | +-0.2 uA | -0.205 to +0.234 uA (missed) | | | extracted chain |
+| Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us | extracted chain, RTL in Icarus |
+| dvalid after settling to 1% | 0 us min | 2.95 us | 2.27 us | 3.84 us | extracted chain, RTL in Icarus |
+| Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 130.9 uA | | | extracted chain, sequencer as kit cells |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.116 uA | extracted chain, sequencer as kit cells |
+| Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 | extracted chain, RTL in Icarus |
+| Least loop phase margin | 45 deg min | 66.2 deg | 72.5 deg | 59.8 deg | extracted chain |
+| Bias start-up | 2 us max | 0.60 us | 0.63 us | 0.59 us | extracted chain |
+| Input-referred noise, 1 Hz to 500 kHz (stretch, .noise estimate) | 10 nA max | 4.6 nA | 5.5 nA | 4.1 nA | extracted chain |
+| Model f0 against the extracted transistors | 5% max | 1.46% | 1.47% | 1.53% | model and extracted chain |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| Sequencer flow: violations, worst setup and hold slack | 0, 0 ns min | 0, 4.313 ns, 0.193 ns | | | OpenROAD flow |
 
 The project's own rows beyond the specification, in the same run:
 
-| Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C |
-|---|---|---|---|---|
-| Data edges from the rise of en to the fall of hold (extracted biquad) | 0 | 0 | 0 | 0 |
-| Trim step, LSB (schematic) | 9.6 to 10.4 nA | 10.02 nA | 9.94 nA | 10.15 nA |
-| Trim range, taken away at code 0 (schematic) | 0.60 uA min | 0.642 uA | 0.636 uA | 0.650 uA |
-| Trim range, added at code 127 (schematic) | 0.60 uA min | 0.631 uA | 0.626 uA | 0.640 uA |
-| Trim worst DNL (schematic), monotonic | +-0.5 LSB, yes | -0.06 LSB, yes | +0.01 LSB, yes | -0.12 LSB, yes |
-| Trimmed offset, mean +- 3 sigma of 30 samples (extracted biquad) | +-0.02 uA | -0.008 to +0.009 uA | | |
-| Drift of the tt code at 0 and 70 C, 1.71 and 1.89 V, mean +- 3 sigma (extracted biquad) | +-0.1 uA | -0.019 to +0.026 uA | | |
+| Row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C | From |
+|---|---|---|---|---|---|
+| Data edges from the rise of en to the fall of hold | 0 | 0 | 0 | 0 | extracted chain, RTL in Icarus |
+| Trip repeats on the offset bench's ramps, each of 30 samples | 0 | 0 in every sample | | | extracted chain |
+| Trim step, LSB | 9.6 to 10.4 nA | 9.98 nA | 9.85 nA | 10.16 nA | extracted DAC |
+| Trim range, taken away at code 0 | 0.60 uA min | 0.639 uA | 0.631 uA | 0.650 uA | extracted DAC |
+| Trim range, added at code 127 | 0.60 uA min | 0.629 uA | 0.621 uA | 0.640 uA | extracted DAC |
+| Trim worst DNL, monotonic | +-0.5 LSB, yes | +0.03 LSB, yes | +0.01 LSB, yes | +0.05 LSB, yes | extracted DAC |
+| Trim worst DNL in each of 30 samples | +-0.5 LSB | -0.159 to +0.167 LSB, every sample monotonic | | | extracted DAC |
+| Trim settling from the rise of en, codes 0 and 127 | 8 us max | 4.11 us | 4.69 us | 3.50 us | extracted DAC |
+| Trimmed offset, mean +- 3 sigma of 30 samples | +-0.02 uA | -0.010 to +0.009 uA | | | extracted chain |
+| Drift of the tt code at 0 and 70 C, 1.71 and 1.89 V, mean +- 3 sigma | +-0.1 uA | -0.019 to +0.026 uA | | | extracted chain |
+
+`signoff/trim_dac.toml`, `signoff/bias.toml` and `signoff/slicer.toml` judge each drawn
+block on its own at the three corners, with zero DRC errors and an LVS match:
+
+| Configuration, row | Limit | tt 1.80 V 27 C | ss 1.71 V 0 C | ff 1.89 V 70 C | From |
+|---|---|---|---|---|---|
+| `bias.toml`, start-up | 2 us max | 0.60 us | 0.63 us | 0.59 us | extracted bias |
+| `slicer.toml`, trip midpoint | +-0.05 uA | +0.011 uA | +0.002 uA | +0.020 uA | extracted slicer, bias schematic |
+| `trim_dac.toml`, worst DNL | +-0.5 LSB | +0.03 LSB | +0.01 LSB | +0.05 LSB | extracted DAC |
+| `trim_dac.toml`, DAC supply current | 4 uA max | 1.66 uA | | | extracted DAC |
+| `trim_dac.toml`, drawn area | 12,000 um2 max | 11,958 um2 (139.7 x 85.3 um) | | | layout |
+| `biquad.toml`, f0 | 175 to 325 kHz | 234.9 kHz | 188.5 kHz | 297.8 kHz | extracted biquad |
 
 `biquad_ac` also prints Q from a second-order fit up to 600 kHz (0.688, 0.695 and 0.688
-at tt, ss and ff) and the attenuation at 1, 2 and 5 MHz (22.5, 32.1 and 47.1 dB at tt;
-the datasheet gives every corner). The drawn iin and iout ports no longer run side by
-side, so the response falls to about -60 dB at 10 MHz; between 1 and 3 MHz it still
-falls short of a second-order response, because each conveyor's X loop runs out of gain
-there (`doc/model.rst`).
+at tt, ss and ff) and the attenuation at 1, 2 and 5 MHz (22.5, 32.0 and 48.3 dB at tt;
+the datasheet gives every corner). Between 1 and 3 MHz the response falls short of a
+second-order one, because each conveyor's X loop runs out of gain there
+(`doc/model.rst`).
 
-At tt the active supply current is 122.1 uA with iin at zero and 130.8 uA at 2 uA, 1.4 uA
-more than before the trim DAC was added. The least phase margin is conveyor 2's at every
-corner; the slicer's loop reads 73.0 deg at tt with the DAC on its summing node, against
-73.4 deg with the DAC left out of a scratch copy of the stability bench. f0 has 7.7% of
-margin at ss and 8.3% at ff. The untrimmed offset's spread rose with the trim (sigma
-80 nA over the 30 samples, against 66 nA before): the DAC itself drives nothing at
-code 64, but the slicer's threshold pair changed for the DAC's ratio, and the added
-devices move every later device's mismatch draw (`doc/matching.rst`). The offset stretch
-stays missed, with four attempts recorded in `doc/attempts/offset_stretch.rst`. The
-noise stretch row is an estimate from `.noise`, since ngspice's devices are silent in
-transient; the model's own estimate from the conveyor's `.noise` spectra agrees within
+At tt the active supply current is 122.4 uA with iin at zero and 130.9 uA at 2 uA, with
+the bias drawn so that its reference shares its copies' width bin (`doc/failures.rst`).
+The trim DAC draws 1.66 uA of it at tt, the most over its 128 codes (`trim_dac` bench),
+against its budget of 4 uA. The least phase margin is conveyor 2's at every corner.
+The slicer's loop reads 77.0, 79.5 and 61.2 deg at tt, ss and ff with the slicer and the
+DAC extracted on its summing node. f0 has 7.7% of margin at ss and 8.4% at ff. The
+untrimmed offset reads sigma 73 nA and mean +14 nA over the 30 samples. The offset
+stretch stays missed, with four attempts recorded in `doc/attempts/offset_stretch.rst`.
+The noise stretch row is an estimate from `.noise`, since ngspice's devices are silent in
+transient. The model's own estimate from the conveyor's `.noise` spectra agrees within
 5% (`doc/model.rst`).
 
-The planted faults are caught in the same run: the start-up injector's drain moved to
-vbn (startup row), R2's string typed short in the schematic only (model_f0 row), the
-sequencer's synchroniser cleared by rst_n alone (logic_bench row), one 16 LSB unit of
-the trim DAC's bit 5 wired into bit 4 (trim_dnl row), and one unit of R4 wired into R1's
-string in the layout (LVS, in `signoff/biquad.toml`).
+Over the 30 samples the DAC's worst step stays within -0.159 to +0.167 LSB, where the
+landed binary DAC read -1.21 to +1.35 LSB at its carries on the schematic. Every step of
+the thermometer-coded magnitude is one unit, and the array spreads the order in which
+units switch on along both of its axes.
+
+The planted faults are caught in the same run:
+
+| Fault | Where it is planted | Caught by |
+|---|---|---|
+| the start-up injector's drain on vbn | the bias's net table and its schematic alike, so LVS matches | startup, on the extracted bias |
+| R2's string typed short | the biquad's schematic only | model_f0 |
+| the synchroniser cleared by rst_n alone | the sequencer's RTL | logic_bench |
+| unit (3, 2) of the DAC's array switched by column 3's decode lines | the DAC's net table, its generator and its netlist alike, so LVS matches | trim_dnl, on the extracted DAC |
+| one unit of R4 wired into R1's string | the biquad's drawing | LVS, in `signoff/biquad.toml` |
+
+With the DAC's fault applied, Magic's DRC also reports a spacing error at the wire that
+takes the unit's switch gates to the other column's lines. That was checked once on a
+copy while the DAC was redrawn, not in CI. The fault is judged by the row that it names,
+and the chain's configuration runs no DRC.
 
 `signoff run signoff/biquad.toml` judges the drawn biquad on its own: zero DRC errors in
 Magic's and KLayout's rules, an LVS match of the biquad and of the conveyor, its f0 row
-extracted (188.5, 234.9 and 297.9 kHz at ss, tt and ff), and the planted layout fault
-caught by LVS.
+extracted, and the planted layout fault caught by LVS.
 
 ### Trim
 
@@ -195,8 +225,8 @@ The Python model in `model/` solves the biquad's nodal equations with three meas
 conveyors. The bench `model` builds it at each corner from runs of one resistor and
 one capacitor unit, of the extracted conveyor in each of its places and of its
 `.noise`, and from the extracted biquad's drawn capacitance, and compares its f0 with
-the extracted transistors' `biquad_ac` response in the same run. Its f0 is within 1.7%
-of the transistors' at every corner. Two long records run through the model outside
+the extracted chain's `biquad_ac` response in the same run. Its f0 is within 1.53% of
+the transistors' at every corner. Two long records run through the model outside
 CI: bit error rate against peak input (10^5 bits a point, `make ber`), which is zero
 from 1.03 to 1.04 uA up at the mean offset and from 1.22 to 1.23 uA up at mean +
 3 sigma, and the offset spread from 200 conveyor and slicer samples
@@ -236,14 +266,17 @@ rst_n, and the hold figure is sync[0] to sync[1] at the fast corner.
 ### Crossings
 
 `make crossings` ran each block's shortest bench once at four crossings of transistor,
-passive, supply and temperature corners, on the extracted biquad; every row was met.
+passive, supply and temperature corners, on the extracted biquad, and every row was met.
+The benches of the bias, the slicer and the trim DAC ran again at each crossing once
+those blocks were drawn, the DAC's on its final drawing, and every row was met.
 `make tian` checked the stability bench's closed-loop ratio against Tian's double
 injection: the ratio reads 8.9 deg under it. Both are recorded with their runs in
 `doc/crossings.rst`, and the offset budget in `doc/matching.rst`.
 
 Every row of the specification that is not met stands in `signoff/pending` with its
-figure and reason: the offset stretch, whose three attempts are recorded, and the
-conveyor's headroom at one crossing.
+figure and reason: the offset stretch, whose four attempts are recorded, and the
+conveyor's headroom at one crossing. The rows and blocks of the 500 kHz channel and of
+the macro drawn whole stand there as not built.
 
 ## Use
 
@@ -261,12 +294,16 @@ figures:
     make chain
 
 Build everything from source (the sequencer's simulation image, its netlist of kit
-cells and the biquad's layout), run the unit tests, the block benches at every corner,
-`signoff run` on `signoff/hurdl.toml` and on `signoff/biquad.toml`, each whole, and
-print `signoff/pending`. This is the test command that CI runs, about 10 minutes on
-8 cores:
+cells and every block's layout), run the unit tests, the block benches at every corner,
+`signoff run` on every configuration in `signoff/` (each whole, the locked limits files
+aside), and print `signoff/pending`. This is the test command that CI runs:
 
     make test
+
+It took 48 minutes on 8 cores on 2026-12-25, past the 30 minutes that the plan aims
+at. With every analog block extracted, the spec group of `signoff/hurdl.toml` took
+2,225 s, against 586 s when the biquad alone was extracted. The longest runs are the
+whole chain's transients (`pattern`, `supply` and `wakeup`) and the trim DAC's 33 runs.
 
 Run the sequencer's testbench in Icarus outside signoff, printing its two figures
 (the files go to `build/logic_bench/`):
@@ -329,20 +366,22 @@ with their routing channels, and placed blocks. There is no router beyond those
 channels and no schematic writer. Each block is its own Magic run and writes
 `build/layout/BLOCK.gds`.
 
-| Block | Script | Size | Matching |
-|---|---|---|---|
-| biquad | `layout/biquad.tcl` | 291.8 x 365.9 um | the conveyor drawn once and placed three times, its input pairs in common centroid; the four resistor strings interdigitated in one array; C1 and C2 in a 4 x 4 common-centroid MIM array |
-| bias | `layout/bias.tcl` | 50.1 x 78.5 um | the K = 6 core devices in one row with their reference diode at the centroid, dummies at both ends; the PMOS pair side by side between dummies, each drawn whole to share its copies' width bin |
-| slicer | `layout/slicer.tcl` | 82.6 x 94.6 um | the threshold mirror's eight units in a checkerboard with dummies; the transimpedance stage and its replica placed alike; the feedback string's units side by side |
-| trim_dac | `layout/trim_dac.tcl` | 139.7 x 85.3 um | the 64 units and the diode's 64 units alternating in one array with dummies at every edge, rows and columns in the spread order 0 4 2 6 1 5 3 7 |
+| Block | Script | Size | Area | Matching |
+|---|---|---|---|---|
+| biquad | `layout/biquad.tcl` | 291.8 x 365.9 um | 106,878 um2 | the conveyor drawn once and placed three times, its input pairs in common centroid; the four resistor strings interdigitated in one array; C1 and C2 in a 4 x 4 common-centroid MIM array |
+| bias | `layout/bias.tcl` | 50.1 x 78.5 um | 3,960 um2 | the K = 6 core devices in one row with their reference diode at the centroid, dummies at both ends; the PMOS pair side by side between dummies, each drawn whole to share its copies' width bin |
+| slicer | `layout/slicer.tcl` | 82.6 x 94.6 um | 7,840 um2 | the threshold mirror's eight units in a checkerboard with dummies; the transimpedance stage and its replica placed alike; the feedback string's units side by side |
+| trim_dac | `layout/trim_dac.tcl` | 139.7 x 85.3 um | 11,958 um2 | the 64 units and the diode's 64 units alternating in one array with dummies at every edge, rows and columns in the spread order 0 4 2 6 1 5 3 7 |
 
-The drawn biquad is larger than the plan's 200 x 200 um, because the conveyors' long
-copies and their source resistors set its width.
-The trim DAC is 11,958 um2 against its budget of 12,000 um2. Each decoder PMOS sits
-over the NMOS that shares its gate, so the two decoder rows need no channel between
-them, and the steering devices and row switches fill the space that this frees. The
-array's width and the four routing channels under it set the size. The four attempts
-that brought it from 34,600 um2 are in `doc/attempts/trim_dac_area.rst`.
+Sizes are those that `make layout` prints, and areas are the bounding boxes of the GDS as
+KLayout reads them (for the DAC, the same as signoff's area figure). The drawn biquad is
+larger than the plan's 200 x 200 um, because the conveyors' long copies and their source
+resistors set its width. The trim DAC is 11,958 um2 against its budget of 12,000 um2,
+and it draws 1.66 uA at tt. Each decoder PMOS sits over the NMOS that shares its gate,
+so the two decoder rows need no channel between them, and the steering devices and row
+switches fill the space that this frees. The array's width and the four routing
+channels under it set the size. The four attempts that brought it from 34,600 um2 are
+in `doc/attempts/trim_dac_area.rst`.
 
     make layout                          # build/layout/BLOCK.gds, and iccii.gds cut from the biquad's
     make layout-picture                  # doc/BLOCK_layout.png, committed
@@ -355,9 +394,10 @@ that brought it from 34,600 um2 are in `doc/attempts/trim_dac_area.rst`.
 
 ## Files
 
-- `cells/`: the analog blocks, one subcircuit a file. The undrawn blocks carry
-  estimated wire loads at their end under `WIRE LOADS`; the drawn conveyor and biquad
-  have none, since the chain judges them extracted.
+- `cells/`: the analog blocks, one subcircuit a file. The top level and the
+  sequencer's shells carry estimated loads of the wires between blocks under
+  `WIRE LOADS`, since the macro is not drawn whole yet. The drawn blocks carry none,
+  since the chain judges them extracted.
 - `rtl/`: the sequencer, its co-simulation shell, and the yosys script and blackbox
   writer that turn it into kit cells; `mk/rtl.mk` builds the Icarus image and
   `mk/logic.mk` the netlist of kit cells.
