@@ -603,7 +603,7 @@ proc draw_rows {rows modes ports {nwell_rows {}} {align centre}} {
         lassign $vertical net x y0 y1 kind direction
         switch $kind {
             m1   {via1 $x $y0}
-            gate {via1 $x $y0 0.16 0.13}
+            gate {gate_via $x $y0}
             ring {set y0 [tap_via $x $y0 $direction]}
             m2   {}
         }
@@ -716,7 +716,7 @@ proc mos_item {name device parameters facing nets} {
     return $item
 }
 
-proc narrow_via {x y item_x item_y} {
+proc narrow_via {x y {item_x 0} {item_y 0}} {
     via1 [expr {$item_x + $x}] [expr {$item_y + $y}] 0.13 0.16
 }
 
@@ -910,6 +910,176 @@ proc cell_bbox {} {
     set bbox [lmap v [select bbox] {expr {$v * 0.005}}]
     select clear
     return $bbox
+}
+
+# ---------------------------------------------------------------------------
+# HAND-PLACED DEVICES AND SHARED WALLS
+
+# A generated device with its centre at x y
+proc centred_device {name device parameters x y} {
+    set item [generated_item $name $device $parameters]
+    lassign [dict get $item origin] ox oy
+    place_instance $name [expr {$x - $ox}] [expr {$y - $oy}]
+}
+
+proc gate_via {x y} {
+    via1 $x $y 0.16 0.13
+}
+
+# metal2 from a via at x y1 to another at x y2, as wide as a via's pad so
+# that no notch is left between two vias
+proc jog {x y1 y2} {
+    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Tap ring of a ringed item as {kind left right}, offsets from its left edge
+proc ring_walls {item} {
+    if {[dict exists $item walls]} {return [dict get $item walls]}
+    if {![dict exists $item geometry]} {return {}}
+    set geometry [dict get $item geometry]
+    foreach layer {nsubdiff psubdiff} {
+        set rects [layer_rects $geometry [list $layer ${layer}cont]]
+        if {[llength $rects] == 0} continue
+        lassign [bounds $rects] x0 y0 x1 y1
+        set ox [lindex [dict get $item origin] 0]
+        return [list $layer [expr {$x0 + $ox}] [expr {$x1 + $ox}]]
+    }
+    return {}
+}
+
+# An item whose wires all rise sits at the top of its row
+proc rises {item} {
+    expr {[lsort -unique [lmap term [dict get $item terms] {lindex $term 4}]] eq "up"}
+}
+
+# Neighbours of one height and place with rings of one kind share a wall:
+# each item is narrowed so that the next one's left wall lands on its right
+# wall. Only the first item of a run keeps its ring terminal. Rings of
+# different heights are left apart, since their contact rows would not line
+# up on the shared wall.
+proc abut_items {items} {
+    global gap
+    set abutted {}
+    set chained 0
+    foreach item $items next [lrange $items 1 end] {
+        set walls [ring_walls $item]
+        set joined 0
+        if {$next ne "" && [llength $walls]} {
+            set next_walls [ring_walls $next]
+            if {[lindex $next_walls 0] eq [lindex $walls 0] && [dict get $next height] == [dict get $item height]
+                && [rises $next] == [rises $item]} {
+                set wall 0.17
+                dict set item width [expr {[lindex $walls 2] - $wall - [lindex $next_walls 1] - $gap}]
+                set joined 1
+            }
+        }
+        if {$chained} {
+            dict set item terms [lsearch -all -inline -not -index 3 [dict get $item terms] ring]
+        }
+        set chained $joined
+        lappend abutted $item
+    }
+    return $abutted
+}
+
+# A decoder's PMOS over the NMOS that shares its gate, each in its kit ring.
+# Terminals on one net at one place in both devices are joined straight down
+# on metal2; the PMOS's other terminals rise and the NMOS's fall. Outputs
+# (rising) also rise from the joins. An NMOS terminal on an output is renamed
+# NET_n, so that the channel below routes it apart and a join of the pair
+# that falls too (falling) ties it to the output.
+proc pair_item {p_entry n_entry rising falling} {
+    set separation 0.3
+    lassign $p_entry p_name p_device p_parameters p_pins
+    lassign $n_entry n_name n_device n_parameters n_pins
+    set p_item [generated_item $p_name $p_device $p_parameters]
+    set n_item [generated_item $n_name $n_device $n_parameters]
+    if {[dict get $p_item width] != [dict get $n_item width]} {error "$p_name and $n_name differ in width"}
+    set lift [expr {[dict get $n_item height] + $separation}]
+    set p_points [mos_points $p_item top]
+    set p_low [mos_points $p_item bottom]
+    set n_points [mos_points $n_item bottom]
+    set n_high [mos_points $n_item top]
+
+    set item [dict create width [dict get $p_item width] height [expr {$lift + [dict get $p_item height]}] terms {} \
+                  walls [list pair {*}[lrange [ring_walls $p_item] 1 2]]]
+    set joins {}
+    foreach terminal {s d g} {
+        set p_net [dict get $p_pins $terminal]
+        set n_net [dict get $n_pins $terminal]
+        lassign [lindex [dict get $p_points $terminal] 0] p_x p_y p_kind
+        lassign [lindex [dict get $n_points $terminal] 0] n_x n_y n_kind
+        set p_y [expr {$p_y + $lift}]
+        if {$p_net ne $n_net} {
+            add_term item $p_net $p_x $p_y $p_kind up
+            add_term item [expr {$n_net in $rising ? "${n_net}_n" : $n_net}] $n_x $n_y $n_kind down
+            continue
+        }
+        if {$terminal eq "g"} {
+            lassign [lindex [dict get $p_low g] 0] low_x low_y
+            lassign [lindex [dict get $n_high g] 0] high_x high_y
+            lappend joins [list $p_x [expr {$low_y + $lift}] $high_y gate]
+        } else {
+            lappend joins [list $p_x $p_y $n_y m1]
+        }
+        if {$p_net in $rising} {
+            add_term item $p_net $p_x $p_y $p_kind up
+            if {$p_net in $falling} {
+                add_term item ${n_net}_n $n_x $n_y $n_kind down
+            }
+        } else {
+            add_term item $n_net $n_x $n_y $n_kind down
+        }
+    }
+    lassign [lindex [dict get $p_points b] 0] x y kind
+    add_term item [dict get $p_pins b] $x [expr {$y + $lift}] $kind up
+    lassign [lindex [dict get $n_points b] 0] x y kind
+    add_term item [dict get $n_pins b] $x $y $kind down
+    dict set item draw [list draw_pair $p_name $n_name $lift $joins]
+    return $item
+}
+
+proc draw_pair {p_name n_name lift joins x y} {
+    place_instance $n_name $x $y
+    place_instance $p_name $x [expr {$y + $lift}]
+    foreach join $joins {
+        lassign $join join_x high low kind
+        set join_x [expr {$x + $join_x}]
+        foreach join_y [list [expr {$y + $high}] [expr {$y + $low}]] {
+            if {$kind eq "gate"} {gate_via $join_x $join_y} else {via1 $join_x $join_y}
+        }
+        rect metal2 [expr {$join_x - 0.1}] [expr {$y + $low}] [expr {$join_x + 0.1}] [expr {$y + $high}]
+    }
+}
+
+# An empty item, to hold its neighbours apart
+proc spacer {width} {
+    global gap
+    dict create width [expr {$width - $gap}] height 0 terms {} draw [list nothing]
+}
+
+proc nothing {x y} {}
+
+# PMOS items in a row that is not in a well of its own get one well over
+# them all, drawn with the first, since items a row's gap apart would break
+# the well spacing rule. Items wired up sit at the top of their row.
+proc well_run {items facing} {
+    global gap
+    set width [expr {-$gap}]
+    set height 0
+    foreach item $items {
+        set width [on_grid [expr {$width + $gap + [dict get $item width]}]]
+        set height [expr {max($height, [dict get $item height])}]
+    }
+    set first [lindex $items 0]
+    set bottom [expr {$facing eq "up" ? [dict get $first height] - $height : 0}]
+    dict lappend first draw_extra [list draw_well $width $bottom [expr {$bottom + $height}]]
+    lset items 0 $first
+    return $items
+}
+
+proc draw_well {width bottom top x y} {
+    rect nwell $x [expr {$y + $bottom}] [expr {$x + $width}] [expr {$y + $top}]
 }
 
 # ---------------------------------------------------------------------------

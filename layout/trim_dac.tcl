@@ -248,27 +248,6 @@ proc gate_detour {kind x_from x_to gate_y} {
     via2 $strap $y
 }
 
-# A device of the array with its centre at x y
-proc array_device {name device parameters x y} {
-    set item [generated_item $name $device $parameters]
-    lassign [dict get $item origin] ox oy
-    place_instance $name [expr {$x - $ox}] [expr {$y - $oy}]
-}
-
-proc narrow_via1 {x y} {
-    via1 $x $y 0.13 0.16
-}
-
-proc gate_via1 {x y} {
-    via1 $x $y 0.16 0.13
-}
-
-# metal2 from a via at x y1 to another at x y2, as wide as a via's pad so
-# that no notch is left between two vias
-proc jog {x y1 y2} {
-    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
-
 proc draw_array {entries layout item_x item_y} {
     global array_columns array_rows spread
     dict with layout {}
@@ -297,13 +276,13 @@ proc draw_array {entries layout item_x item_y} {
         lassign $slot kind position band
         set x [lindex $xs $position]
         switch $kind {
-            bottom {array_device $name $device [concat $parameters guard 0 topc 0 botc 1] $x $bottom_dummy}
-            top    {array_device $name $device [concat $parameters guard 0 topc 1 botc 0] $x $top_dummy}
-            unit   {array_device $name $device [concat $parameters guard 0 topc 1 botc 0] $x [lindex $bands $band]}
-            diode  {array_device $name $device [concat $parameters guard 0 topc 0 botc 1] $x [expr {[lindex $bands $band] + $rise}]}
-            lower  {array_device $name $device [concat $parameters guard 0 topc 0 botc 1] \
+            bottom {centred_device $name $device [concat $parameters guard 0 topc 0 botc 1] $x $bottom_dummy}
+            top    {centred_device $name $device [concat $parameters guard 0 topc 1 botc 0] $x $top_dummy}
+            unit   {centred_device $name $device [concat $parameters guard 0 topc 1 botc 0] $x [lindex $bands $band]}
+            diode  {centred_device $name $device [concat $parameters guard 0 topc 0 botc 1] $x [expr {[lindex $bands $band] + $rise}]}
+            lower  {centred_device $name $device [concat $parameters guard 0 topc 0 botc 1] \
                         [expr {$x + [geometry switch_x]}] [expr {[lindex $bands $band] + [geometry switch_low]}]}
-            upper  {array_device $name $device [concat $parameters guard 0 topc 1 botc 0] \
+            upper  {centred_device $name $device [concat $parameters guard 0 topc 1 botc 0] \
                         [expr {$x + [geometry switch_x]}] [expr {[lindex $bands $band] + [geometry switch_high]}]}
         }
     }
@@ -333,11 +312,11 @@ proc draw_array {entries layout item_x item_y} {
         set pa [expr {$x + [geometry pa_x]}]
         foreach y $bands {
             # supply and gate
-            narrow_via1 [expr {$x - $cx}] [expr {$y - $cy}]
-            narrow_via1 [expr {$x - $cx}] [expr {$y + $rise + $cy}]
-            gate_via1 $x [expr {$y + $gy}]
+            narrow_via [expr {$x - $cx}] [expr {$y - $cy}]
+            narrow_via [expr {$x - $cx}] [expr {$y + $rise + $cy}]
+            gate_via $x [expr {$y + $gy}]
             # diode drain
-            narrow_via1 [expr {$x + $cx}] [expr {$y + $rise + $cy}]
+            narrow_via [expr {$x + $cx}] [expr {$y + $rise + $cy}]
             rect metal2 [expr {$x + $cx}] [expr {$y + $rise + $cy - 0.1}] [expr {$pa + 0.1}] [expr {$y + $rise + $cy + 0.1}]
             # unit drain to both switches
             set low_contact [expr {$y + [geometry switch_low] + $cy}]
@@ -362,10 +341,10 @@ proc draw_array {entries layout item_x item_y} {
             # switch outputs to the row lines
             set lower_y [expr {$y + [geometry lower_y]}]
             set upper_y [expr {$y + [geometry upper_y]}]
-            narrow_via1 $right $low_contact
+            narrow_via $right $low_contact
             jog $right $low_contact $lower_y
             via2 $right $lower_y
-            narrow_via1 $right $high_contact
+            narrow_via $right $high_contact
             jog $right $high_contact $upper_y
             via2 $right $upper_y
         }
@@ -389,10 +368,10 @@ proc draw_array {entries layout item_x item_y} {
         }
         foreach y $bands {
             foreach strap_x [list [expr {$x - $cx}] [expr {$x + $cx}]] {
-                narrow_via1 $strap_x [expr {$y - $cy}]
-                narrow_via1 $strap_x [expr {$y + $rise + $cy}]
+                narrow_via $strap_x [expr {$y - $cy}]
+                narrow_via $strap_x [expr {$y + $rise + $cy}]
             }
-            gate_via1 $x [expr {$y + $gy}]
+            gate_via $x [expr {$y + $gy}]
         }
     }
 
@@ -400,10 +379,10 @@ proc draw_array {entries layout item_x item_y} {
     set vdd_y [dict get $bus_y vdd]
     foreach x $xs position [array_positions $last] {
         set edge_column [expr {$position == 0 || $position == $last}]
-        narrow_via1 [expr {$x - $cx}] [expr {$bottom_dummy + $cy}]
-        narrow_via1 [expr {$x + $cx}] [expr {$bottom_dummy + $cy}]
+        narrow_via [expr {$x - $cx}] [expr {$bottom_dummy + $cy}]
+        narrow_via [expr {$x + $cx}] [expr {$bottom_dummy + $cy}]
         set gate_x [expr {$edge_column ? $x : $x - 2.5}]
-        gate_via1 $gate_x [expr {$bottom_dummy - $gy}]
+        gate_via $gate_x [expr {$bottom_dummy - $gy}]
         if {!$edge_column} {
             via2 [expr {$x - $cx}] $vdd_y
             jog [expr {$x + $cx}] [expr {$bottom_dummy + $cy}] $vdd_y
@@ -411,9 +390,9 @@ proc draw_array {entries layout item_x item_y} {
             jog $gate_x [expr {$bottom_dummy - $gy}] $vdd_y
             via2 $gate_x $vdd_y
         }
-        narrow_via1 [expr {$x - $cx}] [expr {$top_dummy - $cy}]
-        narrow_via1 [expr {$x + $cx}] [expr {$top_dummy - $cy}]
-        gate_via1 $x [expr {$top_dummy + $gy}]
+        narrow_via [expr {$x - $cx}] [expr {$top_dummy - $cy}]
+        narrow_via [expr {$x + $cx}] [expr {$top_dummy - $cy}]
+        gate_via $x [expr {$top_dummy + $gy}]
     }
     set left [expr {[lindex $xs 0] - $cx}]
     set right [expr {[lindex $xs end] + $cx}]
@@ -622,126 +601,6 @@ proc bare_item {entry} {
     return $item
 }
 
-# Tap ring of a ringed item as {kind left right}, offsets from its left edge
-proc ring_walls {item} {
-    if {[dict exists $item walls]} {return [dict get $item walls]}
-    if {![dict exists $item geometry]} {return {}}
-    set geometry [dict get $item geometry]
-    foreach layer {nsubdiff psubdiff} {
-        set rects [layer_rects $geometry [list $layer ${layer}cont]]
-        if {[llength $rects] == 0} continue
-        lassign [bounds $rects] x0 y0 x1 y1
-        set ox [lindex [dict get $item origin] 0]
-        return [list $layer [expr {$x0 + $ox}] [expr {$x1 + $ox}]]
-    }
-    return {}
-}
-
-# An item whose wires all rise sits at the top of its row
-proc rises {item} {
-    expr {[lsort -unique [lmap term [dict get $item terms] {lindex $term 4}]] eq "up"}
-}
-
-# Neighbours of one height and place with rings of one kind share a wall:
-# each item is narrowed so that the next one's left wall lands on its right
-# wall. Only the first item of a run keeps its ring terminal. Rings of
-# different heights are left apart, since their contact rows would not line
-# up on the shared wall.
-proc abut_items {items} {
-    global gap
-    set abutted {}
-    set chained 0
-    foreach item $items next [lrange $items 1 end] {
-        set walls [ring_walls $item]
-        set joined 0
-        if {$next ne "" && [llength $walls]} {
-            set next_walls [ring_walls $next]
-            if {[lindex $next_walls 0] eq [lindex $walls 0] && [dict get $next height] == [dict get $item height]
-                && [rises $next] == [rises $item]} {
-                set wall 0.17
-                dict set item width [expr {[lindex $walls 2] - $wall - [lindex $next_walls 1] - $gap}]
-                set joined 1
-            }
-        }
-        if {$chained} {
-            dict set item terms [lsearch -all -inline -not -index 3 [dict get $item terms] ring]
-        }
-        set chained $joined
-        lappend abutted $item
-    }
-    return $abutted
-}
-
-# A decoder's PMOS over the NMOS that shares its gate, each in its kit ring.
-# Terminals on one net at one place in both devices are joined straight down
-# on metal2; the PMOS's other terminals rise and the NMOS's fall. Outputs
-# (rising) also rise from the joins. An NMOS terminal on an output is renamed
-# NET_n, so that the channel below routes it apart and a join of the pair
-# that falls too (falling) ties it to the output.
-proc pair_item {p_entry n_entry rising falling} {
-    set separation 0.3
-    lassign $p_entry p_name p_device p_parameters p_pins
-    lassign $n_entry n_name n_device n_parameters n_pins
-    set p_item [generated_item $p_name $p_device $p_parameters]
-    set n_item [generated_item $n_name $n_device $n_parameters]
-    if {[dict get $p_item width] != [dict get $n_item width]} {error "$p_name and $n_name differ in width"}
-    set lift [expr {[dict get $n_item height] + $separation}]
-    set p_points [mos_points $p_item top]
-    set p_low [mos_points $p_item bottom]
-    set n_points [mos_points $n_item bottom]
-    set n_high [mos_points $n_item top]
-
-    set item [dict create width [dict get $p_item width] height [expr {$lift + [dict get $p_item height]}] terms {} \
-                  walls [list pair {*}[lrange [ring_walls $p_item] 1 2]]]
-    set joins {}
-    foreach terminal {s d g} {
-        set p_net [dict get $p_pins $terminal]
-        set n_net [dict get $n_pins $terminal]
-        lassign [lindex [dict get $p_points $terminal] 0] p_x p_y p_kind
-        lassign [lindex [dict get $n_points $terminal] 0] n_x n_y n_kind
-        set p_y [expr {$p_y + $lift}]
-        if {$p_net ne $n_net} {
-            add_term item $p_net $p_x $p_y $p_kind up
-            add_term item [expr {$n_net in $rising ? "${n_net}_n" : $n_net}] $n_x $n_y $n_kind down
-            continue
-        }
-        if {$terminal eq "g"} {
-            lassign [lindex [dict get $p_low g] 0] low_x low_y
-            lassign [lindex [dict get $n_high g] 0] high_x high_y
-            lappend joins [list $p_x [expr {$low_y + $lift}] $high_y gate]
-        } else {
-            lappend joins [list $p_x $p_y $n_y m1]
-        }
-        if {$p_net in $rising} {
-            add_term item $p_net $p_x $p_y $p_kind up
-            if {$p_net in $falling} {
-                add_term item ${n_net}_n $n_x $n_y $n_kind down
-            }
-        } else {
-            add_term item $n_net $n_x $n_y $n_kind down
-        }
-    }
-    lassign [lindex [dict get $p_points b] 0] x y kind
-    add_term item [dict get $p_pins b] $x [expr {$y + $lift}] $kind up
-    lassign [lindex [dict get $n_points b] 0] x y kind
-    add_term item [dict get $n_pins b] $x $y $kind down
-    dict set item draw [list draw_pair $p_name $n_name $lift $joins]
-    return $item
-}
-
-proc draw_pair {p_name n_name lift joins x y} {
-    place_instance $n_name $x $y
-    place_instance $p_name $x [expr {$y + $lift}]
-    foreach join $joins {
-        lassign $join join_x high low kind
-        set join_x [expr {$x + $join_x}]
-        foreach join_y [list [expr {$y + $high}] [expr {$y + $low}]] {
-            if {$kind eq "gate"} {gate_via1 $join_x $join_y} else {via1 $join_x $join_y}
-        }
-        rect metal2 [expr {$join_x - 0.1}] [expr {$y + $low}] [expr {$join_x + 0.1}] [expr {$y + $high}]
-    }
-}
-
 # The decoders as a row of pairs, PMOS and NMOS taken in the same order
 proc decoder_pairs {logic} {
     set p_entries [lsearch -all -inline -index 1 $logic pfet*]
@@ -763,36 +622,6 @@ proc decoder_pairs {logic} {
         lappend items [pair_item $p_entry $n_entry $rising $falling]
     }
     return $items
-}
-
-# An empty item, to hold its neighbours apart
-proc spacer {width} {
-    global gap
-    dict create width [expr {$width - $gap}] height 0 terms {} draw [list nothing]
-}
-
-proc nothing {x y} {}
-
-# PMOS items in a row that is not in a well of its own get one well over
-# them all, drawn with the first, since items 0.5 um apart would break the
-# well spacing rule. Items wired up sit at the top of their row.
-proc well_run {items facing} {
-    global gap
-    set width [expr {-$gap}]
-    set height 0
-    foreach item $items {
-        set width [on_grid [expr {$width + $gap + [dict get $item width]}]]
-        set height [expr {max($height, [dict get $item height])}]
-    }
-    set first [lindex $items 0]
-    set bottom [expr {$facing eq "up" ? [dict get $first height] - $height : 0}]
-    dict lappend first draw_extra [list draw_well $width $bottom [expr {$bottom + $height}]]
-    lset items 0 $first
-    return $items
-}
-
-proc draw_well {width bottom top x y} {
-    rect nwell $x [expr {$y + $bottom}] [expr {$x + $width}] [expr {$y + $top}]
 }
 
 # ---------------------------------------------------------------------------

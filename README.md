@@ -362,7 +362,8 @@ Every analog block is drawn by a short Magic script under `layout/`: its table o
 devices, its table of nets and its placement. The drawing procedures that the scripts
 share are in `layout/draw.tcl`: rectangles and vias, taps and rings, the call of the
 kit's device generators (which stops on any warning from a generator), rows of devices
-with their routing channels, and placed blocks. There is no router beyond those
+with their routing channels, devices placed by hand, rows whose guard rings share walls,
+and placed blocks. There is no router beyond those
 channels and no schematic writer. Each block is its own Magic run and writes
 `build/layout/BLOCK.gds`.
 
