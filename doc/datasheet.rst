@@ -55,7 +55,8 @@ Pins
      - envelope detector current, pushed in, 0 to 2 uA
    * - ithr
      - input
-     - slicing threshold, 1 uA pushed in
+     - slicing threshold, 1 uA pushed in; it still flows through the macro to vss while
+       en is low, so the reference is switched off with en
    * - trim_n[6:0]
      - input
      - threshold trim, static CMOS, offset binary: the threshold is
@@ -110,7 +111,7 @@ Operating conditions
      - uA
    * - Source impedance at iin
      -
-     - 1 Mohm in parallel with 2 pF
+     - 1 Mohm in parallel with 2 pF, both returned to vagnd
      -
      -
    * - Clock
@@ -123,12 +124,14 @@ Operation
 ---------
 
 With en low, the bias is off, the integrator nodes are held at vagnd, data is low and
-the macro draws leakage. When en rises, the bias starts within 0.7 us, the sequencer
-synchronises en in two clock cycles, releases hold after three more and raises dvalid
-after 16 gated cycles, 9.0 us after en at 2 MHz. The filter has then settled to 1% for
-2.2 us or more. data is held low while hold is high, which masks the slicer's summing
-node as it charges after enable; between the release of hold and dvalid it follows the
-input, so the receiver reads data only while dvalid is high.
+the macro draws leakage from vdd and vagnd. The slicer's threshold diode has no
+power-down cut, so ithr still flows through the macro to vss while en is low, and the
+threshold reference is switched off with en. When en rises, the bias starts within
+0.7 us, the sequencer synchronises en in two clock cycles, releases hold after three
+more and raises dvalid after 16 gated cycles, 9.0 us after en at 2 MHz. The filter has
+then settled to 1% for 2.2 us or more. data is held low while hold is high, which masks
+the slicer's summing node as it charges after enable; between the release of hold and
+dvalid it follows the input, so the receiver reads data only while dvalid is high.
 en falling clears the sequencer at once, even for a pulse shorter than a clock.
 
 Characteristics
@@ -161,21 +164,21 @@ otherwise.
      - 1.000
      -
      - ``biquad_ac``, signoff run, extracted
-   * - Pole frequency f0
+   * - f0 (phase at -90 deg)
      - phase at -90 deg, untrimmed
      - 188.4
      - 234.8
      - 297.6
      - kHz
      - ``biquad_ac``, signoff run, extracted
-   * - Pole Q
+   * - Q at the -90 deg phase
      - |H(f0)| / |H(0)| at the -90 deg crossing, the definition of the Q row
      - 0.720
      - 0.720
      - 0.727
      -
      - ``biquad_ac``, signoff run, extracted
-   * - Pole Q, fitted
+   * - Q of a second-order fit
      - least-squares fit of the complex response from 100 Hz to 600 kHz to
        K w0^2 / (s^2 + s w0 / Q + w0^2)
      - 0.688
@@ -283,7 +286,9 @@ otherwise.
      - uA
      - ``supply``, signoff run (tt, ff) and ``signoff sim`` of ``supply`` (ss), extracted, logic as kit cells
    * - Power-down current
-     - vdd and vagnd, clock running, iin at 0
+     - vdd and vagnd, clock running, iin at 0; the sequencer's cells are the kit's
+       schematics without their layout capacitance, which the clock charges, so the
+       figure is lower than the placed logic will draw
      - 0.073
      - 0.079
      - 0.116

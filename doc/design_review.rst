@@ -426,3 +426,8 @@ block extracted in the chain, unless a row says otherwise.
      - minor
      - Run once on the drawn DAC.
      - ``doc/crossings.rst``, Drawn bias, slicer and trim DAC
+   * - The documents omitted the source's return to vagnd, ithr flowing in power-down
+       and the power-down figure's unplaced logic, and called the -90 deg readings poles.
+     - minor
+     - Each stated where its pin or figure is given.
+     - no run; documents only

@@ -45,8 +45,8 @@ extracted biquad for about equal margins on f0 at ss and ff.
 |---|---|---|---|
 | vdd | supply | 1.71 to 1.89 V | analog and logic supply |
 | vagnd | input | 0.9 V | analog ground, return of every filter passive |
-| iin | input | 0 to 2 uA, pushed in | envelope detector current |
-| ithr | input | 1 uA, pushed in | slicing threshold |
+| iin | input | 0 to 2 uA, pushed in | envelope detector current, from a source of 1 Mohm in parallel with 2 pF, both returned to vagnd |
+| ithr | input | 1 uA, pushed in | slicing threshold; it still flows through the macro to vss while en is low, so the reference is switched off with en |
 | trim_n[6:0] | input | CMOS, static | threshold trim, offset binary: the threshold is ithr (1 + (code - 64)/100), so code 64 is no trim and a step is 10 nA at 1 uA |
 | en | input | CMOS | enable, asynchronous |
 | rst_n | input | CMOS | asynchronous reset, active low |
@@ -130,7 +130,7 @@ DAC as "extracted by Magic". Every row of the specification runs with the trim a
 | Wake-up, en to dvalid | 10 us max | 9.0 us | 9.0 us | 9.0 us | extracted chain, RTL in Icarus |
 | dvalid after settling to 1% | 0 us min | 2.95 us | 2.27 us | 3.84 us | extracted chain, RTL in Icarus |
 | Active supply current, the larger of iin at 0 and at 2 uA | 280 uA max | 130.9 uA | | | extracted chain, sequencer as kit cells |
-| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.116 uA | extracted chain, sequencer as kit cells |
+| Power-down current, vdd and vagnd | 0.5 uA max | | | 0.116 uA | extracted chain, sequencer as the kit cells' schematics without their layout capacitance, which the clock charges, so the figure is lower than the placed logic will draw |
 | Bit errors in the 16-bit pattern at 2 uA | 0 | 0 | 0 | 0 | extracted chain, RTL in Icarus |
 | Least loop phase margin | 45 deg min | 66.2 deg | 72.5 deg | 59.8 deg | extracted chain |
 | Bias start-up | 2 us max | 0.60 us | 0.63 us | 0.59 us | extracted chain |
